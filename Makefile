@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# Makefile  puktunedfilter builds, benches and sign-off
+# ------------------------------------------------------------------------------
+
+CONFIG  := signoff/puktunedfilter.toml
+PYTHON  ?= python3
+CORNER  ?= tt
+BENCH   ?= function
+REQUIRE := numpy scipy pytest matplotlib
+
+.PHONY: all setup function bench test pytest signoff review review-drive review-erramp \
+        cases clean
+
+all: function
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --quiet $(REQUIRE)
+	signoff validate $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Main job: the whole filter at the typical corner
+# ------------------------------------------------------------------------------
+
+function: setup
+	signoff sim $(CONFIG) function --corner tt
+
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "Pending rows (signoff/pending):"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Design-review runs, recorded in doc/design_review.rst
+# ------------------------------------------------------------------------------
+
+review: review-drive review-erramp
+
+review-drive: setup
+	signoff sim $(CONFIG) ota_drive --corner tt --at temp=-20,27,85
+
+review-erramp: setup
+	signoff sim $(CONFIG) erramp_cm --corner ss_cold
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,145 @@
+# ------------------------------------------------------------------------------
+# __main__.py  command benches run by signoff
+# ------------------------------------------------------------------------------
+"""python3 -m puktunedfilter trim|hd3|noise|headroom, from the project's root, under signoff.
+
+Each prints its figures as 'name = value' and exits non-zero when a
+simulation or the trim search fails.
+"""
+
+import sys
+
+import numpy as np
+
+from .filterbench import ROOT, Conditions, FilterBench, response_figures
+from .netlist import read_subcircuits, transistors
+from .ngspice import SimulationError
+from .phase import RecordError
+from .trim import TrimError
+
+HD3_TONE_HZ = 2e6
+HD3_OUTPUT_PEAK = 0.15
+HD3_SETTLE_CYCLES = 3
+HD3_RECORD_CYCLES = 4
+HD3_POINTS = 512
+
+NOISE_START_HZ = 1e4
+NOISE_STOP_HZ = 20e6
+
+
+def _trimmed_bench():
+    conditions = Conditions()
+    bench = FilterBench(conditions)
+    result = bench.trim()
+    bench.apply(conditions.vdd, conditions.temp)
+    return bench, result
+
+
+def run_trim():
+    bench, result = _trimmed_bench()
+    figures = response_figures(*bench.response())
+    figures.update(code=result.code, measurements=result.measurements)
+    return figures
+
+
+def harmonic_levels(time, output, frequency, cycles, harmonics=(1, 3)):
+    """Amplitudes of harmonics over whole cycles, by a coherent FFT."""
+    points = cycles * HD3_POINTS
+    start = time[-1] - cycles / frequency
+    grid = start + np.arange(points) / (HD3_POINTS * frequency)
+    if grid[0] < time[0]:
+        raise RecordError("the record is shorter than %d cycles" % cycles)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, output))) * 2 / points
+    return [spectrum[harmonic * cycles] for harmonic in harmonics]
+
+
+def run_hd3():
+    bench, result = _trimmed_bench()
+    amplitude = 2 * HD3_OUTPUT_PEAK
+    # two passes: the second scales the source for 300 mVpp at the output
+    for _ in range(2):
+        bench.tone(amplitude, HD3_TONE_HZ)
+        time, _, output = bench.transient(HD3_TONE_HZ, HD3_SETTLE_CYCLES, HD3_RECORD_CYCLES,
+                                          HD3_POINTS)
+        fundamental, third = harmonic_levels(time, output, HD3_TONE_HZ, HD3_RECORD_CYCLES)
+        amplitude *= HD3_OUTPUT_PEAK / fundamental
+    return {"hd3_dbc": 20 * np.log10(third / fundamental),
+            "output_peak_mv": fundamental * 1e3, "code": result.code}
+
+
+def run_noise():
+    bench, result = _trimmed_bench()
+    session = bench.session
+    session.run("noise v(outp,outn) vsigp dec 50 %g %g" % (NOISE_START_HZ, NOISE_STOP_HZ))
+    session.command("setplot previous")
+    frequency = session.vector("frequency").real
+    density = session.vector("onoise_spectrum").real
+    if frequency[0] > NOISE_START_HZ * 1.001 or frequency[-1] < NOISE_STOP_HZ * 0.999:
+        raise SimulationError("the noise sweep does not span 10 kHz to 20 MHz")
+    total = np.sqrt(np.trapezoid(density ** 2, frequency))
+    return {"vn_uvrms": total * 1e6, "code": result.code}
+
+
+HEADROOM_VCM = (0.95, 1.05)
+HEADROOM_OUTPUT = 0.075
+OFF_CURRENT = 100e-9
+
+# trim switches and their inverters work in triode by design
+HEADROOM_SKIP = ("rtrim",)
+
+
+def run_headroom():
+    conditions = Conditions()
+    bench = FilterBench(conditions)
+    bench.apply(conditions.vdd, conditions.temp)
+    session = bench.session
+    subcircuits = read_subcircuits([conditions.netlist] + [
+        ROOT / "spice" / name for name in ("core.spice", "master.spice", "puktunedfilter.spice")])
+    devices = transistors(subcircuits, "puktunedfilter", "xdut", skip=HEADROOM_SKIP)
+
+    worst = (float("inf"), "")
+    judged = set()
+    for vcm in HEADROOM_VCM:
+        session.alter("vcmref", vcm)
+        session.alter("vrefp", vcm + 0.1)
+        session.alter("vrefn", vcm - 0.1)
+        for side in (-1, 0, 1):
+            session.alter("vsigp", side * HEADROOM_OUTPUT)
+            session.alter("vsign", -side * HEADROOM_OUTPUT)
+            session.run("op")
+            for path, _ in devices:
+                values = {}
+                for name in ("vds", "vdsat", "id"):
+                    session.command("let probe = @m.%s[%s]" % (path, name))
+                    values[name] = session.value("probe").real
+                if abs(values["id"]) < OFF_CURRENT:
+                    continue
+                judged.add(path)
+                margin = abs(values["vds"]) - abs(values["vdsat"])
+                if margin < worst[0]:
+                    worst = (margin, "%s at vcm %.2f V, output %+d" % (path, vcm, side))
+    if not judged:
+        raise SimulationError("no transistor carried current")
+    sys.stderr.write("headroom: least margin at %s\n" % worst[1])
+    return {"margin_mv": worst[0] * 1e3, "devices": len(judged)}
+
+
+COMMANDS = {"trim": run_trim, "hd3": run_hd3, "noise": run_noise, "headroom": run_headroom}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        sys.stderr.write("usage: python3 -m puktunedfilter %s\n" % "|".join(COMMANDS))
+        return 2
+    try:
+        figures = COMMANDS[argv[1]]()
+    except (SimulationError, TrimError, RecordError) as error:
+        sys.stderr.write("%s: %s\n" % (argv[1], error))
+        return 1
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

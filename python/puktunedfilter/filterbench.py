@@ -1,0 +1,173 @@
+# ------------------------------------------------------------------------------
+# filterbench.py  whole-filter bench in one ngspice session
+# ------------------------------------------------------------------------------
+"""The whole filter on transistors, driven as the tester and the ADC see it.
+
+The trim code is searched at 27 C and 1.8 V for the session's process and
+mismatch sample, then held while supply and temperature move to the point
+under test. The cutoff, gain and Q come from a small-signal sweep around the
+settled operating point, and the trim decisions from a 10 MHz tone.
+"""
+
+import os
+import pathlib
+
+import numpy as np
+
+from .ngspice import Session, SimulationError
+from .phase import tone_phase
+from .trim import BITS, search
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+
+TRIM_VDD = 1.8
+TRIM_TEMP = 27.0
+TONE_HZ = 10e6
+RESET_CODE = 13
+
+# tester tone: 100 mV peak differential at the source
+PHASE_AMPLITUDE = 0.1
+PHASE_SETTLE_CYCLES = 4
+PHASE_FIT_CYCLES = 8
+
+DECK = """* puktunedfilter whole-filter bench
+.include {header}
+.include {netlist}
+.include {root}/benches/fixture.spice
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13
+vsupply vdd 0 dc {vdd}
+xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl puktunedfilter
+.end
+"""
+
+
+class Conditions:
+    """Corner, supply, temperature and sample from signoff's environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_VDD", "SIGNOFF_TEMP") if not environ.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
+        self.header = environ["SIGNOFF_HEADER"]
+        self.netlist = environ["SIGNOFF_NETLIST"]
+        self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.corner = environ.get("SIGNOFF_CORNER", "")
+
+
+class FilterBench:
+    def __init__(self, conditions):
+        self.conditions = conditions
+        deck = conditions.folder / "filter.sp"
+        deck.write_text(DECK.format(header=conditions.header, netlist=conditions.netlist,
+                                    root=ROOT, vdd=TRIM_VDD))
+        self.session = Session(conditions.folder / "ngspice.log")
+        self.session.load(deck)
+        self.vdd = TRIM_VDD
+        self.code = RESET_CODE
+        self.apply(TRIM_VDD, TRIM_TEMP, RESET_CODE)
+
+    # --------------------------------------------------------------------------
+    # Settings
+    # --------------------------------------------------------------------------
+
+    def apply(self, vdd=None, temp=None, code=None):
+        if vdd is not None:
+            self.vdd = vdd
+            self.session.alter("vsupply", vdd)
+        if temp is not None:
+            self.session.temperature(temp)
+        if code is not None:
+            if not 0 <= code < (1 << BITS):
+                raise ValueError("trim code %r out of range" % code)
+            self.code = code
+        for bit in range(BITS):
+            level = self.vdd if (self.code >> bit) & 1 else 0.0
+            self.session.alter("vt%d" % bit, level)
+
+    def tone(self, amplitude, frequency):
+        for source, sign in (("vsigp", 1), ("vsign", -1)):
+            self.session.command("alter @%s[sin] = [ 0 %.9g %.9g 0 ]"
+                                 % (source, sign * amplitude / 2, frequency))
+
+    # --------------------------------------------------------------------------
+    # Measurements
+    # --------------------------------------------------------------------------
+
+    def transient(self, frequency, settle_cycles, record_cycles, points_per_cycle):
+        period = 1.0 / frequency
+        stop = (settle_cycles + record_cycles) * period
+        step = period / points_per_cycle
+        self.session.run("tran %.6g %.6g 0 %.6g" % (step, stop, step))
+        time = self.session.vector("time").real
+        source = (self.session.vector("v(sigp)") - self.session.vector("v(sign)")).real
+        output = (self.session.vector("v(outp)") - self.session.vector("v(outn)")).real
+        keep = time >= settle_cycles * period - 2 * step
+        return time[keep], source[keep], output[keep]
+
+    def phase(self, frequency=TONE_HZ):
+        """The tester's measurement: output phase against the source tone."""
+        self.tone(PHASE_AMPLITUDE, frequency)
+        time, source, output = self.transient(frequency, PHASE_SETTLE_CYCLES,
+                                              PHASE_FIT_CYCLES, 200)
+        lead, _ = tone_phase(time, source, output, frequency, cycles=PHASE_FIT_CYCLES)
+        return lead
+
+    def trim(self):
+        """Search the code at 27 C and 1.8 V, as production does, and hold it."""
+        self.apply(TRIM_VDD, TRIM_TEMP)
+
+        def measure(code):
+            self.apply(code=code)
+            return self.phase(TONE_HZ)
+
+        result = search(measure)
+        self.apply(code=result.code)
+        return result
+
+    def response(self, start=1e5, stop=2e8, points_per_decade=200):
+        self.session.run("ac dec %d %.6g %.6g" % (points_per_decade, start, stop))
+        frequency = self.session.vector("frequency").real
+        output = self.session.vector("v(outp)") - self.session.vector("v(outn)")
+        source = self.session.vector("v(sigp)") - self.session.vector("v(sign)")
+        return frequency, output / source
+
+
+def response_figures(frequency, transfer):
+    """-3 dB and -90 degree frequencies, 100 kHz gain and Q from a sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.size < 10 or np.any(np.diff(frequency) <= 0):
+        raise SimulationError("the sweep is too short or not rising")
+    if not np.all(np.isfinite(transfer)):
+        raise SimulationError("the sweep holds a value that is not a number")
+    if frequency[0] > 1.0001e5:
+        raise SimulationError("the sweep must start at 100 kHz or below")
+
+    magnitude = np.abs(transfer)
+    passband = np.interp(np.log(1e5), np.log(frequency), magnitude)
+    gain_db = 20 * np.log10(passband)
+
+    f3db = _crossing(frequency, magnitude / passband - 1 / np.sqrt(2))
+    phase = np.degrees(np.unwrap(np.angle(transfer)))
+    phase = phase - 360.0 * np.round(phase[0] / 360.0)
+    if abs(phase[0]) > 45.0:
+        raise SimulationError("the output is inverted or shifted (%.1f deg at %.3g Hz)"
+                              % (phase[0], frequency[0]))
+    f90 = _crossing(frequency, phase + 90.0)
+    q = np.interp(np.log(f90), np.log(frequency), magnitude) / passband
+    return {"f3db_mhz": f3db / 1e6, "f90_mhz": f90 / 1e6, "gain_db": gain_db, "q": q}
+
+
+def _crossing(frequency, signal):
+    """First downward zero crossing, interpolated on a log frequency axis."""
+    below = np.nonzero((signal[:-1] > 0) & (signal[1:] <= 0))[0]
+    if below.size == 0:
+        raise SimulationError("the response never crosses its level in the sweep")
+    index = below[0]
+    low, high = np.log(frequency[index]), np.log(frequency[index + 1])
+    fraction = signal[index] / (signal[index] - signal[index + 1])
+    return float(np.exp(low + fraction * (high - low)))

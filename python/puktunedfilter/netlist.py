@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------------
+# netlist.py  transistor paths of a hierarchical SPICE netlist
+# ------------------------------------------------------------------------------
+"""Lists every kit transistor under a top instance, with its ngspice path.
+
+ngspice names a kit transistor instance xNAME inside subcircuit instance xA
+as m.xA.xNAME.msky130_fd_pr__MODEL, and its operating point is read as
+@m.xA.xNAME.msky130_fd_pr__MODEL[vds].
+"""
+
+import re
+
+from .ngspice import SimulationError
+
+_KIT_FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
+
+
+def read_subcircuits(paths):
+    """Subcircuit name -> list of (instance, nodes and model words)."""
+    subcircuits = {}
+    current = None
+    for path in paths:
+        try:
+            text = open(path).read()
+        except OSError as error:
+            raise SimulationError("cannot read netlist %s: %s" % (path, error)) from error
+        for line in _logical_lines(text):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                if current is not None:
+                    raise SimulationError("%s: .subckt %s inside %s" % (path, words[1], current))
+                current = words[1].lower()
+                subcircuits[current] = []
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword.startswith("x"):
+                subcircuits[current].append(words)
+    return subcircuits
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def _model(words):
+    """The subcircuit or model name of an X line: the last word without '='."""
+    names = [word for word in words[1:] if "=" not in word]
+    if not names:
+        raise SimulationError("instance %s names no subcircuit" % words[0])
+    return names[-1].lower()
+
+
+def transistors(subcircuits, top, prefix, skip=()):
+    """(path, model) of every kit transistor below subcircuit `top`.
+
+    `prefix` is the instance path of top, such as 'xdut'. Subcircuits named in
+    `skip` are not entered.
+    """
+    if top not in subcircuits:
+        raise SimulationError("no subcircuit %s in the netlist" % top)
+    found = []
+    for words in subcircuits[top]:
+        model = _model(words)
+        instance = words[0].lower()
+        if _KIT_FET.match(model):
+            found.append(("%s.%s.m%s" % (prefix, instance, model), model))
+        elif model in skip:
+            continue
+        elif model in subcircuits:
+            found.extend(transistors(subcircuits, model, "%s.%s" % (prefix, instance), skip))
+        elif not model.startswith("sky130_fd_pr__"):
+            raise SimulationError("instance %s of %s names unknown subcircuit %s"
+                                  % (instance, top, model))
+    return found

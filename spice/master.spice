@@ -1,0 +1,37 @@
+* ------------------------------------------------------------------------------
+* master.spice  tuning master with divider, ota5 and trimmed resistors
+* ------------------------------------------------------------------------------
+* The outer legs of the divider are p-diffusion and the middle leg is
+* res_high_po, so k falls with temperature as fast as the trimmed resistor
+* rises and k R stays flat.
+*
+* The outer legs call the kit's p-diffusion model (rpdiff) as a plain resistor
+* instead of through res_generic_pd. The well diodes inside that wrapper carry
+* a 0.9 nohm series resistance that ngspice cannot solve in double precision,
+* and with them k reads 0.349 instead of 0.310 and wanders with temperature.
+* Only the diodes' 35 fF and pA of leakage at each end are lost.
+
+.subckt master refp refn mp mn vcm vctl vbp vbpc vbnc vbcm t0 t1 t2 t3 t4 vdd vss
+
+* ------------------------------------------------------------------------------
+* Divider
+* ------------------------------------------------------------------------------
+
+rtop     refp     dp                rpdiff                       w=1     l=70.3     $ 13.8 kohm at 197 ohm/sq
+xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=52.6     $ 12.4 kohm with heads, k = 0.310 at 27 C
+rbot     dn       refn              rpdiff                       w=1     l=70.3
+
+* ------------------------------------------------------------------------------
+* Transconductor
+* ------------------------------------------------------------------------------
+
+xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm vdd vss ota
+
+* ------------------------------------------------------------------------------
+* Reference resistors
+* ------------------------------------------------------------------------------
+
+xtrimp   refn mp t0 t1 t2 t3 t4 vdd vss rtrim
+xtrimn   refp mn t0 t1 t2 t3 t4 vdd vss rtrim
+
+.ends master

@@ -1,0 +1,88 @@
+* ------------------------------------------------------------------------------
+* ota.spice  folded-cascode transconductor, tuned tail
+* ------------------------------------------------------------------------------
+
+.subckt ota inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vdd vss
+
+* ------------------------------------------------------------------------------
+* Input doublet
+* ------------------------------------------------------------------------------
+
+* Each pair sits in its own isolated p-well, with the bulk tied to the common source.
+* The inp devices feed foldn, so outp rises with inp.
+
+* pair a, 1:8
+xina1    foldn   inp     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=1.9   l=0.5  nf=1  ad=0.551  as=0.551  pd=4.38   ps=4.38       $ unit device
+xina2    foldp   inn     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=15.2  l=0.5  nf=8  ad=2.204  as=2.755  pd=17.52  ps=21.9       $ 8 unit fingers
+xtaila1  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58       $ four bias replica units
+xtaila2  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xtaila3  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xtaila4  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* pair b, 8:1
+xinb1    foldn   inp     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=15.2  l=0.5  nf=8  ad=2.204  as=2.755  pd=17.52  ps=21.9
+xinb2    foldp   inn     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=1.9   l=0.5  nf=1  ad=0.551  as=0.551  pd=4.38   ps=4.38
+xtailb1  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xtailb2  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xtailb3  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xtailb4  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ------------------------------------------------------------------------------
+* Folded cascode
+* ------------------------------------------------------------------------------
+
+* top sources, seven bias replica units a side (1.75 x tail)
+xtopp1   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopp2   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopp3   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopp4   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopp5   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopp6   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopp7   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopn1   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopn2   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopn3   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopn4   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopn5   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopn6   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopn7   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+
+xpcasp   outp    vbpc    foldp   vdd     sky130_fd_pr__pfet_01v8_lvt w=24    l=0.35 nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74      $ short, keeps the folding pole high
+xpcasn   outn    vbpc    foldn   vdd     sky130_fd_pr__pfet_01v8_lvt w=24    l=0.35 nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
+xncasp   outp    vbnc    sinkp   vss     sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xncasn   outn    vbnc    sinkn   vss     sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+
+* sinks, six cmfb diode units a side
+xsinkp1  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkp2  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkp3  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkp4  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkp5  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkp6  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkn1  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkn2  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkn3  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkn4  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkn5  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkn6  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ------------------------------------------------------------------------------
+* Common-mode feedback
+* ------------------------------------------------------------------------------
+
+* sense network
+xrsp     outp    sense   vss     sky130_fd_pr__res_high_po   w=0.35 l=1000                                                            $ 1 Mohm
+xrsn     outn    sense   vss     sky130_fd_pr__res_high_po   w=0.35 l=1000
+xcsp     outp    sense   sky130_fd_pr__cap_mim_m3_1  w=7 l=7                                                                          $ bypass, 0.1 pF
+xcsn     outn    sense   sky130_fd_pr__cap_mim_m3_1  w=7 l=7
+
+* error amplifier
+xcm1     cmd1    sense   cmsrc   cmsrc   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcm2     cmd2    vcm     cmsrc   cmsrc   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcmtail  cmsrc   vbcm    vss     vss     sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58       $ copy of the bias diode
+xcml1    cmd1    cmd1    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xcml2    cmd2    cmd2    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xcmmir   cmfb    cmd1    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xcmdio   cmfb    cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+.ends ota

@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------------------
+# test_figures.py  response, harmonic and netlist measurements
+# ------------------------------------------------------------------------------
+import pathlib
+
+import numpy as np
+import pytest
+
+from puktunedfilter.__main__ import harmonic_levels
+from puktunedfilter.filterbench import response_figures
+from puktunedfilter.netlist import read_subcircuits, transistors
+from puktunedfilter.ngspice import SimulationError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def _biquad(frequency, f0, q, gain=1.0):
+    s = 2j * np.pi * frequency / (2 * np.pi * f0)
+    return gain / (s ** 2 + s / q + 1)
+
+
+def test_butterworth_figures():
+    frequency = np.logspace(5, 8.3, 1400)
+    figures = response_figures(frequency, _biquad(frequency, 10e6, 1 / np.sqrt(2)))
+    assert figures["f3db_mhz"] == pytest.approx(10.0, rel=2e-3)
+    assert figures["f90_mhz"] == pytest.approx(10.0, rel=2e-3)
+    assert figures["q"] == pytest.approx(0.7071, rel=5e-3)
+    assert figures["gain_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_low_q_splits_cutoff_from_ninety_degrees():
+    frequency = np.logspace(5, 8.3, 1400)
+    figures = response_figures(frequency, _biquad(frequency, 12e6, 0.5, gain=0.5))
+    assert figures["f90_mhz"] == pytest.approx(12.0, rel=2e-3)
+    assert figures["f3db_mhz"] == pytest.approx(12.0 * 0.6436, rel=5e-3)
+    assert figures["q"] == pytest.approx(0.5, rel=5e-3)
+    assert figures["gain_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_inverted_output_is_not_taken_for_a_filter():
+    frequency = np.logspace(5, 8.3, 1400)
+    with pytest.raises(SimulationError, match="inverted"):
+        response_figures(frequency, -_biquad(frequency, 10e6, 0.7071))
+
+
+def test_sweep_that_never_falls_fails():
+    frequency = np.logspace(5, 6, 100)
+    with pytest.raises(SimulationError, match="never crosses"):
+        response_figures(frequency, _biquad(frequency, 10e6, 0.7071))
+
+
+def test_sweep_with_not_a_number_fails():
+    frequency = np.logspace(5, 8.3, 1400)
+    transfer = _biquad(frequency, 10e6, 0.7071)
+    transfer[700] = np.nan
+    with pytest.raises(SimulationError, match="not a number"):
+        response_figures(frequency, transfer)
+
+
+def test_third_harmonic_level():
+    frequency = 2e6
+    time = np.sort(np.concatenate([np.linspace(0, 3e-6, 4001), [1.2345e-6]]))
+    omega = 2 * np.pi * frequency
+    signal = 0.15 * np.sin(omega * time) + 0.0015 * np.sin(3 * omega * time + 0.4)
+    fundamental, third = harmonic_levels(time, signal, frequency, 4)
+    assert fundamental == pytest.approx(0.15, rel=1e-3)
+    assert 20 * np.log10(third / fundamental) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_short_record_for_harmonics_fails():
+    time = np.linspace(0, 1e-6, 1000)
+    with pytest.raises(Exception, match="shorter"):
+        harmonic_levels(time, np.sin(2 * np.pi * 2e6 * time), 2e6, 4)
+
+
+def test_netlist_transistor_paths():
+    subcircuits = read_subcircuits([CASES / "netlist_two_levels.spice"])
+    found = transistors(subcircuits, "top", "xdut", skip=("switch",))
+    paths = sorted(path for path, _ in found)
+    assert paths == [
+        "xdut.xa.xm1.msky130_fd_pr__nfet_01v8",
+        "xdut.xa.xm2.msky130_fd_pr__pfet_01v8_lvt",
+        "xdut.xb.xm1.msky130_fd_pr__nfet_01v8",
+        "xdut.xb.xm2.msky130_fd_pr__pfet_01v8_lvt",
+        "xdut.xm9.msky130_fd_pr__nfet_01v8_lvt",
+    ]
+
+
+def test_netlist_unknown_subcircuit_fails(tmp_path):
+    path = tmp_path / "broken.spice"
+    path.write_text(".subckt top a b\nx1 a b missing_cell\n.ends top\n")
+    with pytest.raises(SimulationError, match="unknown subcircuit"):
+        transistors(read_subcircuits([path]), "top", "xdut")
+
+
+def test_netlist_missing_file_fails(tmp_path):
+    with pytest.raises(SimulationError, match="cannot read"):
+        read_subcircuits([tmp_path / "absent.spice"])
