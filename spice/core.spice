@@ -9,60 +9,97 @@
 * ------------------------------------------------------------------------------
 
 * input, damping and feedback all drive node 1
-xota1   inp     inn     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm vdd vss ota
-xota2   n1n     n1p     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm vdd vss ota
-xota4   outn    outp    n1p     n1n     vcm vctl vbp vbpc vbnc vbcm vdd vss ota
+xota1   inp     inn     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm cms1 cms1 vdd vss ota
+xota2   n1n     n1p     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm cms2 cms2 vdd vss ota
+xota4   outn    outp    n1p     n1n     vcm vctl vbp vbpc vbnc vbcm cms4 cms4 vdd vss ota
 
 * second integrator
-xota3   n1p     n1n     outp    outn    vcm vctl vbp vbpc vbnc vbcm vdd vss ota
+xota3   n1p     n1n     outp    outn    vcm vctl vbp vbpc vbnc vbcm cms3 cms3 vdd vss ota
 
 * ------------------------------------------------------------------------------
-* Integrating capacitors, 0.4 pF units
+* Integrating capacitors, 0.2 pF units
 * ------------------------------------------------------------------------------
 
-* C1 7 units a side, C2 12 units a side. Q = sqrt(C1/C2) counts the ADC's
-* 1 pF in C2, which does not follow the MIM corner.
+* C1 13 units a side, C2 24 units a side. Q = sqrt(C1/C2) counts the ADC's
+* 1 pF in C2, which does not follow the MIM corner, and the OTAs' own loading.
+
 * C1
-xc1p00 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1p01 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1p02 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1p03 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1p04 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1p05 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1p06 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1n00 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1n01 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1n02 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1n03 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1n04 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1n05 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc1n06 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xc1p00 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p01 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p02 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p03 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p04 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p05 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p06 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p07 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p08 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p09 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p10 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p11 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p12 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n00 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n01 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n02 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n03 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n04 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n05 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n06 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n07 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n08 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n09 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n10 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n11 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n12 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * C2
-xc2p00 outp  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2p01 outp  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2p02 outp  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2p03 outp  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2p04 outp  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2p05 outp  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2p06 outp  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2p07 outp  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2p08 outp  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2p09 outp  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2p10 outp  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2p11 outp  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2n00 outn  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2n01 outn  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2n02 outn  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2n03 outn  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2n04 outn  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2n05 outn  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2n06 outn  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2n07 outn  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2n08 outn  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2n09 outn  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2n10 outn  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xc2n11 outn  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xc2p00 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p01 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p02 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p03 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p04 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p05 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p06 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p07 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p08 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p09 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p10 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p11 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p12 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p13 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p14 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p15 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p16 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p17 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p18 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p19 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p20 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p21 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p22 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p23 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n00 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n01 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n02 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n03 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n04 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n05 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n06 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n07 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n08 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n09 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n10 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n11 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n12 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n13 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n14 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n15 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n16 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n17 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n18 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n19 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n20 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n21 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n22 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n23 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

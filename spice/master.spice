@@ -25,7 +25,7 @@ rbot     dn       refn              rpdiff                       w=1     l=70.3
 * Transconductor
 * ------------------------------------------------------------------------------
 
-xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm vdd vss ota
+xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm cms5 cms5 vdd vss ota
 
 * ------------------------------------------------------------------------------
 * Reference resistors

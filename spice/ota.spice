@@ -2,7 +2,7 @@
 * ota.spice  folded-cascode transconductor, tuned tail
 * ------------------------------------------------------------------------------
 
-.subckt ota inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vdd vss
+.subckt ota inp inn outp outn vcm vctl vbp vbpc vbnc vbcm cms cmi vdd vss
 
 * ------------------------------------------------------------------------------
 * Input doublet
@@ -71,13 +71,16 @@ xsinkn6  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1
 * ------------------------------------------------------------------------------
 
 * sense network
-xrsp     outp    sense   vss     sky130_fd_pr__res_high_po   w=0.35 l=1000                                                            $ 1 Mohm
-xrsn     outn    sense   vss     sky130_fd_pr__res_high_po   w=0.35 l=1000
-xcsp     outp    sense   sky130_fd_pr__cap_mim_m3_1  w=7 l=7                                                                          $ bypass, 0.1 pF
-xcsn     outn    sense   sky130_fd_pr__cap_mim_m3_1  w=7 l=7
+* The tap (cms) and the amplifier input (cmi) are separate ports so that a
+* testbench can break every loop on one node at once. The cells that use the
+* transconductor tie them together.
+xrsp     outp    cms     vss     sky130_fd_pr__res_high_po   w=0.35 l=1000      $ 1 Mohm
+xrsn     outn    cms     vss     sky130_fd_pr__res_high_po   w=0.35 l=1000
+xcsp     outp    cms     sky130_fd_pr__cap_mim_m3_1          w=7 l=7              $ bypass, 0.1 pF
+xcsn     outn    cms     sky130_fd_pr__cap_mim_m3_1          w=7 l=7
 
 * error amplifier
-xcm1     cmd1    sense   cmsrc   cmsrc   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcm1     cmd1    cmi     cmsrc   cmsrc   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcm2     cmd2    vcm     cmsrc   cmsrc   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcmtail  cmsrc   vbcm    vss     vss     sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58       $ copy of the bias diode
 xcml1    cmd1    cmd1    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58

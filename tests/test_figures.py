@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from puktunedfilter.__main__ import harmonic_levels
+from puktunedfilter.__main__ import band_noise, harmonic_levels
 from puktunedfilter.filterbench import response_figures
 from puktunedfilter.netlist import read_subcircuits, transistors
 from puktunedfilter.ngspice import SimulationError
@@ -71,6 +71,35 @@ def test_short_record_for_harmonics_fails():
     time = np.linspace(0, 1e-6, 1000)
     with pytest.raises(Exception, match="shorter"):
         harmonic_levels(time, np.sin(2 * np.pi * 2e6 * time), 2e6, 4)
+
+
+def test_band_noise_of_two_levels():
+    frequency = np.logspace(4, np.log10(25e6), 171)
+    density = np.where(frequency < 1e6, 3e-8, 1e-8)
+    expected = np.sqrt(9e-16 * (1e6 - 1e4) + 1e-16 * (20e6 - 1e6))
+    # the step between grid points is spread over one interval
+    assert band_noise(frequency, density, 1e4, 20e6) == pytest.approx(expected, rel=0.02)
+
+
+def test_band_noise_stops_at_its_band():
+    frequency = np.logspace(4, 8, 201)
+    density = np.full(frequency.size, 1e-8)
+    assert band_noise(frequency, density, 1e4, 20e6) == pytest.approx(1e-8 * np.sqrt(20e6 - 1e4),
+                                                                      rel=1e-6)
+
+
+def test_noise_sweep_short_of_its_band_fails():
+    frequency = np.logspace(4, np.log10(19.95e6), 166)
+    with pytest.raises(SimulationError, match="does not span"):
+        band_noise(frequency, np.full(frequency.size, 1e-8), 1e4, 20e6)
+
+
+def test_noise_density_not_a_number_fails():
+    frequency = np.logspace(4, 8, 201)
+    density = np.full(frequency.size, 1e-8)
+    density[50] = np.nan
+    with pytest.raises(SimulationError, match="not a number"):
+        band_noise(frequency, density, 1e4, 20e6)
 
 
 def test_netlist_transistor_paths():

@@ -70,14 +70,29 @@ def run_hd3():
 def run_noise():
     bench, result = _trimmed_bench()
     session = bench.session
-    session.run("noise v(outp,outn) vsigp dec 50 %g %g" % (NOISE_START_HZ, NOISE_STOP_HZ))
+    # the sweep runs past 20 MHz because a decade grid does not land on it
+    session.run("noise v(outp,outn) vsigp dec 50 %g %g" % (NOISE_START_HZ, 1.25 * NOISE_STOP_HZ))
     session.command("setplot previous")
     frequency = session.vector("frequency").real
     density = session.vector("onoise_spectrum").real
-    if frequency[0] > NOISE_START_HZ * 1.001 or frequency[-1] < NOISE_STOP_HZ * 0.999:
-        raise SimulationError("the noise sweep does not span 10 kHz to 20 MHz")
-    total = np.sqrt(np.trapezoid(density ** 2, frequency))
-    return {"vn_uvrms": total * 1e6, "code": result.code}
+    return {"vn_uvrms": band_noise(frequency, density, NOISE_START_HZ, NOISE_STOP_HZ) * 1e6,
+            "code": result.code}
+
+
+def band_noise(frequency, density, start, stop):
+    """RMS of a noise density (V/sqrt(Hz)) from start to stop, trapezoidal."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise SimulationError("the noise sweep is too short or not rising")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise SimulationError("the noise density holds a negative value or not a number")
+    if frequency[0] > start * 1.001 or frequency[-1] < stop:
+        raise SimulationError("the noise sweep does not span %g Hz to %g Hz" % (start, stop))
+    inside = (frequency > start) & (frequency < stop)
+    grid = np.concatenate(([start], frequency[inside], [stop]))
+    power = np.interp(grid, frequency, density ** 2)
+    return float(np.sqrt(np.trapezoid(power, grid)))
 
 
 HEADROOM_VCM = (0.95, 1.05)
