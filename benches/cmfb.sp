@@ -16,13 +16,14 @@ vsupply vdd 0 dc {vdd}
 * Bias and tuning loop
 * ------------------------------------------------------------------------------
 
-xbias   ibias vctl vbp vbpc vbnc vbcm vbea vdd vss bias
+xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vdd vss bias
 xerramp mn mp vctl vbea vdd vss erramp
 cwvctl  vctl    vss     150f
 cwvbp   vbp     vss     150f
 cwvbpc  vbpc    vss     150f
 cwvbnc  vbnc    vss     150f
 cwvbcm  vbcm    vss     150f
+cwvbns  vbns    vss     150f
 cwvbea  vbea    vss     20f
 cwmp    mp      vss     20f
 cwmn    mn      vss     20f
@@ -31,10 +32,13 @@ cwmn    mn      vss     20f
 * Master, as in master.spice
 * ------------------------------------------------------------------------------
 
+* The master and the core are copied here because their own cells tie each
+* sense tap to its amplifier input. Keep the copies in step with master.spice
+* and core.spice.
 rtop     refp     dp                rpdiff                       w=1     l=70.3
-xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=52.6
+xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=38.6
 rbot     dn       refn              rpdiff                       w=1     l=70.3
-xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm cms5 cmi5 vdd vss ota
+xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm vbns cms5 cmi5 vdd vss ota
 xtrimp   refn mp t0 t1 t2 t3 t4 vdd vss rtrim
 xtrimn   refp mn t0 t1 t2 t3 t4 vdd vss rtrim
 
@@ -45,87 +49,13 @@ xtrimn   refp mn t0 t1 t2 t3 t4 vdd vss rtrim
 * The three node-1 transconductors share one sense tap (cms1) and one
 * amplifier input (cmi1). Opening a single loop with the other two closed
 * reads T/(1 + 2T), which can stay below unity and hide a poor margin.
-xota1   inp     inn     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm cms1 cmi1 vdd vss ota
-xota2   n1n     n1p     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm cms1 cmi1 vdd vss ota
-xota4   outn    outp    n1p     n1n     vcm vctl vbp vbpc vbnc vbcm cms1 cmi1 vdd vss ota
-xota3   n1p     n1n     outp    outn    vcm vctl vbp vbpc vbnc vbcm cms3 cmi3 vdd vss ota
+xota1   inp     inn     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm vbns cms1 cmi1 vdd vss ota
+xota2   n1n     n1p     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm vbns cms1 cmi1 vdd vss ota
+xota4   outn    outp    n1p     n1n     vcm vctl vbp vbpc vbnc vbcm vbns cms1 cmi1 vdd vss ota
+xota3   n1p     n1n     outp    outn    vcm vctl vbp vbpc vbnc vbcm vbns cms3 cmi3 vdd vss ota
 
-* C1 and C2, unit for unit as in core.spice
-xc1p00 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p01 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p02 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p03 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p04 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p05 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p06 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p07 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p08 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p09 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p10 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p11 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p12 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n00 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n01 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n02 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n03 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n04 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n05 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n06 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n07 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n08 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n09 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n10 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n11 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n12 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-xc2p00 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p01 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p02 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p03 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p04 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p05 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p06 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p07 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p08 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p09 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p10 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p11 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p12 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p13 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p14 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p15 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p16 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p17 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p18 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p19 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p20 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p21 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p22 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p23 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n00 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n01 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n02 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n03 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n04 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n05 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n06 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n07 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n08 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n09 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n10 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n11 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n12 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n13 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n14 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n15 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n16 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n17 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n18 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n19 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n20 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n21 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n22 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n23 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* C1 and C2
+xcaps   n1p n1n outp outn vss core_capacitors
 
 * core wire loads
 cwn1p   n1p     vss     30f
@@ -211,12 +141,17 @@ foreach probe $probes
   * Every measure has its own name, because a failed one keeps an old value.
   * A missing crossing fails them, and the lines below that use them void
   * the run.
-  meas ac xover_first_$name when gain_db = 0 fall = 1
-  meas ac xover_last_$name when gain_db = 0 fall = last
-  meas ac phase_first_$name find phase_deg at = xover_first_$name
-  meas ac phase_last_$name find phase_deg at = xover_last_$name
-  let margin = min(180 + phase_first_$name, 180 + phase_last_$name)
-  let crossover_mhz = xover_first_$name/1e6
+  meas ac xover_$name when gain_db = 0 fall = 1
+  meas ac phase_$name find phase_deg at = xover_$name
+  let margin = 180 + phase_$name
+  let crossover_mhz = xover_$name/1e6
+
+  * a later crossing can hold the least margin
+  if falls gt 1
+    meas ac xover_last_$name when gain_db = 0 fall = last
+    meas ac phase_last_$name find phase_deg at = xover_last_$name
+    let margin = min(margin, 180 + phase_last_$name)
+  end
 
   echo "dc_gain_{$name}_db = $&dc_gain_db"
   if dc_sign lt 0

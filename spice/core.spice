@@ -2,26 +2,46 @@
 * core.spice  Gm-C biquad, four transconductors on MIM arrays
 * ------------------------------------------------------------------------------
 
-.subckt core inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vdd vss
+.subckt core inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss
 
 * ------------------------------------------------------------------------------
 * Transconductors
 * ------------------------------------------------------------------------------
 
 * input, damping and feedback all drive node 1
-xota1   inp     inn     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm cms1 cms1 vdd vss ota
-xota2   n1n     n1p     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm cms2 cms2 vdd vss ota
-xota4   outn    outp    n1p     n1n     vcm vctl vbp vbpc vbnc vbcm cms4 cms4 vdd vss ota
+xota1   inp     inn     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm vbns cms1 cms1 vdd vss ota
+xota2   n1n     n1p     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm vbns cms2 cms2 vdd vss ota
+xota4   outn    outp    n1p     n1n     vcm vctl vbp vbpc vbnc vbcm vbns cms4 cms4 vdd vss ota
 
 * second integrator
-xota3   n1p     n1n     outp    outn    vcm vctl vbp vbpc vbnc vbcm cms3 cms3 vdd vss ota
+xota3   n1p     n1n     outp    outn    vcm vctl vbp vbpc vbnc vbcm vbns cms3 cms3 vdd vss ota
 
 * ------------------------------------------------------------------------------
-* Integrating capacitors, 0.2 pF units
+* Integrating capacitors
 * ------------------------------------------------------------------------------
 
-* C1 13 units a side, C2 24 units a side. Q = sqrt(C1/C2) counts the ADC's
-* 1 pF in C2, which does not follow the MIM corner, and the OTAs' own loading.
+xcaps   n1p n1n outp outn vss core_capacitors
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+cwn1p   n1p     vss     30f
+cwn1n   n1n     vss     30f
+cwoutp  outp    vss     30f
+cwoutn  outn    vss     30f
+
+.ends core
+
+* ------------------------------------------------------------------------------
+* core_capacitors  C1 and C2 arrays of 0.2 pF MIM units
+* ------------------------------------------------------------------------------
+
+* C1 16 units a side, C2 30 units a side. Q = sqrt(C1/C2) counts the ADC's
+* 1 pF in C2, which does not follow the MIM corner, and the transconductors'
+* own loading.
+
+.subckt core_capacitors n1p n1n outp outn vss
 
 * C1
 xc1p00 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -37,6 +57,9 @@ xc1p09 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1p10 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1p11 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1p12 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p13 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p14 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p15 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n00 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n01 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n02 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -50,6 +73,9 @@ xc1n09 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n10 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n11 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n12 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n13 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n14 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n15 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * C2
 xc2p00 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -76,6 +102,12 @@ xc2p20 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2p21 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2p22 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2p23 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p24 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p25 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p26 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p27 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p28 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p29 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n00 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n01 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n02 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -100,14 +132,11 @@ xc2n20 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n21 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n22 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n23 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n24 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n25 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n26 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n27 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n28 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n29 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cwn1p   n1p     vss     30f
-cwn1n   n1n     vss     30f
-cwoutp  outp    vss     30f
-cwoutn  outn    vss     30f
-
-.ends core
+.ends core_capacitors

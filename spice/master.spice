@@ -8,24 +8,24 @@
 * The outer legs call the kit's p-diffusion model (rpdiff) as a plain resistor
 * instead of through res_generic_pd. The well diodes inside that wrapper carry
 * a 0.9 nohm series resistance that ngspice cannot solve in double precision,
-* and with them k reads 0.349 instead of 0.310 and wanders with temperature.
+* and with them k reads about 12% high and wanders with temperature.
 * Only the diodes' 35 fF and pA of leakage at each end are lost.
 
-.subckt master refp refn mp mn vcm vctl vbp vbpc vbnc vbcm t0 t1 t2 t3 t4 vdd vss
+.subckt master refp refn mp mn vcm vctl vbp vbpc vbnc vbcm vbns t0 t1 t2 t3 t4 vdd vss
 
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
 
 rtop     refp     dp                rpdiff                       w=1     l=70.3     $ 13.8 kohm at 197 ohm/sq
-xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=52.6     $ 12.4 kohm with heads, k = 0.310 at 27 C
+xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=38.6     $ k = 0.249 at 27 C, gm = 1/(k R) = 335 uS at the reset code
 rbot     dn       refn              rpdiff                       w=1     l=70.3
 
 * ------------------------------------------------------------------------------
 * Transconductor
 * ------------------------------------------------------------------------------
 
-xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm cms5 cms5 vdd vss ota
+xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm vbns cms5 cms5 vdd vss ota
 
 * ------------------------------------------------------------------------------
 * Reference resistors

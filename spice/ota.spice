@@ -2,7 +2,7 @@
 * ota.spice  folded-cascode transconductor, tuned tail
 * ------------------------------------------------------------------------------
 
-.subckt ota inp inn outp outn vcm vctl vbp vbpc vbnc vbcm cms cmi vdd vss
+.subckt ota inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns cms cmi vdd vss
 
 * ------------------------------------------------------------------------------
 * Input doublet
@@ -12,26 +12,29 @@
 * The inp devices feed foldn, so outp rises with inp.
 
 * pair a, 1:8
-xina1    foldn   inp     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=1.9   l=0.5  nf=1  ad=0.551  as=0.551  pd=4.38   ps=4.38       $ unit device
-xina2    foldp   inn     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=15.2  l=0.5  nf=8  ad=2.204  as=2.755  pd=17.52  ps=21.9       $ 8 unit fingers
-xtaila1  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58       $ four bias replica units
-xtaila2  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xtaila3  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xtaila4  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xina1    foldn   inp     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=2.4   l=0.5  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38       $ unit device
+xina2    foldp   inn     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=19.2  l=0.5  nf=8  ad=2.784  as=3.48   pd=21.52  ps=26.9       $ 8 unit fingers
+xtaila1  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16       $ five bias replica units, long against flicker noise
+xtaila2  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xtaila3  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xtaila4  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xtaila5  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
 * pair b, 8:1
-xinb1    foldn   inp     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=15.2  l=0.5  nf=8  ad=2.204  as=2.755  pd=17.52  ps=21.9
-xinb2    foldp   inn     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=1.9   l=0.5  nf=1  ad=0.551  as=0.551  pd=4.38   ps=4.38
-xtailb1  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xtailb2  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xtailb3  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xtailb4  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xinb1    foldn   inp     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=19.2  l=0.5  nf=8  ad=2.784  as=3.48   pd=21.52  ps=26.9
+xinb2    foldp   inn     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=2.4   l=0.5  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38
+xtailb1  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xtailb2  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xtailb3  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xtailb4  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xtailb5  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
 * ------------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------------
 
-* top sources, seven bias replica units a side (1.75 x tail)
+* top sources, nine bias replica units a side (1.8 x tail), so the sinks keep
+* twice the peak signal current
 xtopp1   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
 xtopp2   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
 xtopp3   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
@@ -39,6 +42,8 @@ xtopp4   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0
 xtopp5   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
 xtopp6   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
 xtopp7   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopp8   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopp9   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
 xtopn1   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
 xtopn2   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
 xtopn3   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
@@ -46,25 +51,27 @@ xtopn4   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0
 xtopn5   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
 xtopn6   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
 xtopn7   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopn8   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopn9   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
 
-xpcasp   outp    vbpc    foldp   vdd     sky130_fd_pr__pfet_01v8_lvt w=24    l=0.35 nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74      $ short, keeps the folding pole high
-xpcasn   outn    vbpc    foldn   vdd     sky130_fd_pr__pfet_01v8_lvt w=24    l=0.35 nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
+xpcasp   outp    vbpc    foldp   vdd     sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74      $ short, keeps the folding pole high
+xpcasn   outn    vbpc    foldn   vdd     sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
 xncasp   outp    vbnc    sinkp   vss     sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 xncasn   outn    vbnc    sinkn   vss     sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
-* sinks, six cmfb diode units a side
-xsinkp1  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkp2  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkp3  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkp4  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkp5  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkp6  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkn1  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkn2  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkn3  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkn4  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkn5  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkn6  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* sinks
+xsinkp1  sinkp   vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58       $ fixed, one unit current each
+xsinkp2  sinkp   vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkp3  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58       $ cmfb diode units, half a unit current each
+xsinkp4  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsinkp5  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsinkp6  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsinkn1  sinkn   vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58       $ fixed, one unit current each
+xsinkn2  sinkn   vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsinkn3  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58       $ cmfb diode units, half a unit current each
+xsinkn4  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsinkn5  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsinkn6  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
@@ -86,6 +93,6 @@ xcmtail  cmsrc   vbcm    vss     vss     sky130_fd_pr__nfet_01v8     w=4     l=1
 xcml1    cmd1    cmd1    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xcml2    cmd2    cmd2    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xcmmir   cmfb    cmd1    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xcmdio   cmfb    cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xcmdio   cmfb    cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 .ends ota

@@ -4,13 +4,13 @@
 
 .subckt puktunedfilter vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl
 
-xbias   ibias vctl vbp vbpc vbnc vbcm vbea vdd vss bias
-xmaster refp refn mp mn vcm vctl vbp vbpc vbnc vbcm t0 t1 t2 t3 t4 vdd vss master
+xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vdd vss bias
+xmaster refp refn mp mn vcm vctl vbp vbpc vbnc vbcm vbns t0 t1 t2 t3 t4 vdd vss master
 
 * vctl rises while mn is above mp, that is while gm*k*R < 1
 xerramp mn mp vctl vbea vdd vss erramp
 
-xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vdd vss core
+xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss core
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -22,6 +22,7 @@ cwvbp   vbp     vss     150f
 cwvbpc  vbpc    vss     150f
 cwvbnc  vbnc    vss     150f
 cwvbcm  vbcm    vss     150f
+cwvbns  vbns    vss     150f
 cwvbea  vbea    vss     20f
 cwmp    mp      vss     20f
 cwmn    mn      vss     20f

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from puktunedfilter.__main__ import band_noise, harmonic_levels
-from puktunedfilter.filterbench import response_figures
+from puktunedfilter.filterbench import Conditions, response_figures
 from puktunedfilter.netlist import read_subcircuits, transistors
 from puktunedfilter.ngspice import SimulationError
 
@@ -125,3 +125,29 @@ def test_netlist_unknown_subcircuit_fails(tmp_path):
 def test_netlist_missing_file_fails(tmp_path):
     with pytest.raises(SimulationError, match="cannot read"):
         read_subcircuits([tmp_path / "absent.spice"])
+
+
+def _environment(tmp_path, **extra):
+    environ = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice",
+               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "-20"}
+    environ.update(extra)
+    return environ
+
+
+def test_conditions_read_the_divider_factor(tmp_path):
+    assert Conditions(_environment(tmp_path)).pdiff == 1.0
+    assert Conditions(_environment(tmp_path, SIGNOFF_PDIFF="1.15")).pdiff == 1.15
+
+
+def test_garbled_divider_factor_fails(tmp_path):
+    with pytest.raises(SimulationError, match="not a number"):
+        Conditions(_environment(tmp_path, SIGNOFF_PDIFF="1,15"))
+    with pytest.raises(SimulationError, match="outside"):
+        Conditions(_environment(tmp_path, SIGNOFF_PDIFF="15"))
+
+
+def test_conditions_outside_signoff_fail(tmp_path):
+    environ = _environment(tmp_path)
+    del environ["SIGNOFF_NETLIST"]
+    with pytest.raises(SimulationError, match="SIGNOFF_NETLIST"):
+        Conditions(environ)

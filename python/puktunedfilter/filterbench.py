@@ -25,6 +25,10 @@ TRIM_TEMP = 27.0
 TONE_HZ = 10e6
 RESET_CODE = 13
 
+# p-diffusion legs of the master's divider, moved apart from res_high_po by
+# the divider bench
+DIVIDER_LEGS = ("xdut.xmaster.rtop", "xdut.xmaster.rbot")
+
 # tester tone: 100 mV peak differential at the source
 PHASE_AMPLITUDE = 0.1
 PHASE_SETTLE_CYCLES = 4
@@ -56,6 +60,18 @@ class Conditions:
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
         self.corner = environ.get("SIGNOFF_CORNER", "")
+        self.pdiff = _factor(environ, "SIGNOFF_PDIFF")
+
+
+def _factor(environ, name):
+    text = environ.get(name, "1")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError("%s is not a number: %r" % (name, text)) from None
+    if not 0.5 <= value <= 2.0:
+        raise SimulationError("%s = %g is outside 0.5 to 2" % (name, value))
+    return value
 
 
 class FilterBench:
@@ -66,6 +82,8 @@ class FilterBench:
                                     root=ROOT, vdd=TRIM_VDD))
         self.session = Session(conditions.folder / "ngspice.log")
         self.session.load(deck)
+        if conditions.pdiff != 1.0:
+            self.scale_divider(conditions.pdiff)
         self.vdd = TRIM_VDD
         self.code = RESET_CODE
         self.apply(TRIM_VDD, TRIM_TEMP, RESET_CODE)
@@ -87,6 +105,13 @@ class FilterBench:
         for bit in range(BITS):
             level = self.vdd if (self.code >> bit) & 1 else 0.0
             self.session.alter("vt%d" % bit, level)
+
+    def scale_divider(self, factor):
+        """Move the p-diffusion legs alone, as a process spread the kit's corners lack."""
+        for leg in DIVIDER_LEGS:
+            self.session.command("let leg_ohm = @r.%s[resistance]" % leg)
+            nominal = self.session.value("leg_ohm").real
+            self.session.command("alter @r.%s[resistance] = %.9g" % (leg, nominal * factor))
 
     def tone(self, amplitude, frequency):
         for source, sign in (("vsigp", 1), ("vsign", -1)):
