@@ -41,9 +41,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
+	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
 # Design-review runs, recorded in doc/design_review.rst

@@ -12,19 +12,29 @@ ota_drive  master transconductance at its drive against slave small-signal gm
 vsupply vdd 0 dc {vdd}
 
 * ------------------------------------------------------------------------------
-* Bias with vctl from the bench
+* Bias, with vctl from the bench
 * ------------------------------------------------------------------------------
 
-vctlset vctl    vss     dc 0.8
+vctlset vctl    vss     dc 0.7
 xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vdd vss bias
 
 * ------------------------------------------------------------------------------
-* Master with its divider and trimmed resistors
+* Master with free outputs, for the operating point
 * ------------------------------------------------------------------------------
 
-* Outputs are held at the common mode, where the loop leaves them. The holding
-* sources also carry the rtrim currents, which are read again with vctl at 0
-* and subtracted.
+* Own references, so that the second master does not load the first
+vrefpb  refpbsrc 0      dc {vcm_level + vref/2}
+rrefpb  refpbsrc refpb  50
+vrefnb  refnbsrc 0      dc {vcm_level - vref/2}
+rrefnb  refnbsrc refnb  50
+xbalance refpb refnb bp bn vcm vctl vbp vbpc vbnc vbcm vbns t0 t1 t2 t3 t4 vdd vss master
+
+* ------------------------------------------------------------------------------
+* Master with held outputs, for its output current
+* ------------------------------------------------------------------------------
+
+* The holding sources also carry the rtrim currents. These are read again
+* with vctl at 0, where the transconductor is off, and subtracted.
 xmaster refp refn mp mn vcm vctl vbp vbpc vbnc vbcm vbns t0 t1 t2 t3 t4 vdd vss master
 vholdp  mp      vcmsrc  dc 0
 vholdn  mn      vcmsrc  dc 0
@@ -39,40 +49,35 @@ vslaven outn    vcmsrc  dc 0
 
 .control
 option num_threads=1
-save i(vslavep) i(vslaven) i(vholdp) i(vholdn) v(inp) v(inn)
+save v(bp) v(bn) i(vslavep) i(vslaven) i(vholdp) i(vholdn) v(inp) v(inn)
 + v(xmaster.dp) v(xmaster.dn) v(refp) v(refn)
 
 * ------------------------------------------------------------------------------
-* vctl for the target gm, by bisection
+* Operating vctl
 * ------------------------------------------------------------------------------
 
-* The bracket is checked first, so a search that cannot reach the target
-* prints no figures.
-* half-circuit gm that the loop holds in the slaves
-set target = 267e-6
-set low = 0.55
+* The loop holds bp = bn at the reset code, so vctl is found by bisection on
+* bp - bn, which rises with vctl. The bracket is checked first.
+set low = 0.4
 set high = 1.1
 set bracketed = 1
 alter vctlset dc = $low
-ac lin 1 1k 1k
-let gm = real(i(vslavep) - i(vslaven))/real(v(inp) - v(inn))
-if gm ge $target
+op
+if v(bp) - v(bn) ge 0
   set bracketed = 0
 end
 alter vctlset dc = $high
-ac lin 1 1k 1k
-let gm = real(i(vslavep) - i(vslaven))/real(v(inp) - v(inn))
-if gm le $target
+op
+if v(bp) - v(bn) le 0
   set bracketed = 0
 end
 
-repeat 18
+repeat 20
   let middle = ($low + $high)/2
   set level = $&middle
   alter vctlset dc = $level
-  ac lin 1 1k 1k
-  let gm = real(i(vslavep) - i(vslaven))/real(v(inp) - v(inn))
-  if gm gt $target
+  op
+  if v(bp) - v(bn) gt 0
     set high = $level
   else
     set low = $level
@@ -82,13 +87,14 @@ end
 let middle = ($low + $high)/2
 set vctl_op = $&middle
 alter vctlset dc = $vctl_op
+
+* ------------------------------------------------------------------------------
+* Slave gm and master current
+* ------------------------------------------------------------------------------
+
 ac lin 1 1k 1k
 let gm = real(i(vslavep) - i(vslaven))/real(v(inp) - v(inn))
 set gm_small = $&gm
-
-* ------------------------------------------------------------------------------
-* Master at its drive
-* ------------------------------------------------------------------------------
 
 op
 let drive = v(xmaster.dp) - v(xmaster.dn)
@@ -108,7 +114,7 @@ let gm_drive = ($held - resistors)/$drive
 * ------------------------------------------------------------------------------
 
 if $bracketed eq 0
-  echo "error: slave gm does not cross the target for vctl from 0.55 V to 1.1 V"
+  echo "error: the master does not balance for vctl from 0.4 V to 1.1 V"
 else
   let gm_small_us = $gm_small*1e6
   let gm_drive_us = gm_drive*1e6

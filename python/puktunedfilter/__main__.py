@@ -22,6 +22,7 @@ HD3_OUTPUT_PEAK = 0.15
 HD3_SETTLE_CYCLES = 3
 HD3_RECORD_CYCLES = 4
 HD3_POINTS = 512
+HD3_PASSES = 3
 
 NOISE_START_HZ = 1e4
 NOISE_STOP_HZ = 20e6
@@ -55,9 +56,10 @@ def harmonic_levels(time, output, frequency, cycles, harmonics=(1, 3)):
 
 def run_hd3():
     bench, result = _trimmed_bench()
-    amplitude = 2 * HD3_OUTPUT_PEAK
-    # two passes: the second scales the source for 300 mVpp at the output
-    for _ in range(2):
+    # the passband gain is near 1, and later passes scale the source for
+    # 300 mVpp at the output
+    amplitude = HD3_OUTPUT_PEAK
+    for _ in range(HD3_PASSES):
         bench.tone(amplitude, HD3_TONE_HZ)
         time, _, output = bench.transient(HD3_TONE_HZ, HD3_SETTLE_CYCLES, HD3_RECORD_CYCLES,
                                           HD3_POINTS)
@@ -121,7 +123,7 @@ def run_headroom():
         for side in (-1, 0, 1):
             session.alter("vsigp", side * HEADROOM_OUTPUT)
             session.alter("vsign", -side * HEADROOM_OUTPUT)
-            session.run("op")
+            bench.check_operating_point(vcm)
             for path, _ in devices:
                 values = {}
                 for name in ("vds", "vdsat", "id"):

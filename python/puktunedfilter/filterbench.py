@@ -21,9 +21,17 @@ from .trim import BITS, search
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 TRIM_VDD = 1.8
+VCM = 1.0
 TRIM_TEMP = 27.0
 TONE_HZ = 10e6
 RESET_CODE = 13
+
+# The DC equations have a second solution, with vctl far above its tuned value
+# and every common mode high. A transient started from that whole state returns
+# to the tuned state, so it is not stable, but the operating-point solver lands
+# on it at some corners. The deck's nodesets steer the solver, and every
+# operating point is checked against the master's output common mode.
+MASTER_CM_TOLERANCE = 0.15
 
 # p-diffusion legs of the master's divider, moved apart from res_high_po by
 # the divider bench
@@ -33,6 +41,7 @@ DIVIDER_LEGS = ("xdut.xmaster.rtop", "xdut.xmaster.rbot")
 PHASE_AMPLITUDE = 0.1
 PHASE_SETTLE_CYCLES = 4
 PHASE_FIT_CYCLES = 8
+PHASE_POINTS_PER_CYCLE = 100
 
 DECK = """* puktunedfilter whole-filter bench
 .include {header}
@@ -41,6 +50,8 @@ DECK = """* puktunedfilter whole-filter bench
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 vsupply vdd 0 dc {vdd}
 xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl puktunedfilter
+.nodeset v(vctl)=0.74 v(xdut.vbns)=0.93 v(xdut.mp)={vcm} v(xdut.mn)={vcm}
++ v(outp)={vcm} v(outn)={vcm} v(xdut.xcore.n1p)={vcm} v(xdut.xcore.n1n)={vcm}
 .end
 """
 
@@ -79,7 +90,7 @@ class FilterBench:
         self.conditions = conditions
         deck = conditions.folder / "filter.sp"
         deck.write_text(DECK.format(header=conditions.header, netlist=conditions.netlist,
-                                    root=ROOT, vdd=TRIM_VDD))
+                                    root=ROOT, vdd=TRIM_VDD, vcm=VCM))
         self.session = Session(conditions.folder / "ngspice.log")
         self.session.load(deck)
         if conditions.pdiff != 1.0:
@@ -105,6 +116,19 @@ class FilterBench:
         for bit in range(BITS):
             level = self.vdd if (self.code >> bit) & 1 else 0.0
             self.session.alter("vt%d" % bit, level)
+        self.check_operating_point(VCM)
+
+    def check_operating_point(self, vcm):
+        """Fail on the solver's untuned solution rather than measure it."""
+        self.session.run("op")
+        self.session.command("let master_cm = (v(xdut.mp) + v(xdut.mn))/2")
+        master_cm = self.session.value("master_cm").real
+        self.session.command("let control = v(vctl)")
+        control = self.session.value("control").real
+        if not abs(master_cm - vcm) <= MASTER_CM_TOLERANCE:
+            raise SimulationError("operating point off the tuned state: master common mode %.3f V "
+                                  "against %.3f V, vctl %.3f V" % (master_cm, vcm, control))
+        return control
 
     def scale_divider(self, factor):
         """Move the p-diffusion legs alone, as a process spread the kit's corners lack."""
@@ -137,7 +161,7 @@ class FilterBench:
         """The tester's measurement: output phase against the source tone."""
         self.tone(PHASE_AMPLITUDE, frequency)
         time, source, output = self.transient(frequency, PHASE_SETTLE_CYCLES,
-                                              PHASE_FIT_CYCLES, 200)
+                                              PHASE_FIT_CYCLES, PHASE_POINTS_PER_CYCLE)
         lead, _ = tone_phase(time, source, output, frequency, cycles=PHASE_FIT_CYCLES)
         return lead
 
