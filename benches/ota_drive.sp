@@ -22,7 +22,8 @@ xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vdd vss bias
 * Master with free outputs, for the operating point
 * ------------------------------------------------------------------------------
 
-* Own references, so that the second master does not load the first
+* This master has references of its own, so that the rtrim currents of the
+* held master below do not shift its divider.
 vrefpb  refpbsrc 0      dc {vcm_level + vref/2}
 rrefpb  refpbsrc refpb  50
 vrefnb  refnbsrc 0      dc {vcm_level - vref/2}

@@ -49,8 +49,8 @@ Rows are the sign-off rows of signoff/puktunedfilter.toml and its limits.
        side, which gives Q = 0.684 and a -3 dB frequency 3% to 4% low after
        the trim centres the -90 deg point.
      - Blocks the cutoff row
-     - 1 Mohm of res_high_po per side, C2 near 6 pF, and C1/C2 set with the
-       measured loading (13 and 24 units of 0.2 pF). Q is 0.711 at tt.
+     - 1 Mohm of res_high_po per side, C2 near 7 pF, and C1/C2 set with the
+       measured loading in 0.2 pF units. Q is 0.71 at tt.
      - Trim bench figures f3db_mhz, f90_mhz and q at every corner, and the
        cmfb bench on node 1 and node 2.
    * - DR4
@@ -124,8 +124,13 @@ one corner first, and is kept as a row of the project's own where it held.
        vctl to vdd, where the master's effective gm might stop rising and
        the loop could latch.
      - Blocks the tuning loop if it holds
-     - Checked, not held at tt: with vctl at vdd, mp - mn keeps the sign
-       that pulls vctl down.
+     - Not held. From vctl = vdd, and with the references arriving 5 us
+       after the supply, the loop settles at every corner run. The DC
+       equations do have a solution with vctl near 1.5 V and every common
+       mode high, but a transient from that whole state returns to the tuned
+       state, so it is not stable. The trim bench steers its operating points
+       away from it and fails on one that lands there. A vctl clamp is not
+       fitted.
      - Rows tuning_startup_from_vdd and tuning_startup_late_references
        (bench startup, vctl released from vdd, and references arriving 5 us
        after the supply) at every corner.
@@ -135,7 +140,8 @@ one corner first, and is kept as a row of the project's own where it held.
      - Hides a cmfb_pm miss
      - The cmfb bench joins the three sense taps and the three amplifier
        inputs of node 1 and breaks them together. A missing unity crossing
-       fails the run.
+       fails the run. The case held: one loop of node 1 broken alone reads
+       -6.2 dB at DC at ff_hot and never crosses unity.
      - Row cmfb_pm (bench cmfb: node 1 with all three loops broken, node 2,
        and the master's ota5 with its own loads).
 
@@ -154,7 +160,11 @@ run each, on the schematic.
      - Figures
    * - make review-drive
      - tt, -20, 27 and 85 C
-     - PENDING_DRIVE
+     - Master Gm at its 50 mV drive against a slave's small-signal gm:
+       +0.29% at -20 C, -0.12% at 27 C, -0.29% at 85 C (signoff sim
+       ota_drive --corner tt --at temp=-20,27,85), so 0.58 points of drift
+       over temperature.
    * - make review-erramp
      - ss_cold
-     - PENDING_ERRAMP
+     - Input common mode 0.8 V to 1.2 V: least gain 65.8 dB, largest
+       offset 0.39 mV (signoff sim erramp_cm --corner ss_cold).

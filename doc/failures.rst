@@ -47,7 +47,65 @@ table gives the cause found and the change that removed it.
      - Flicker noise of the tail and sink transistors (57% of the total).
        The doublet splits each tail's current 1:8, so 78% of the tail noise
        reaches the differential output.
-     - Open. Listed in signoff/pending.
+     - Tails and sinks of longer and wider units (tail unit w = 8 um,
+       l = 2 um), and the core scaled by 1.25 (C1 and C2, every current, and
+       the divider ratio k from 0.31 to 0.249). 228 uVrms at tt and 233 uVrms
+       at ss_hot.
+   * - A 1:4 doublet cut the noise to 190 uVrms but gave HD3 of -19 dBc to
+       -24 dBc in the filter
+     - The higher gm per current lowered every current, and the sinks then
+       carried less than the peak signal current, so the folded cascode
+       starved on each peak.
+     - Kept the 1:8 doublet. The tops carry 1.8 times a tail, so the sinks
+       keep about twice the peak signal current at every corner.
+   * - HD3 of -29.6 dBc at ff_cold after the tops were cut from seven to six
+       units to save noise
+     - The same starvation as above.
+     - Nine top units with five tail units, after the scaling.
+   * - Headroom 35 mV at ss_hot on the top sources
+     - The pfet cascodes carried 25% more current after the scaling, so
+       their Vsg rose and the fold nodes with it.
+     - Cascodes widened from 24 um to 32 um. 70 mV at ss_hot.
+   * - CMFB margin 43 deg on node 1 at ff_hot, and 32 mV of common-mode
+       error before that
+     - All sinks were CMFB units. Balancing the larger sink current through
+       a 1.3:1 mirror raised the loop gain and the crossover.
+     - Two fixed sink units a side, biased from a top-source copy (vbns),
+       beside four CMFB units. 64 deg at ff_hot, 67 deg at ff_cold.
+   * - With three fixed units a side the master's CM loop never crossed
+       unity at ss_cold, which the cmfb bench fails
+     - Too little of the sink current was left under CMFB control for the
+       master, whose outputs are loaded by the rtrim resistors.
+     - Two fixed and four CMFB units a side.
+   * - The trim bench read f3db = 27.8 MHz and a gain of -12.6 dB at ss,
+       1.98 V, on one mismatch sample
+     - The DC equations have a second solution with vctl near 1.5 V and every
+       common mode high. A transient started from that whole state returns to
+       the tuned state within 20 us, so the state is not stable, but the
+       operating-point solver landed on it.
+     - Nodesets on vctl, the fixed-sink bias and the signal nodes, and a
+       check of every operating point against the master's output common
+       mode. A point off the tuned state fails the run.
+   * - Production trim on mismatch samples, first cut: 8.90 MHz at ss_cold
+       (sample 2), gain +0.62 dB, and at ff_hot 6 of 18 searches ended at
+       code 0
+     - The slaves' gm differs by up to 7% because the doublet's gm at zero
+       input rests on the threshold of its 2.4 um x 0.5 um unit device. The
+       master's offset, mostly from the short top sources, reached several
+       percent of its 50 mV drive, and the nominal code at ff_hot was 1.
+     - Attempt 2: input units of 4.8 um x 1 um and top sources of 18 um x
+       1 um (four times the area), C1 trimmed to 14 units for Q. The gain row
+       is met (+0.31 dB), and 9.26 MHz at ss_cold is the worst cutoff, but
+       ff_hot still ended at code 0 in 6 of 18 searches.
+   * - Trim range used up at ff_hot on mismatch samples (attempt 2 above)
+     - Code 0 gave only 1.37 times the reset-code resistance, and ff_hot
+       needs 1.35 before offsets.
+     - Attempt 3: G0 = 28.9 dG in place of 34.9 dG (a 29-unit dummy switch),
+       segments of 30.3 um, so code 0 gives 1.46 and code 31 gives 0.70 of
+       the reset-code resistance. Every search now ends inside the range in
+       at most six measurements, but the cutoff row on mismatch samples is
+       still missed (9.02 MHz at ff_hot, sample 2, with Q = 0.666). It is
+       listed in signoff/pending with that figure.
    * - The trim search fails at ff_hot with the p-diffusion legs 15% high
      - The divider ratio k depends on two resistor materials. Moved apart,
        k falls about 9% and code 0 cannot lower the cutoff enough.
@@ -76,6 +134,15 @@ table gives the cause found and the change that removed it.
    * - Vectors of an earlier plot could not be read by name
      - ngspice looks up vectors in the current plot only.
      - Loop-gain decks name the plot, {$plot}.vector.
+   * - The first cmfb deck printed an empty pm_deg and one name for every
+       loop's measurements
+     - Vectors made with let after op are lost when ac makes new plots, and
+       a failed meas keeps its old value.
+     - Counters are control variables (set), and each loop's measurements
+       have their own names.
+   * - A > in a control let wrote a file
+     - The control language takes > as output redirection.
+     - gt in place of >.
    * - Two runs of one bench at once overwrote each other
      - Each bench has one run folder.
-     - One run of a bench at a time.
+     - One run of a bench at a time, or a separate --out folder.

@@ -37,7 +37,7 @@ cwoutn  outn    vss     30f
 * core_capacitors  C1 and C2 arrays of 0.2 pF MIM units
 * ------------------------------------------------------------------------------
 
-* C1 16 units a side, C2 30 units a side. Q = sqrt(C1/C2) counts the ADC's
+* C1 14 units a side, C2 30 units a side. Q = sqrt(C1/C2) counts the ADC's
 * 1 pF in C2, which does not follow the MIM corner, and the transconductors'
 * own loading.
 
@@ -58,8 +58,6 @@ xc1p10 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1p11 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1p12 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1p13 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p14 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p15 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n00 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n01 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n02 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -74,8 +72,6 @@ xc1n10 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n11 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n12 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n13 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n14 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n15 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * C2
 xc2p00 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -140,3 +136,4 @@ xc2n28 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n29 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends core_capacitors
+

@@ -12,8 +12,8 @@
 * The inp devices feed foldn, so outp rises with inp.
 
 * pair a, 1:8
-xina1    foldn   inp     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=2.4   l=0.5  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38       $ unit device
-xina2    foldp   inn     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=19.2  l=0.5  nf=8  ad=2.784  as=3.48   pd=21.52  ps=26.9       $ 8 unit fingers
+xina1    foldn   inp     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=4.8   l=1    nf=1  ad=1.392  as=1.392  pd=10.18  ps=10.18      $ unit device
+xina2    foldp   inn     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=41.12  ps=51.5       $ 8 unit fingers
 xtaila1  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16       $ five bias replica units, long against flicker noise
 xtaila2  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 xtaila3  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
@@ -21,8 +21,8 @@ xtaila4  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2
 xtaila5  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
 * pair b, 8:1
-xinb1    foldn   inp     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=19.2  l=0.5  nf=8  ad=2.784  as=3.48   pd=21.52  ps=26.9
-xinb2    foldp   inn     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=2.4   l=0.5  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38
+xinb1    foldn   inp     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=41.12  ps=51.5
+xinb2    foldp   inn     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=4.8   l=1    nf=1  ad=1.392  as=1.392  pd=10.18  ps=10.18
 xtailb1  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 xtailb2  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 xtailb3  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
@@ -35,24 +35,24 @@ xtailb5  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2
 
 * top sources, nine bias replica units a side (1.8 x tail), so the sinks keep
 * twice the peak signal current
-xtopp1   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopp2   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopp3   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopp4   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopp5   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopp6   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopp7   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopp8   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopp9   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopn1   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopn2   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopn3   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopn4   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopn5   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopn6   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopn7   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopn8   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
-xtopn9   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=9     l=0.5  nf=2  ad=1.305  as=2.61   pd=9.58   ps=19.16
+xtopp1   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopp2   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopp3   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopp4   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopp5   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopp6   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopp7   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopp8   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopp9   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopn1   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopn2   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopn3   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopn4   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopn5   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopn6   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopn7   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopn8   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopn9   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
 
 xpcasp   outp    vbpc    foldp   vdd     sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74      $ short, keeps the folding pole high
 xpcasn   outn    vbpc    foldn   vdd     sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * rtrim.spice  binary-weighted reference resistor trim
 * ------------------------------------------------------------------------------
-* Branch n x dG is 16/n segments of 35 um in series, so every branch has the
+* Branch n x dG is 16/n segments of 30.3 um in series, so every branch has the
 * same head share and temperature coefficient. The switches sit at the a end,
 * which the reference drives, to keep their channel charge off the master
 * outputs. Each pfet well is tied to a: near vcm at ss and 1.62 V only the pfet
@@ -56,71 +56,71 @@ xswp3    tap3     pgate3   a        a        sky130_fd_pr__pfet_01v8_lvt  w=26.4
 xswn4    tap4     ngate4   a        vss      sky130_fd_pr__nfet_01v8      w=38.4   l=0.15  nf=16  ad=5.568   as=6.264   pd=43.04   ps=48.42                            $ 16 units
 xswp4    tap4     pgate4   a        a        sky130_fd_pr__pfet_01v8_lvt  w=52.8   l=0.35  nf=16  ad=7.656   as=8.613   pd=57.44   ps=64.62
 
-* always-on dummy, 35 units for G0 = 34.9 dG
-xswnf    tapf     vdd      a        vss      sky130_fd_pr__nfet_01v8      w=84     l=0.15  nf=35  ad=12.528  as=12.528  pd=96.84   ps=96.84
-xswpf    tapf     vss      a        a        sky130_fd_pr__pfet_01v8_lvt  w=115.5  l=0.35  nf=35  ad=17.226  as=17.226  pd=129.24  ps=129.24
+* always-on dummy, 29 units for G0 = 28.9 dG
+xswnf    tapf     vdd      a        vss      sky130_fd_pr__nfet_01v8      w=69.6   l=0.15  nf=29  ad=10.44   as=10.44   pd=80.7    ps=80.7
+xswpf    tapf     vss      a        a        sky130_fd_pr__pfet_01v8_lvt  w=95.7   l=0.35  nf=29  ad=14.355  as=14.355  pd=107.7   ps=107.7
 
 * ------------------------------------------------------------------------------
 * Fixed branch
 * ------------------------------------------------------------------------------
 
-xrf1     tapf      b         vss      sky130_fd_pr__res_high_po    w=0.35  l=32.0                     $ two in parallel give 16.46 kohm with the dummy
-xrf2     tapf      b         vss      sky130_fd_pr__res_high_po    w=0.35  l=32.0
+xrf1     tapf      b         vss      sky130_fd_pr__res_high_po    w=0.35  l=34.2                     $ two in parallel give G0 with the dummy
+xrf2     tapf      b         vss      sky130_fd_pr__res_high_po    w=0.35  l=34.2
 
 * ------------------------------------------------------------------------------
 * Bit 4, 1 segment
 * ------------------------------------------------------------------------------
 
-xr4_1    tap4      b         vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0                     $ 35.9 kohm with its switch
+xr4_1    tap4      b         vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3                     $ about 31.5 kohm with its switch
 
 * ------------------------------------------------------------------------------
 * Bit 3, 2 segments
 * ------------------------------------------------------------------------------
 
-xr3_1    tap3      chain3_1  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr3_2    chain3_1  b         vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
+xr3_1    tap3      chain3_1  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr3_2    chain3_1  b         vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
 
 * ------------------------------------------------------------------------------
 * Bit 2, 4 segments
 * ------------------------------------------------------------------------------
 
-xr2_1    tap2      chain2_1  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr2_2    chain2_1  chain2_2  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr2_3    chain2_2  chain2_3  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr2_4    chain2_3  b         vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
+xr2_1    tap2      chain2_1  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr2_2    chain2_1  chain2_2  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr2_3    chain2_2  chain2_3  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr2_4    chain2_3  b         vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
 
 * ------------------------------------------------------------------------------
 * Bit 1, 8 segments
 * ------------------------------------------------------------------------------
 
-xr1_1    tap1      chain1_1  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr1_2    chain1_1  chain1_2  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr1_3    chain1_2  chain1_3  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr1_4    chain1_3  chain1_4  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr1_5    chain1_4  chain1_5  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr1_6    chain1_5  chain1_6  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr1_7    chain1_6  chain1_7  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr1_8    chain1_7  b         vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
+xr1_1    tap1      chain1_1  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr1_2    chain1_1  chain1_2  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr1_3    chain1_2  chain1_3  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr1_4    chain1_3  chain1_4  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr1_5    chain1_4  chain1_5  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr1_6    chain1_5  chain1_6  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr1_7    chain1_6  chain1_7  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr1_8    chain1_7  b         vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
 
 * ------------------------------------------------------------------------------
 * Bit 0, 16 segments
 * ------------------------------------------------------------------------------
 
-xr0_1    tap0      chain0_1  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_2    chain0_1  chain0_2  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_3    chain0_2  chain0_3  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_4    chain0_3  chain0_4  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_5    chain0_4  chain0_5  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_6    chain0_5  chain0_6  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_7    chain0_6  chain0_7  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_8    chain0_7  chain0_8  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_9    chain0_8  chain0_9  vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_10   chain0_9  chain0_10 vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_11   chain0_10 chain0_11 vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_12   chain0_11 chain0_12 vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_13   chain0_12 chain0_13 vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_14   chain0_13 chain0_14 vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_15   chain0_14 chain0_15 vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
-xr0_16   chain0_15 b         vss      sky130_fd_pr__res_high_po    w=0.35  l=35.0
+xr0_1    tap0      chain0_1  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_2    chain0_1  chain0_2  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_3    chain0_2  chain0_3  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_4    chain0_3  chain0_4  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_5    chain0_4  chain0_5  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_6    chain0_5  chain0_6  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_7    chain0_6  chain0_7  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_8    chain0_7  chain0_8  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_9    chain0_8  chain0_9  vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_10   chain0_9  chain0_10 vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_11   chain0_10 chain0_11 vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_12   chain0_11 chain0_12 vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_13   chain0_12 chain0_13 vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_14   chain0_13 chain0_14 vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_15   chain0_14 chain0_15 vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
+xr0_16   chain0_15 b         vss      sky130_fd_pr__res_high_po    w=0.35  l=30.3
 
 .ends rtrim
