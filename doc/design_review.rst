@@ -30,8 +30,8 @@ Rows are the sign-off rows of signoff/puktunedfilter.toml and its limits.
        1/R and the slaves' small-signal gm runs 12% to 15% high, moving with
        mobility over temperature.
      - Blocks the cutoff row
-     - A divider gives the master k Vref (about 62 mV), and R is scaled to
-       1/(k gm).
+     - A divider gives the master k Vref (k = 0.268, about 54 mV), and R is
+       scaled to 1/(k gm).
      - Row cutoff_after_trim at -20, 27 and 85 C. The run ``make
        review-drive`` (bench ota_drive at three temperatures) compares the
        master's Gm at its drive with a slave's small-signal gm. Its figures
@@ -67,8 +67,8 @@ Rows are the sign-off rows of signoff/puktunedfilter.toml and its limits.
      - Blocks at vcm = 0.95 V
      - Overdrives of 0.15 V at tt, input pairs in an isolated p-well with the
        bulk at the common source, and 50 mV of Vds - Vdsat on every device.
-     - Row headroom_margin (bench headroom) at every corner, vcm 0.95 V and
-       1.05 V, output at rest and at +-75 mV.
+     - Row headroom_margin (bench headroom) at every corner, after trim,
+       vcm 0.95 V and 1.05 V, output at rest and at +-75 mV.
    * - DR6
      - The first trim reached only 0.732 of the mid-code R at code 31 and
        the search reported success while pinned at code 31.
@@ -116,8 +116,8 @@ one corner first, and is kept as a row of the project's own where it held.
      - Blocks the cutoff row at the res-low end
      - Open. A sixth trim bit or a coarse k option is needed.
      - Row divider_spread_cutoff (bench divider, p-diffusion legs at 0.85
-       and 1.15 of their corner value, ss_cold and ff_hot). At ff_hot with
-       the legs at 1.15 the search ends at code 0 with the phase at -88.7
+       and 1.15 of their corner value, ss_cold and ff_hot). At ss_cold with
+       the legs at 0.85 the search ends at code 31 with the phase at -93.1
        deg, so the row is listed in signoff/pending.
    * - R2
      - With the references late, the error amplifier's offset may drive
@@ -160,9 +160,9 @@ run each, on the schematic.
      - Figures
    * - make review-drive
      - tt, -20, 27 and 85 C
-     - Master Gm at its 50 mV drive against a slave's small-signal gm:
-       +0.29% at -20 C, -0.12% at 27 C, -0.29% at 85 C (signoff sim
-       ota_drive --corner tt --at temp=-20,27,85), so 0.58 points of drift
+     - Master Gm at its 53 mV drive against a slave's small-signal gm:
+       +0.57% at -20 C, +0.03% at 27 C, -0.21% at 85 C (signoff sim
+       ota_drive --corner tt --at temp=-20,27,85), so 0.78 points of drift
        over temperature.
    * - make review-erramp
      - ss_cold

@@ -77,6 +77,16 @@ table gives the cause found and the change that removed it.
      - Too little of the sink current was left under CMFB control for the
        master, whose outputs are loaded by the rtrim resistors.
      - Two fixed and four CMFB units a side.
+   * - Headroom of -16 mV at ss_hot on the pfet that feeds the vbnc diode,
+       once the headroom bench judged the trimmed code (code 23) and not the
+       reset code
+     - At the trimmed code every overdrive is larger, and vbnc rose to within
+       a top source's Vdsat of vdd. The p-cascodes had 43 mV at the same
+       point.
+     - vbnc is fed from a wide pfet_01v8_lvt mirror of a tail unit, its diode
+       is 0.7 um x 2.5 um, the sinks are 1.5 times wider, the p-cascodes are
+       48 um wide and the vbpc diode 5.5 um. The least margin is 66 mV at
+       ss_hot and 76 mV at ss_cold, after trim.
    * - The trim bench read f3db = 27.8 MHz and a gain of -12.6 dB at ss,
        1.98 V, on one mismatch sample
      - The DC equations have a second solution with vctl near 1.5 V and every
@@ -102,13 +112,20 @@ table gives the cause found and the change that removed it.
        needs 1.35 before offsets.
      - Attempt 3: G0 = 28.9 dG in place of 34.9 dG (a 29-unit dummy switch),
        segments of 30.3 um, so code 0 gives 1.46 and code 31 gives 0.70 of
-       the reset-code resistance. Every search now ends inside the range in
-       at most six measurements, but the cutoff row on mismatch samples is
-       still missed (9.02 MHz at ff_hot, sample 2, with Q = 0.666). It is
-       listed in signoff/pending with that figure.
-   * - The trim search fails at ff_hot with the p-diffusion legs 15% high
+       the reset-code resistance. Every search then ended inside the range at
+       ss_cold, but at ff_hot one sample still ended at code 0 (-89.5 deg),
+       because the nominal codes ran from 3 at ff_hot to 23 at ss_cold.
+   * - Trim centre off the middle of the range (attempt 3 above)
+     - k = 0.249 put the reset-code cutoff 7% high, so ff_hot sat near code 0.
+     - Attempt 4: k = 0.268 (middle leg 42.7 um). The mismatch rows are met
+       at ss_cold (9.79 MHz to 10.13 MHz) and ff_hot (9.61 MHz to 10.09 MHz)
+       in at most five measurements (signoff sim trim at each corner).
+   * - The trim search fails with the p-diffusion legs moved 15% apart from
+       res_high_po (at ff_hot with the legs high before the trim centre
+       moved, at ss_cold with the legs low after)
      - The divider ratio k depends on two resistor materials. Moved apart,
-       k falls about 9% and code 0 cannot lower the cutoff enough.
+       k moves about 10% and the trim range cannot absorb it at the ends of
+       the kit's spread.
      - Open. Listed in signoff/pending.
 
 2. Benches and tools
@@ -143,6 +160,12 @@ table gives the cause found and the change that removed it.
    * - A > in a control let wrote a file
      - The control language takes > as output redirection.
      - gt in place of >.
+   * - Single-OTA sweeps in plain ngspice showed HD3 of -41 dBc at the cold
+       corners, which the filter benches never showed
+     - Plain decks ran without the kit's ngbehavior=hsa, which sets how
+       multi-finger devices are modelled, while signoff and the project's
+       Python session set it.
+     - Block decks run with signoff's own start-up settings.
    * - Two runs of one bench at once overwrote each other
      - Each bench has one run folder.
      - One run of a bench at a time, or a separate --out folder.

@@ -27,10 +27,12 @@ xpdio    pdx     vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1
 * ------------------------------------------------------------------------------
 
 xpctail  vbpc    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
-xpcdio   vbpc    vbpc    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=4.5   l=1    nf=1  ad=1.305  as=1.305  pd=9.58   ps=9.58       $ weak diode, sets top Vds
+xpcdio   vbpc    vbpc    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=5.5   l=1    nf=1  ad=1.595  as=1.595  pd=11.58  ps=11.58      $ weak diode, sets top Vds
 
-xncsrc   vbnc    vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
-xncdio   vbnc    vbnc    vss     vss     sky130_fd_pr__nfet_01v8     w=0.6   l=2.5  nf=1  ad=0.174  as=0.174  pd=1.78   ps=1.78       $ weak diode, sets sink Vds
+xnctail  ncg     vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16      $ one tail unit
+xncpd    ncg     ncg     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=20    l=1    nf=2  ad=2.9    as=5.8    pd=21.16  ps=42.32
+xncsrc   vbnc    ncg     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=20    l=1    nf=2  ad=2.9    as=5.8    pd=21.16  ps=42.32      $ wide lvt, so vbnc can sit near vdd - 0.2 V at ss
+xncdio   vbnc    vbnc    vss     vss     sky130_fd_pr__nfet_01v8     w=0.7   l=2.5  nf=1  ad=0.203  as=0.203  pd=1.98   ps=1.98       $ weak diode, sets sink Vds
 
 * ------------------------------------------------------------------------------
 * Fixed sink gates
@@ -38,7 +40,7 @@ xncdio   vbnc    vbnc    vss     vss     sky130_fd_pr__nfet_01v8     w=0.6   l=2
 
 xnssrc   nsx     vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74      $ one top-source unit
 xnscas   vbns    vbpc    nsx     vdd     sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35 nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
-xnsdio   vbns    vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58       $ one fixed sink unit
+xnsdio   vbns    vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=3     l=2    nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58       $ one fixed sink unit
 
 * ------------------------------------------------------------------------------
 * Common-mode amplifier tail

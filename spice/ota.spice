@@ -12,7 +12,7 @@
 * The inp devices feed foldn, so outp rises with inp.
 
 * pair a, 1:8
-xina1    foldn   inp     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=4.8   l=1    nf=1  ad=1.392  as=1.392  pd=10.18  ps=10.18      $ unit device
+xina1    foldn   inp     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=4.8   l=1    nf=1  ad=1.392  as=1.392  pd=10.18  ps=10.18      $ unit device, 1 um long for gm matching
 xina2    foldp   inn     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=41.12  ps=51.5       $ 8 unit fingers
 xtaila1  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16       $ five bias replica units, long against flicker noise
 xtaila2  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
@@ -35,7 +35,7 @@ xtailb5  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2
 
 * top sources, nine bias replica units a side (1.8 x tail), so the sinks keep
 * twice the peak signal current
-xtopp1   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
+xtopp1   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74      $ 1 um long, for the master's offset
 xtopp2   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
 xtopp3   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
 xtopp4   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
@@ -54,24 +54,24 @@ xtopn7   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1
 xtopn8   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
 xtopn9   foldn   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
 
-xpcasp   outp    vbpc    foldp   vdd     sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74      $ short, keeps the folding pole high
-xpcasn   outn    vbpc    foldn   vdd     sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
+xpcasp   outp    vbpc    foldp   vdd     sky130_fd_pr__pfet_01v8_lvt w=48    l=0.35 nf=6  ad=6.96   as=9.28   pd=49.74  ps=66.32      $ short, keeps the folding pole high
+xpcasn   outn    vbpc    foldn   vdd     sky130_fd_pr__pfet_01v8_lvt w=48    l=0.35 nf=6  ad=6.96   as=9.28   pd=49.74  ps=66.32
 xncasp   outp    vbnc    sinkp   vss     sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 xncasn   outn    vbnc    sinkn   vss     sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
 * sinks
-xsinkp1  sinkp   vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58       $ fixed, one unit current each
-xsinkp2  sinkp   vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkp3  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58       $ cmfb diode units, half a unit current each
-xsinkp4  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xsinkp5  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xsinkp6  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xsinkn1  sinkn   vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58       $ fixed, one unit current each
-xsinkn2  sinkn   vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xsinkn3  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58       $ cmfb diode units, half a unit current each
-xsinkn4  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xsinkn5  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xsinkn6  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsinkp1  sinkp   vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=3     l=2    nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58       $ fixed, one unit current each
+xsinkp2  sinkp   vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=3     l=2    nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xsinkp3  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1.5   l=2    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58       $ cmfb diode units, half a unit current each
+xsinkp4  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1.5   l=2    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xsinkp5  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1.5   l=2    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xsinkp6  sinkp   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1.5   l=2    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xsinkn1  sinkn   vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=3     l=2    nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58       $ fixed, one unit current each
+xsinkn2  sinkn   vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=3     l=2    nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xsinkn3  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1.5   l=2    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58       $ cmfb diode units, half a unit current each
+xsinkn4  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1.5   l=2    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xsinkn5  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1.5   l=2    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xsinkn6  sinkn   cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1.5   l=2    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
@@ -93,6 +93,6 @@ xcmtail  cmsrc   vbcm    vss     vss     sky130_fd_pr__nfet_01v8     w=4     l=1
 xcml1    cmd1    cmd1    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xcml2    cmd2    cmd2    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xcmmir   cmfb    cmd1    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xcmdio   cmfb    cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xcmdio   cmfb    cmfb    vss     vss     sky130_fd_pr__nfet_01v8     w=1.5   l=2    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
 
 .ends ota

@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from puktunedfilter.__main__ import band_noise, harmonic_levels
+from puktunedfilter.__main__ import band_noise, harmonic_levels, rank_margins
 from puktunedfilter.filterbench import Conditions, response_figures
 from puktunedfilter.netlist import read_subcircuits, transistors
 from puktunedfilter.ngspice import SimulationError
@@ -151,3 +151,24 @@ def test_conditions_outside_signoff_fail(tmp_path):
     del environ["SIGNOFF_NETLIST"]
     with pytest.raises(SimulationError, match="SIGNOFF_NETLIST"):
         Conditions(environ)
+
+
+def test_least_margin_found_in_either_order():
+    readings = [("m1", 0.30, 0.10, 1e-5, "a"), ("m2", -0.25, -0.15, -1e-5, "a"),
+                ("m1", 0.12, 0.10, 1e-5, "b"), ("m2", -0.40, -0.15, -1e-5, "b")]
+    for ordered in (readings, readings[::-1]):
+        ranked = rank_margins(ordered)
+        assert [path for path, _, _ in ranked] == ["m1", "m2"]
+        assert ranked[0][1] == pytest.approx(0.02)
+        assert ranked[0][2] == "b"
+        assert ranked[1][1] == pytest.approx(0.10)
+
+
+def test_device_that_is_off_is_not_judged():
+    readings = [("m1", 0.01, 0.10, 1e-12, "a"), ("m2", 0.30, 0.10, 1e-5, "a")]
+    assert [path for path, _, _ in rank_margins(readings)] == ["m2"]
+
+
+def test_no_conducting_device_fails():
+    with pytest.raises(SimulationError, match="no transistor"):
+        rank_margins([("m1", 0.3, 0.1, 0.0, "a")])

@@ -106,16 +106,15 @@ HEADROOM_SKIP = ("rtrim",)
 
 
 def run_headroom():
-    conditions = Conditions()
-    bench = FilterBench(conditions)
-    bench.apply(conditions.vdd, conditions.temp)
+    # headroom is judged at the trimmed code, where the loop sets every overdrive
+    bench, result = _trimmed_bench()
+    conditions = bench.conditions
     session = bench.session
     subcircuits = read_subcircuits([conditions.netlist] + [
         ROOT / "spice" / name for name in ("core.spice", "master.spice", "puktunedfilter.spice")])
     devices = transistors(subcircuits, "puktunedfilter", "xdut", skip=HEADROOM_SKIP)
 
-    worst = (float("inf"), "")
-    judged = set()
+    readings = []
     for vcm in HEADROOM_VCM:
         session.alter("vcmref", vcm)
         session.alter("vrefp", vcm + 0.1)
@@ -124,21 +123,32 @@ def run_headroom():
             session.alter("vsigp", side * HEADROOM_OUTPUT)
             session.alter("vsign", -side * HEADROOM_OUTPUT)
             bench.check_operating_point(vcm)
+            where = "vcm %.2f V, output %+d" % (vcm, side)
             for path, _ in devices:
                 values = {}
                 for name in ("vds", "vdsat", "id"):
                     session.command("let probe = @m.%s[%s]" % (path, name))
                     values[name] = session.value("probe").real
-                if abs(values["id"]) < OFF_CURRENT:
-                    continue
-                judged.add(path)
-                margin = abs(values["vds"]) - abs(values["vdsat"])
-                if margin < worst[0]:
-                    worst = (margin, "%s at vcm %.2f V, output %+d" % (path, vcm, side))
-    if not judged:
+                readings.append((path, values["vds"], values["vdsat"], values["id"], where))
+    ranked = rank_margins(readings)
+    for path, margin, where in ranked[:5]:
+        sys.stderr.write("headroom: %6.1f mV  %s at %s\n" % (margin * 1e3, path, where))
+    return {"margin_mv": ranked[0][1] * 1e3, "devices": len(ranked), "code": result.code}
+
+
+def rank_margins(readings):
+    """Each conducting device's least Vds - Vdsat over all readings, least first."""
+    least = {}
+    for path, vds, vdsat, current, where in readings:
+        if abs(current) < OFF_CURRENT:
+            continue
+        margin = abs(vds) - abs(vdsat)
+        if path not in least or margin < least[path][0]:
+            least[path] = (margin, where)
+    if not least:
         raise SimulationError("no transistor carried current")
-    sys.stderr.write("headroom: least margin at %s\n" % worst[1])
-    return {"margin_mv": worst[0] * 1e3, "devices": len(judged)}
+    return sorted(((path, margin, where) for path, (margin, where) in least.items()),
+                  key=lambda item: item[1])
 
 
 COMMANDS = {"trim": run_trim, "hd3": run_hd3, "noise": run_noise, "headroom": run_headroom}

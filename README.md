@@ -29,8 +29,8 @@ lists them.
 | File | Block |
 |---|---|
 | spice/ota.spice | folded-cascode transconductor, 1:8/8:1 nfet_01v8_lvt doublet input, tails gated by vctl, 1 Mohm resistive-sense CMFB |
-| spice/core.spice | the biquad: ota1 to ota4, C1 (16) and C2 (30) arrays of 0.2 pF cap_mim_m3_1 units |
-| spice/master.spice | p-diffusion and res_high_po divider (k = 0.249), ota5, two rtrim |
+| spice/core.spice | the biquad: ota1 to ota4, C1 (14) and C2 (30) arrays of 0.2 pF cap_mim_m3_1 units per side |
+| spice/master.spice | p-diffusion and res_high_po divider (k = 0.268), ota5, two rtrim |
 | spice/rtrim.spice | res_high_po fixed branch with an always-on dummy switch, five binary branches |
 | spice/erramp.spice | two-stage Miller op-amp, nfet_01v8_lvt input, pfet_01v8_lvt mirror loads |
 | spice/bias.spice | mirrors from ibias, vctl replica for the top sources, cascode, sink and CMFB biases |
