@@ -53,12 +53,43 @@ The top cell's ports are given below.
 
 ## 3. Results
 
-All figures below are from ngspice 45 on the schematic (no layout exists
-yet), after trim unless marked otherwise. Each names the run that made it.
-`signoff sim` runs one bench at one corner; the whole set runs in CI as
-`signoff run signoff/puktunedfilter.toml`.
+All figures below come from ngspice 45 on the schematic, since no layout
+exists yet. The table gives each row's worst figure over the corners it is
+judged at, from one whole run of `.ci/run` (`signoff run
+signoff/puktunedfilter.toml`, verdict SIGNOFF OPEN), and says whether it is
+taken before or after trim. Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and
+ff_hot (1.98 V, 85 C), with res and cap moving with the process.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Trim |
+|---|---|---|---|---|
+| cutoff_after_trim | 9.4 MHz to 10.6 MHz | 9.66 MHz (range 9.66 to 10.14) | ff_hot, -20 C, 1.62 V | after |
+| cutoff_after_trim_stretch | 9.7 MHz to 10.3 MHz | 9.66 MHz, missed | ff_hot, -20 C, 1.62 V | after |
+| passband_gain | -0.5 dB to 0.5 dB | -0.081 dB | ss_hot | after |
+| hd3 | at most -36 dBc | -47.0 dBc | ss_hot | after |
+| hd3_stretch | at most -42 dBc | -47.0 dBc | ss_hot | after |
+| output_noise | at most 250 uVrms | 237 uVrms (230.7 at tt) | ss_hot | after |
+| tuning_loop_pm | at least 55 deg | 65.0 deg | ff_hot, least over codes 0, 13, 31 | codes fixed |
+| tuning_startup | at most 50 us | 2.25 us | ff_hot | reset code |
+| tuning_startup_from_vdd (own) | at most 50 us | 5.43 us | ff_hot | reset code |
+| tuning_startup_late_references (own) | at most 50 us | 6.25 us | ff_hot | reset code |
+| cmfb_pm | at least 50 deg | 57.7 deg | ff_hot, node 1 | reset code |
+| power | at most 3 mW | 1.92 mW | tt | reset code |
+| trim_span_down | at most -25% | -30.3% | ss_cold | not applicable |
+| trim_span_up | at least 25% | +45.7% | ss_cold | not applicable |
+| function_tt | at least 20 dB | 28.6 dB | tt | reset code, from power-up |
+| function | at least 20 dB | 24.0 dB | ff_hot | reset code, from power-up |
+| trim_mismatch_cutoff | 9.4 MHz to 10.6 MHz | 9.61 MHz (range 9.61 to 10.13) | ff_hot, -20 C, 1.62 V, sample 3 | after |
+| trim_mismatch_gain | -0.5 dB to 0.5 dB | -0.140 dB | ff_hot, -20 C, 1.62 V, sample 1 | after |
+| trim_measurements | at most 6 | 5 | every sample | search |
+| headroom_margin (own) | at least 50 mV | 66.0 mV | ss_hot | after |
+| divider_spread_cutoff (own) | 9.4 MHz to 10.6 MHz | no figure: the search ends at code 31 at ss_cold with the p-diffusion legs at 0.85 | ss_cold | search fails |
+| model_cutoff | at most 3% | not built | | |
+| logic_bench, logic_reset, flow_slack, flow_violations | | not built | | |
+| core_area, extraction_shift (stretch) | | no layout yet | | |
+
+The design-review runs that are not rows are given with their figures in
+doc/design_review.rst (section 3).
 
 Rows that are not met, and parts not built yet, are listed with their figures
 in signoff/pending, which CI prints.
@@ -92,7 +123,7 @@ Two commands do all the set-up on a fresh machine:
 `make bench BENCH=hd3 CORNER=ss_cold` runs one bench at one corner. `make
 review` runs the two design-review runs that are not sign-off rows (section 3
 of doc/design_review.rst). `.ci/run` installs make where it is missing and runs
-`make test`. CI_TIME
+`make test`. One whole `.ci/run` in a fresh clone took 374 s on 8 cores, of which the sign-off took 369 s.
 
 ## 6. Documents
 
