@@ -9,7 +9,7 @@ BENCH   ?= function
 REQUIRE := numpy scipy pytest matplotlib
 
 .PHONY: all setup function bench test pytest signoff review review-drive review-erramp \
-        cases clean
+        plots cases clean
 
 all: function
 
@@ -56,6 +56,18 @@ review-drive: setup
 
 review-erramp: setup
 	signoff sim $(CONFIG) erramp_cm --corner ss_cold
+
+# ------------------------------------------------------------------------------
+# Datasheet plot
+# ------------------------------------------------------------------------------
+
+PLOT_CORNERS := tt ss_cold ff_hot
+
+plots: setup
+	for corner in $(PLOT_CORNERS); do \
+	    signoff sim $(CONFIG) response --corner $$corner --out build/plots/$$corner || exit 1; \
+	done
+	$(PYTHON) doc/plot_response.py build/plots
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

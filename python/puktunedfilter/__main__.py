@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # __main__.py  command benches run by signoff
 # ------------------------------------------------------------------------------
-"""python3 -m puktunedfilter trim|hd3|noise|headroom, from the project's root, under signoff.
+"""python3 -m puktunedfilter trim|response|hd3|noise|headroom, from the project's root, under signoff.
 
 Each prints its figures as 'name = value' and exits non-zero when a
 simulation or the trim search fails.
@@ -151,7 +151,24 @@ def rank_margins(readings):
                   key=lambda item: item[1])
 
 
-COMMANDS = {"trim": run_trim, "hd3": run_hd3, "noise": run_noise, "headroom": run_headroom}
+def run_response():
+    """The trimmed response at the corner, written for the datasheet plot."""
+    bench, result = _trimmed_bench()
+    frequency, transfer = bench.response(1e5, 1e9, 50)
+    record = bench.conditions.folder / "response.csv"
+    with open(record, "w") as handle:
+        handle.write("# frequency_hz,magnitude_db,phase_deg; %s, code %d, after trim\n"
+                     % (bench.conditions.corner, result.code))
+        phase = np.degrees(np.unwrap(np.angle(transfer)))
+        for point in zip(frequency, 20 * np.log10(np.abs(transfer)), phase):
+            handle.write("%.6g,%.6g,%.6g\n" % point)
+    figures = response_figures(frequency, transfer)
+    figures.update(code=result.code)
+    return figures
+
+
+COMMANDS = {"trim": run_trim, "response": run_response, "hd3": run_hd3, "noise": run_noise,
+            "headroom": run_headroom}
 
 
 def main(argv):

@@ -91,6 +91,13 @@ ff_hot (1.98 V, 85 C), with res and cap moving with the process.
 The design-review runs that are not rows are given with their figures in
 doc/design_review.rst (section 3).
 
+The plot below shows the response at three corners, on the schematic, after
+the trim at 27 C and 1.8 V, measured at each corner's own supply and
+temperature. It is made by `make plots` (the response bench, then
+doc/plot_response.py).
+
+![Response after trim](doc/response.png)
+
 Rows that are not met, and parts not built yet, are listed with their figures
 in signoff/pending, which CI prints.
 
