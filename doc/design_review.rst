@@ -50,7 +50,8 @@ Rows are the sign-off rows of signoff/puktunedfilter.toml and its limits.
        the trim centres the -90 deg point.
      - Blocks the cutoff row
      - 1 Mohm of res_high_po per side, C2 near 7 pF, and C1/C2 set with the
-       measured loading in 0.2 pF units. Q is 0.71 at tt.
+       measured loading in 0.2 pF units (14 and 30 a side). Q after trim is
+       0.703 at tt, 0.704 at ss_cold and 0.701 at ff_hot (make plots).
      - Trim bench figures f3db_mhz, f90_mhz and q at every corner, and the
        cmfb bench on node 1 and node 2.
    * - DR4
@@ -159,7 +160,7 @@ run each, on the schematic.
      - Corner
      - Figures
    * - make review-drive
-     - tt, -20, 27 and 85 C
+     - tt at -20, 27 and 85 C
      - Master Gm at its 53 mV drive against a slave's small-signal gm:
        +0.57% at -20 C, +0.03% at 27 C, -0.21% at 85 C (signoff sim
        ota_drive --corner tt --at temp=-20,27,85), so 0.78 points of drift
