@@ -130,7 +130,7 @@ Two commands do all the set-up on a fresh machine:
 `make bench BENCH=hd3 CORNER=ss_cold` runs one bench at one corner. `make
 review` runs the two design-review runs that are not sign-off rows (section 3
 of doc/design_review.rst). `.ci/run` installs make where it is missing and runs
-`make test`. One whole `.ci/run` in a fresh clone took 374 s on 8 cores, of which the sign-off took 369 s.
+`make test`. One whole `.ci/run` in a fresh clone with an empty HOME took 358 s on 8 cores, almost all of it in the sign-off.
 
 ## 6. Documents
 
