@@ -74,6 +74,17 @@ iinj3   0       cms3    dc 0 ac 0
 vinj5   cmi5    cms5    dc 0 ac 0
 iinj5   0       cms5    dc 0 ac 0
 
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+* The DC equations also hold an untuned solution (vctl near 1.5 V, every
+* common mode high). The nodesets steer the solver to the tuned state. Gmin
+* stepping is skipped because it fails at most corners from these nodesets,
+* so a point that direct Newton iteration misses comes from source stepping.
+.nodeset v(vctl)=0.7 v(mp)=1.0 v(mn)=1.0 v(n1p)=1.0 v(n1n)=1.0 v(outp)=1.0 v(outn)=1.0
+.options gminsteps=0
+
 .control
 option num_threads=1
 save v(vcm) v(vctl) v(n1p) v(n1n) v(outp) v(outn) v(mp) v(mn)
@@ -82,6 +93,19 @@ save v(vcm) v(vctl) v(n1p) v(n1n) v(outp) v(outn) v(mp) v(mn)
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
+
+* Tuned windows. Over the five corners vctl is 0.690 to 0.722 V here, and
+* 0.635 to 0.749 V in the loop bench over codes 0 to 31. The master's output
+* common mode is within 11 mV of vcm. The windows leave room for the crossing
+* corners and for mismatch, and exclude the untuned solution by far.
+let vctl_low     = 0.5
+let vctl_high    = 1.0
+let master_cm_mv = 50
+
+* Each ac takes its own operating point. The gate of the bias replica
+* (xtrep) is vctl, so its vgs shows that the ac ran on the checked point.
+let vctl_drift_mv = 5
+set replica = @m.xbias.xtrep.msky130_fd_pr__nfet_01v8[vgs]
 
 op
 let cm_error_node1_mv  = ((v(n1p) + v(n1n))/2 - v(vcm))*1e3
@@ -92,6 +116,21 @@ echo "vctl_op = $&vctl_op"
 echo "cm_error_node1_mv = $&cm_error_node1_mv"
 echo "cm_error_node2_mv = $&cm_error_node2_mv"
 echo "cm_error_master_mv = $&cm_error_master_mv"
+set vctl_checked = $&vctl_op
+
+set tuned = 1
+if vctl_op lt vctl_low
+  set tuned = 0
+end
+if vctl_op gt vctl_high
+  set tuned = 0
+end
+if abs(cm_error_master_mv) gt master_cm_mv
+  set tuned = 0
+end
+if $tuned eq 0
+  echo "error: operating point off the tuned state, vctl $&vctl_op V, master common mode $&cm_error_master_mv mV from vcm"
+end
 
 * ------------------------------------------------------------------------------
 * Loop gain, one probe at a time
@@ -102,8 +141,14 @@ set names   = ( node1 node2 master )
 set worst   = 1000
 set missing = 0
 set slot    = 0
+if $tuned eq 0
+  set probes = ( 0 )
+end
 
 foreach probe $probes
+  if $probe eq 0
+    break
+  end
   let count = $slot + 1
   set slot = $&count
   set name = $names[$slot]
@@ -115,11 +160,19 @@ foreach probe $probes
 
   alter vinj$probe acmag = 1
   ac dec 40 10 10G
+  let drift_v = abs($replica - $vctl_checked)*1e3
   let tv = -v(cms$probe)/v(cmi$probe)
   set voltage_plot = $curplot
   alter vinj$probe acmag = 0
   alter iinj$probe acmag = 1
   ac dec 40 10 10G
+  let drift_i = abs($replica - $vctl_checked)*1e3
+  let drift = max(drift_i, {$voltage_plot}.drift_v)
+  if drift gt vctl_drift_mv
+    echo "error: $name ac analysis left the checked operating point by $&drift mV on vctl"
+    set tuned = 0
+    break
+  end
   let ti = (1 + i(vinj$probe))/(-i(vinj$probe))
   let tv = {$voltage_plot}.tv
   let loopgain = (tv*ti - 1)/(tv + ti + 2)
@@ -178,10 +231,14 @@ end
 * Least margin
 * ------------------------------------------------------------------------------
 
-if $missing gt 0
-  echo "error: pm_deg not given, a common-mode loop has no unity crossing"
+if $tuned eq 0
+  echo "error: pm_deg not given, an operating point is off the tuned state"
 else
-  echo "pm_deg = $worst"
+  if $missing gt 0
+    echo "error: pm_deg not given, a common-mode loop has no unity crossing"
+  else
+    echo "pm_deg = $worst"
+  end
 end
 .endc
 .end

@@ -31,9 +31,36 @@ cwmn    mn      vss     20f
 vinject vctl    eaout   dc 0 ac 0
 iinject 0       eaout   dc 0 ac 0
 
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+* The DC equations also hold an untuned solution (vctl near 1.5 V, every
+* common mode high). The nodesets steer the solver to the tuned state. Gmin
+* stepping is skipped because it fails at most corners from these nodesets,
+* so a point that direct Newton iteration misses comes from source stepping.
+.nodeset v(vctl)=0.7 v(mp)=1.0 v(mn)=1.0 v(outp)=1.0 v(outn)=1.0
++ v(xcore.n1p)=1.0 v(xcore.n1n)=1.0
+.options gminsteps=0
+
 .control
 option num_threads=1
+
+* Tuned windows. Over the five corners and codes 0, 13 and 31, vctl is 0.635
+* to 0.749 V and the master's output common mode is within 11 mV of vcm. The
+* windows leave room for the crossing corners and for mismatch, and exclude
+* the untuned solution by far.
+let vctl_low     = 0.5
+let vctl_high    = 1.0
+let master_cm_mv = 50
+
+* Each ac takes its own operating point. The gate of the bias replica
+* (xtrep) is vctl, so its vgs shows that the ac ran on the checked point.
+let vctl_drift_mv = 5
+set replica = @m.xbias.xtrep.msky130_fd_pr__nfet_01v8[vgs]
+
 let worst = 1000
+set failed = 0
 op
 set supply = $&v(vdd)
 
@@ -48,32 +75,67 @@ foreach code 0 13 31
     let bit = bit + 1
   end
 
-  alter vinject acmag = 1
-  alter iinject acmag = 0
-  ac dec 40 1k 1G
-  let tv = -v(eaout)/v(vctl)
-  set voltage_plot = $curplot
-  alter vinject acmag = 0
-  alter iinject acmag = 1
-  ac dec 40 1k 1G
-  let ti = (1 + i(vinject))/(-i(vinject))
-  let tv = {$voltage_plot}.tv
-  let loopgain = (tv*ti - 1)/(tv + ti + 2)
-  let gain_db = db(loopgain)
-  let phase_deg = 180/pi*cph(loopgain)
-  meas ac crossover when gain_db = 0 fall = 1
-  meas ac phase_at find phase_deg at = crossover
-  let margin = 180 + phase_at
-  let dc_gain_db = gain_db[0]
-  echo "pm_code$code = $&margin"
-  let crossover_mhz = crossover/1e6
-  echo "crossover_mhz_code$code = $&crossover_mhz"
-  echo "dc_gain_db_code$code = $&dc_gain_db"
-  if margin lt worst
-    let worst = margin
+  * operating point at this code
+  op
+  let vctl_op = v(vctl)
+  let cm_error_master_mv = ((v(mp) + v(mn))/2 - v(vcm))*1e3
+  echo "vctl_op_code$code = $&vctl_op"
+  echo "cm_error_master_mv_code$code = $&cm_error_master_mv"
+  set vctl_checked = $&vctl_op
+  set tuned = 1
+  if vctl_op lt vctl_low
+    set tuned = 0
+  end
+  if vctl_op gt vctl_high
+    set tuned = 0
+  end
+  if abs(cm_error_master_mv) gt master_cm_mv
+    set tuned = 0
+  end
+
+  if $tuned eq 0
+    echo "error: code $code operating point off the tuned state, vctl $&vctl_op V, master common mode $&cm_error_master_mv mV from vcm"
+    set failed = 1
+  else
+    alter vinject acmag = 1
+    alter iinject acmag = 0
+    ac dec 40 1k 1G
+    let drift_v = abs($replica - $vctl_checked)*1e3
+    let tv = -v(eaout)/v(vctl)
+    set voltage_plot = $curplot
+    alter vinject acmag = 0
+    alter iinject acmag = 1
+    ac dec 40 1k 1G
+    let drift_i = abs($replica - $vctl_checked)*1e3
+    let drift = max(drift_i, {$voltage_plot}.drift_v)
+    if drift gt vctl_drift_mv
+      echo "error: code $code ac analysis left the checked operating point by $&drift mV on vctl"
+      set failed = 1
+    else
+      let ti = (1 + i(vinject))/(-i(vinject))
+      let tv = {$voltage_plot}.tv
+      let loopgain = (tv*ti - 1)/(tv + ti + 2)
+      let gain_db = db(loopgain)
+      let phase_deg = 180/pi*cph(loopgain)
+      meas ac crossover when gain_db = 0 fall = 1
+      meas ac phase_at find phase_deg at = crossover
+      let margin = 180 + phase_at
+      let dc_gain_db = gain_db[0]
+      echo "pm_code$code = $&margin"
+      let crossover_mhz = crossover/1e6
+      echo "crossover_mhz_code$code = $&crossover_mhz"
+      echo "dc_gain_db_code$code = $&dc_gain_db"
+      if margin lt worst
+        let worst = margin
+      end
+    end
   end
 end
 
-echo "pm_deg = $&worst"
+if $failed eq 1
+  echo "error: pm_deg not given, an operating point is off the tuned state"
+else
+  echo "pm_deg = $&worst"
+end
 .endc
 .end

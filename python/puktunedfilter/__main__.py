@@ -7,6 +7,7 @@ Each prints its figures as 'name = value' and exits non-zero when a
 simulation or the trim search fails.
 """
 
+import os
 import sys
 
 import numpy as np
@@ -19,6 +20,7 @@ from .trim import TrimError
 
 HD3_TONE_HZ = 2e6
 HD3_OUTPUT_PEAK = 0.15
+HD3_PEAK_RANGE_MV = (20.0, 400.0)
 HD3_SETTLE_CYCLES = 3
 HD3_RECORD_CYCLES = 4
 HD3_POINTS = 512
@@ -54,17 +56,36 @@ def harmonic_levels(time, output, frequency, cycles, harmonics=(1, 3)):
     return [spectrum[harmonic * cycles] for harmonic in harmonics]
 
 
+def hd3_output_peak(environ=None):
+    """Peak differential output of the hd3 bench in volts, from SIGNOFF_PEAK_MV."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("SIGNOFF_PEAK_MV")
+    if text is None:
+        return HD3_OUTPUT_PEAK
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError("SIGNOFF_PEAK_MV is not a number: %r" % text) from None
+    low, high = HD3_PEAK_RANGE_MV
+    if not low <= value <= high:
+        raise SimulationError("SIGNOFF_PEAK_MV = %g is outside %g to %g mV peak differential"
+                              % (value, low, high))
+    return value / 1e3
+
+
 def run_hd3():
+    # read the level first, so a bad one fails before the trim search
+    target = hd3_output_peak()
     bench, result = _trimmed_bench()
-    # the passband gain is near 1, and later passes scale the source for
-    # 300 mVpp at the output
-    amplitude = HD3_OUTPUT_PEAK
+    # the passband gain is near 1, and later passes scale the source for the
+    # target level at the output
+    amplitude = target
     for _ in range(HD3_PASSES):
         bench.tone(amplitude, HD3_TONE_HZ)
         time, _, output = bench.transient(HD3_TONE_HZ, HD3_SETTLE_CYCLES, HD3_RECORD_CYCLES,
                                           HD3_POINTS)
         fundamental, third = harmonic_levels(time, output, HD3_TONE_HZ, HD3_RECORD_CYCLES)
-        amplitude *= HD3_OUTPUT_PEAK / fundamental
+        amplitude *= target / fundamental
     return {"hd3_dbc": 20 * np.log10(third / fundamental),
             "output_peak_mv": fundamental * 1e3, "code": result.code}
 
