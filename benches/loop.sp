@@ -117,23 +117,30 @@ foreach code 0 13 31
       let loopgain = (tv*ti - 1)/(tv + ti + 2)
       let gain_db = db(loopgain)
       let phase_deg = 180/pi*cph(loopgain)
-      meas ac crossover when gain_db = 0 fall = 1
-      meas ac phase_at find phase_deg at = crossover
-      let margin = 180 + phase_at
       let dc_gain_db = gain_db[0]
-      echo "pm_code$code = $&margin"
-      let crossover_mhz = crossover/1e6
-      echo "crossover_mhz_code$code = $&crossover_mhz"
       echo "dc_gain_db_code$code = $&dc_gain_db"
-      if margin lt worst
-        let worst = margin
+
+      * With the error amplifier's inputs swapped the margin reads above 180 deg.
+      if real(loopgain[0]) lt 0
+        echo "error: code $code tuning loop has positive feedback at dc"
+        set failed = 1
+      else
+        meas ac crossover when gain_db = 0 fall = 1
+        meas ac phase_at find phase_deg at = crossover
+        let margin = 180 + phase_at
+        echo "pm_code$code = $&margin"
+        let crossover_mhz = crossover/1e6
+        echo "crossover_mhz_code$code = $&crossover_mhz"
+        if margin lt worst
+          let worst = margin
+        end
       end
     end
   end
 end
 
 if $failed eq 1
-  echo "error: pm_deg not given, an operating point is off the tuned state"
+  echo "error: pm_deg not given, see the errors above"
 else
   echo "pm_deg = $&worst"
 end
