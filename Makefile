@@ -6,10 +6,11 @@ CONFIG  := signoff/puktunedfilter.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 BENCH   ?= function
+JOBS    ?= 2
 REQUIRE := numpy scipy pytest matplotlib
 
 .PHONY: all setup function bench test pytest signoff review review-drive review-erramp \
-        plots cases clean
+        hd3-levels noise-contributors crossings plots cases clean
 
 all: function
 
@@ -56,6 +57,39 @@ review-drive: setup
 
 review-erramp: setup
 	signoff sim $(CONFIG) erramp_cm --corner ss_cold
+
+HD3_LEVELS := 150,200,250,300
+
+hd3-levels: setup
+	signoff sim $(CONFIG) hd3 --corner tt,ss_hot --at peak_mv=$(HD3_LEVELS) -j $(JOBS) \
+	    --out build/hd3-levels
+
+noise-contributors: setup
+	signoff sim $(CONFIG) noise_contributors --corner ss_hot -j $(JOBS) \
+	    --out build/noise-contributors
+	cat build/noise-contributors/spec/noise_contributors/ss_hot/command.log
+
+# ------------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ------------------------------------------------------------------------------
+
+# Each corner runs at its own supply and temperature, given with --at so that
+# the rows' own supply and temperature sweeps do not multiply the trim runs.
+CROSSINGS_CONFIG  := review/crossings.toml
+CROSSINGS_BENCHES := cmfb loop startup rtrim erramp_cm headroom hd3 trim
+CROSSINGS         := ss_cold:1.62:-20 ff_hot_lowvdd:1.62:85 ss_rclow_cold:1.62:-20 \
+                     ss_rclow_hot:1.62:85 ff_rchigh_cold:1.98:-20 ff_rchigh_hot:1.98:85
+
+crossings: setup
+	signoff validate $(CROSSINGS_CONFIG)
+	@status=0; \
+	for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; rest=$${crossing#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+	    command="signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner --at vdd=$$vdd --at temp=$$temp -j $(JOBS) --out build/crossings/$$corner"; \
+	    echo "$$command"; \
+	    $$command || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Datasheet plot

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # __main__.py  command benches run by signoff
 # ------------------------------------------------------------------------------
-"""python3 -m puktunedfilter trim|response|hd3|noise|headroom, from the project's root, under signoff.
+"""python3 -m puktunedfilter trim|response|hd3|noise|noise_contributors|headroom, from the project's root, under signoff.
 
 Each prints its figures as 'name = value' and exits non-zero when a
 simulation or the trim search fails.
@@ -102,6 +102,103 @@ def run_noise():
             "code": result.code}
 
 
+# Device noise vectors are named onoise.m.PATH for transistors and onoise_r.PATH
+# for resistors. Their parts (.id, .1overf, _thermal) follow the device name.
+NOISE_PREFIXES = ("onoise.", "onoise_")
+NOISE_TOTAL = "onoise_spectrum"
+
+# devices inside the kit's subcircuits, folded into the instance that holds them
+KIT_INTERNALS = ("msky130_fd_pr__", "rbody", "rhead")
+
+SENSE_RESISTORS = ("xrsp", "xrsn")
+CONTRIBUTORS_SHOWN = 5
+
+
+def noise_devices(names):
+    """{instance: [device vector, ...]} from a noise plot's vector names."""
+    kept = set(name for name in names if name.startswith(NOISE_PREFIXES) and name != NOISE_TOTAL)
+    devices = {}
+    for name in sorted(kept):
+        if any(name[:cut] in kept for cut in range(len(name)) if name[cut] in "._"):
+            continue
+        path = name[len("onoise_"):].split(".")
+        if len(path) > 1:
+            path = path[1:]
+        if len(path) > 1 and path[-1].startswith(KIT_INTERNALS):
+            path = path[:-1]
+        devices.setdefault(".".join(path), []).append(name)
+    if not devices:
+        raise SimulationError("the noise plot holds no device contributions")
+    return devices
+
+
+def rank_contributors(frequency, total, contributions, start, stop):
+    """(instance, rms, share of the total power) for each contributor, largest first."""
+    total_rms = band_noise(frequency, total, start, stop)
+    if total_rms <= 0:
+        raise SimulationError("the output noise is zero")
+    ranked = []
+    for instance, densities in contributions.items():
+        power = sum(band_noise(frequency, density, start, stop) ** 2 for density in densities)
+        ranked.append((instance, power ** 0.5, power / total_rms ** 2))
+    ranked.sort(key=lambda item: item[1], reverse=True)
+    return total_rms, ranked
+
+
+def run_noise_contributors():
+    bench, result = _trimmed_bench()
+    session = bench.session
+    # one point per summary gives the device vectors
+    session.run("noise v(outp,outn) vsigp dec 50 %g %g 1"
+                % (NOISE_START_HZ, 1.25 * NOISE_STOP_HZ))
+    session.command("setplot previous")
+    frequency = session.vector("frequency").real
+    devices = noise_devices(session.vectors())
+    contributions = {instance: [session.vector(name).real for name in names]
+                     for instance, names in devices.items()}
+    total, ranked = rank_contributors(frequency, session.vector(NOISE_TOTAL).real,
+                                      contributions, NOISE_START_HZ, NOISE_STOP_HZ)
+
+    # sense resistors, whole and their thermal part alone
+    sense = [instance for instance in devices if instance.split(".")[-1] in SENSE_RESISTORS]
+    sense_power = sum(rms ** 2 for instance, rms, _ in ranked if instance in sense)
+    thermal_names = [name + "_thermal" for instance in sense for name in devices[instance]]
+    thermal_power = sum(band_noise(frequency, session.vector(name).real,
+                                   NOISE_START_HZ, NOISE_STOP_HZ) ** 2
+                        for name in thermal_names)
+
+    # every res_high_po, from its body and head devices
+    poly = [instance for instance in devices
+            if all(name.endswith((".rbody", ".rhead")) for name in devices[instance])]
+    poly_power = sum(rms ** 2 for instance, rms, _ in ranked if instance in poly)
+
+    # the same device summed over the five transconductors
+    roles = {}
+    for instance, rms, _ in ranked:
+        role = instance.split(".")[-1]
+        roles[role] = roles.get(role, 0.0) + rms ** 2
+    by_role = sorted(roles.items(), key=lambda item: item[1], reverse=True)
+
+    sys.stderr.write("noise: %-44s %10s %8s\n" % ("instance", "uVrms", "share %"))
+    for instance, rms, share in ranked[:CONTRIBUTORS_SHOWN]:
+        sys.stderr.write("noise: %-44s %10.2f %8.2f\n" % (instance, rms * 1e6, share * 100))
+    sys.stderr.write("noise: %-44s %10s %8s\n" % ("device in every instance", "uVrms", "share %"))
+    for role, power in by_role[:CONTRIBUTORS_SHOWN]:
+        sys.stderr.write("noise: %-44s %10.2f %8.2f\n"
+                         % (role, power ** 0.5 * 1e6, power / total ** 2 * 100))
+    figures = {"vn_uvrms": total * 1e6,
+               "sum_share_pct": sum(share for _, _, share in ranked) * 100,
+               "sense_share_pct": sense_power / total ** 2 * 100,
+               "sense_thermal_share_pct": thermal_power / total ** 2 * 100,
+               "sense_resistors": len(sense),
+               "res_high_po_share_pct": poly_power / total ** 2 * 100,
+               "res_high_po_devices": len(poly), "code": result.code}
+    for rank, (_, rms, share) in enumerate(ranked[:CONTRIBUTORS_SHOWN], 1):
+        figures["top%d_uvrms" % rank] = rms * 1e6
+        figures["top%d_share_pct" % rank] = share * 100
+    return figures
+
+
 def band_noise(frequency, density, start, stop):
     """RMS of a noise density (V/sqrt(Hz)) from start to stop, trapezoidal."""
     frequency = np.asarray(frequency, dtype=float)
@@ -189,7 +286,7 @@ def run_response():
 
 
 COMMANDS = {"trim": run_trim, "response": run_response, "hd3": run_hd3, "noise": run_noise,
-            "headroom": run_headroom}
+            "headroom": run_headroom, "noise_contributors": run_noise_contributors}
 
 
 def main(argv):

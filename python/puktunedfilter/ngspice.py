@@ -86,6 +86,8 @@ class Session:
         self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
 
         # callbacks must outlive the session
         self._callbacks = (
@@ -146,6 +148,14 @@ class Session:
     def plot(self):
         name = self._lib.ngSpice_CurPlot()
         return name.decode() if name else ""
+
+    def vectors(self):
+        """Names of every vector in the current plot."""
+        names = self._lib.ngSpice_AllVecs(self.plot().encode())
+        found = []
+        while names and names[len(found)]:
+            found.append(names[len(found)].decode())
+        return found
 
     def vector(self, name):
         """A vector of the current plot, as a numpy array (complex where it is)."""
