@@ -76,7 +76,7 @@ noise-contributors: setup
 # Each corner runs at its own supply and temperature, given with --at so that
 # the rows' own supply and temperature sweeps do not multiply the trim runs.
 CROSSINGS_CONFIG  := review/crossings.toml
-CROSSINGS_BENCHES := cmfb loop startup rtrim erramp_cm headroom hd3 trim
+CROSSINGS_BENCHES := cmfb loop startup rtrim erramp_cm headroom hd3 trim divider
 CROSSINGS         := ss_cold:1.62:-20 ff_hot_lowvdd:1.62:85 ss_rclow_cold:1.62:-20 \
                      ss_rclow_hot:1.62:85 ff_rchigh_cold:1.98:-20 ff_rchigh_hot:1.98:85
 

@@ -47,9 +47,9 @@ iinject 0       eaout   dc 0 ac 0
 option num_threads=1
 
 * Tuned windows. Over the five corners and codes 0, 13 and 31, vctl is 0.635
-* to 0.749 V and the master's output common mode is within 11 mV of vcm. The
-* windows leave room for the crossing corners and for mismatch, and exclude
-* the untuned solution by far.
+* to 0.749 V and the master's output common mode is within 11 mV of vcm (0.609
+* to 0.784 V and 14 mV at the crossing corners). The windows leave room for
+* mismatch and exclude the untuned solution by far.
 let vctl_low     = 0.5
 let vctl_high    = 1.0
 let master_cm_mv = 50
