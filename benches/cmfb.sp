@@ -36,7 +36,7 @@ cwmn    mn      vss     20f
 * sense tap to its amplifier input. Keep the copies in step with master.spice
 * and core.spice.
 rtop     refp     dp                rpdiff                       w=1     l=70.3
-xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=38.6
+xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=42.7
 rbot     dn       refn              rpdiff                       w=1     l=70.3
 xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm vbns cms5 cmi5 vdd vss ota
 xtrimp   refn mp t0 t1 t2 t3 t4 vdd vss rtrim

@@ -18,7 +18,7 @@
 * ------------------------------------------------------------------------------
 
 rtop     refp     dp                rpdiff                       w=1     l=70.3     $ 13.8 kohm at 197 ohm/sq
-xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=42.7     $ k = 0.269 at 27 C, gm = 1/(k R) = 310 uS at the reset code
+xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=42.7     $ k = 0.269 at 27 C, gm = 1/(k R) = 330 uS at the reset code
 rbot     dn       refn              rpdiff                       w=1     l=70.3
 
 * ------------------------------------------------------------------------------
