@@ -9,7 +9,7 @@ BENCH   ?= function
 REQUIRE := numpy scipy pytest matplotlib
 
 .PHONY: all setup function bench test pytest signoff review review-drive review-erramp \
-        plots cases clean
+        mismatch plots cases clean
 
 all: function
 
@@ -56,6 +56,27 @@ review-drive: setup
 
 review-erramp: setup
 	signoff sim $(CONFIG) erramp_cm --corner ss_cold
+
+# ------------------------------------------------------------------------------
+# Mismatch table, recorded in doc/design_review.rst
+# ------------------------------------------------------------------------------
+
+# Seed 7 draws samples 70001 to 70030. It is kept apart from the sign-off
+# run's own draw (seed 0), so the table is a second look at the same rows.
+MISMATCH_SEED    ?= 7
+MISMATCH_SAMPLES ?= 30
+MISMATCH_OUT     ?= build/mismatch
+JOBS             ?= 2
+
+# The table is written even when samples fail, and the target then fails
+# with the bench's status.
+mismatch: setup
+	status=0; \
+	signoff sim $(CONFIG) trim --corner ss_cold,ff_hot --at vdd=1.62 --at temp=-20 \
+	    --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) \
+	    --out $(MISMATCH_OUT) || status=$$?; \
+	$(PYTHON) doc/mismatch_table.py $(MISMATCH_OUT) || exit 1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Datasheet plot

@@ -37,9 +37,11 @@ cwoutn  outn    vss     30f
 * core_capacitors  C1 and C2 arrays of 0.2 pF MIM units
 * ------------------------------------------------------------------------------
 
-* C1 14 units a side, C2 30 units a side. Q = sqrt(C1/C2) counts the ADC's
+* C1 7.5 units a side, C2 29 units a side. Q = sqrt(C1/C2) counts the ADC's
 * 1 pF in C2, which does not follow the MIM corner, and the transconductors'
-* own loading.
+* own loading. The gate capacitance of the input doublets on node 1 stands in
+* for about six units of C1 and does not follow the MIM corner either, so Q
+* runs about 4% higher at ff than at ss. C1 is set to centre the two.
 
 .subckt core_capacitors n1p n1n outp outn vss
 
@@ -51,13 +53,7 @@ xc1p03 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1p04 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1p05 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1p06 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p07 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p08 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p09 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p10 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p11 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p12 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p13 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p07 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=5                $ half unit
 xc1n00 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n01 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n02 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -65,13 +61,7 @@ xc1n03 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n04 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n05 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n06 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n07 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n08 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n09 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n10 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n11 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n12 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n13 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n07 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=5
 
 * C2
 xc2p00 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -103,7 +93,6 @@ xc2p25 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2p26 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2p27 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2p28 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p29 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n00 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n01 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n02 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -133,7 +122,6 @@ xc2n25 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n26 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n27 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n28 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n29 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends core_capacitors
 

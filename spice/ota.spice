@@ -12,8 +12,8 @@
 * The inp devices feed foldn, so outp rises with inp.
 
 * pair a, 1:8
-xina1    foldn   inp     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=4.8   l=1    nf=1  ad=1.392  as=1.392  pd=10.18  ps=10.18      $ unit device, 1 um long for gm matching
-xina2    foldp   inn     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=41.12  ps=51.5       $ 8 unit fingers
+xina1    foldn   inp     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=12    l=2.5  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16      $ unit of two 6/2.5 fingers, area for 3 sigma gm matching
+xina2    foldp   inn     srca    srca    sky130_fd_pr__nfet_01v8_lvt w=96    l=2.5  nf=16 ad=13.92  as=15.66  pd=100.64 ps=113.22     $ 8 units
 xtaila1  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16       $ five bias replica units, long against flicker noise
 xtaila2  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 xtaila3  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
@@ -21,8 +21,8 @@ xtaila4  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2
 xtaila5  srca    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
 * pair b, 8:1
-xinb1    foldn   inp     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=38.4  l=1    nf=8  ad=5.568  as=6.96   pd=41.12  ps=51.5
-xinb2    foldp   inn     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=4.8   l=1    nf=1  ad=1.392  as=1.392  pd=10.18  ps=10.18
+xinb1    foldn   inp     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=96    l=2.5  nf=16 ad=13.92  as=15.66  pd=100.64 ps=113.22
+xinb2    foldp   inn     srcb    srcb    sky130_fd_pr__nfet_01v8_lvt w=12    l=2.5  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
 xtailb1  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 xtailb2  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 xtailb3  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
