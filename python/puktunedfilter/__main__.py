@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # __main__.py  command benches run by signoff
 # ------------------------------------------------------------------------------
-"""python3 -m puktunedfilter trim|response|hd3|noise|noise_contributors|headroom, from the project's root, under signoff.
+"""python3 -m puktunedfilter COMMAND, from the project's root, under signoff.
 
 Each prints its figures as 'name = value' and exits non-zero when a
 simulation or the trim search fails.
@@ -12,6 +12,7 @@ import sys
 
 import numpy as np
 
+from . import extraction
 from .filterbench import ROOT, Conditions, FilterBench, response_figures
 from .netlist import read_subcircuits, transistors
 from .ngspice import SimulationError
@@ -285,8 +286,30 @@ def run_response():
     return figures
 
 
+def run_untrimmed():
+    """The response at the reset code with no trim, at the corner's supply and temperature."""
+    conditions = Conditions()
+    bench = FilterBench(conditions)
+    bench.apply(conditions.vdd, conditions.temp)
+    figures = response_figures(*bench.response())
+    figures.update(code=bench.code)
+    return figures
+
+
+def run_extraction():
+    """Untrimmed cutoff on the extracted core against the wired schematic core."""
+    conditions = Conditions()
+    folder = conditions.folder
+    drawn = extraction.untrimmed_cutoff(conditions.netlist, folder / "drawn")
+    reference = extraction.schematic_reference(conditions.netlist, folder)
+    schematic = extraction.untrimmed_cutoff(reference, folder / "schematic")
+    return {"shift_pct": 100.0 * (drawn / schematic - 1.0), "f3db_drawn_mhz": drawn,
+            "f3db_schematic_mhz": schematic}
+
+
 COMMANDS = {"trim": run_trim, "response": run_response, "hd3": run_hd3, "noise": run_noise,
-            "headroom": run_headroom, "noise_contributors": run_noise_contributors}
+            "headroom": run_headroom, "noise_contributors": run_noise_contributors,
+            "untrimmed": run_untrimmed, "extraction": run_extraction}
 
 
 def main(argv):
