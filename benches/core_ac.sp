@@ -6,6 +6,7 @@ core_ac  the biquad core alone at a set control voltage
 .include spice/ota.spice
 .include spice/bias.spice
 .include spice/core.spice
+.include spice/core_capacitors.spice
 .param vdd = 1.8
 
 * vctl is held where the tuning loop puts it at tt and the reset code, so the

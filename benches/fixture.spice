@@ -4,8 +4,7 @@
 * The deck supplies vdd (a source named vsupply) and the device under test.
 * Trim code 13, the reset code, unless the deck sets b0..b4.
 
-* levels above the leaf cells
-.include spice/core.spice
+* levels above the cells
 .include spice/master.spice
 .include spice/puktunedfilter.spice
 

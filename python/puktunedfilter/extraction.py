@@ -64,9 +64,7 @@ def schematic_reference(netlist, folder):
         core = (ROOT / "spice" / "core.spice").read_text()
     except OSError as error:
         raise SimulationError("cannot read a netlist: %s" % error) from error
-    for name in ("core", "core_capacitors"):
-        if re.search(r"^\.subckt\s+%s\s" % name, text, flags=re.IGNORECASE | re.MULTILINE):
-            text = without_subcircuit(text, name)
+    text = without_subcircuit(text, "core")
     path = pathlib.Path(folder) / "schematic_wired.spice"
     path.write_text(text + wired_core(core))
     return path

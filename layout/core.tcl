@@ -1,0 +1,166 @@
+# ------------------------------------------------------------------------------
+# core.tcl  Gm-C biquad core drawn from the kit's generators
+# ------------------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+#       layout/core.tcl, run from the project's root; writes build/layout/.
+
+set root [file normalize [file dirname [info script]]/..]
+set out  $root/build/layout
+file mkdir $out
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+
+proc um {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via3_at {x y} {
+    box [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
+    sky130::via3_draw
+}
+
+proc pin_label {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make
+}
+
+proc place {cell instance x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+    identify $instance
+}
+
+# PROCS: the cells' own procs follow here
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+set ota_cell   [draw_ota]
+set sense_cell [draw_sense]
+set caps_cell  [draw_capacitors]
+
+load core -force
+snap internal
+
+# ------------------------------------------------------------------------------
+# Transconductors and their sense networks
+# ------------------------------------------------------------------------------
+
+# Each transconductor's pins and the core nets they reach. The cms net of
+# each is its own and runs only between the cell and its sense network.
+set gap 4.0
+set connections {
+    xota1 {inp inp   inn inn   outp n1p  outn n1n  cms cms1}
+    xota2 {inp n1n   inn n1p   outp n1p  outn n1n  cms cms2}
+    xota4 {inp outn  inn outp  outp n1p  outn n1n  cms cms4}
+    xota3 {inp n1p   inn n1n   outp outp outn outn cms cms3}
+}
+set shared {vcm vctl vbp vbpc vbnc vbcm vbns vdd vss}
+
+set ota_width    [dict get $ota_cell width]
+set sense_width  [dict get $sense_cell width]
+set row_height   [expr {max([dict get $ota_cell height], [dict get $sense_cell height])}]
+
+set x 0.0
+set stubs {}
+foreach {instance nets} $connections {
+    place ota $instance $x 0
+    set cms_from [expr {$x + [dict get $ota_cell pins cms]}]
+    dict for {pin pin_x} [dict get $ota_cell pins] {
+        if {[dict exists $nets $pin]} {
+            set net [dict get $nets $pin]
+        } else {
+            set net $pin
+        }
+        lappend stubs [list $net [expr {$x + $pin_x}] [dict get $ota_cell height]]
+    }
+    set x [expr {$x + $ota_width + $gap}]
+
+    place ota_sense [string map {xota xsense} $instance] $x 0
+    dict for {pin pin_x} [dict get $sense_cell pins] {
+        lappend stubs [list [dict get $nets $pin] [expr {$x + $pin_x}] [dict get $sense_cell height]]
+    }
+    set x [expr {$x + $sense_width + $gap}]
+}
+set row_width [expr {$x - $gap}]
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+# One metal4 track a net, bottom up. The four cms nets share the lowest track
+# in separate pieces.
+set track_pitch 1.6
+set track_width 0.6
+set power_width 3.0
+set tracks {cms vcm vctl vbp vbpc vbnc vbcm vbns inp inn n1p n1n outp outn vdd vss}
+
+set y [expr {$row_height + 3.0}]
+set track_y {}
+foreach net $tracks {
+    set width [expr {$net in {vdd vss} ? $power_width : $track_width}]
+    set centre [expr {$y + $width / 2.0}]
+    dict set track_y $net [list $centre $width]
+    set y [expr {$y + $width + $track_pitch - $track_width}]
+}
+set channel_top [expr {$y + 3.0}]
+
+# capacitor array above the channel, centred on the row
+set caps_x [expr {max(0.0, ($row_width - [dict get $caps_cell width]) / 2.0)}]
+place core_capacitors xcaps $caps_x $channel_top
+dict for {pin pin_x} [dict get $caps_cell pins] {
+    lappend stubs [list $pin [expr {$caps_x + $pin_x}] $channel_top]
+}
+
+# stubs on metal3 to their tracks, each ending on a via3
+set extent {}
+foreach stub $stubs {
+    lassign $stub net stub_x edge
+    set track [expr {[string match cms* $net] ? "cms" : $net}]
+    lassign [dict get $track_y $track] centre width
+    set half [expr {$track in {vdd vss} ? 1.0 : 0.25}]
+    rect metal3 [expr {$stub_x - $half}] [expr {min($edge, $centre - $width / 2.0)}] \
+                [expr {$stub_x + $half}] [expr {max($edge, $centre + $width / 2.0)}]
+    set vias [expr {$track in {vdd vss} ? 3 : 1}]
+    for {set index 0} {$index < $vias} {incr index} {
+        via3_at [expr {$stub_x + ($index - ($vias - 1) / 2.0) * 0.7}] $centre
+    }
+    dict lappend extent $net $stub_x
+}
+
+# tracks from their first stub to their last; core ports run to the left edge
+set ports {inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss}
+dict for {net places} $extent {
+    set track [expr {[string match cms* $net] ? "cms" : $net}]
+    lassign [dict get $track_y $track] centre width
+    set left  [expr {[tcl::mathfunc::min {*}$places] - 1.0}]
+    set right [expr {[tcl::mathfunc::max {*}$places] + 1.0}]
+    if {$net in $ports} {
+        set left -2.0
+    }
+    rect metal4 $left [expr {$centre - $width / 2.0}] $right [expr {$centre + $width / 2.0}]
+    if {$net in $ports} {
+        pin_label $net metal4 $left [expr {$centre - $width / 2.0}] [expr {$left + 1.0}] \
+            [expr {$centre + $width / 2.0}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+puts "core size: [box size]"
+cd $out
+writeall force
+gds write core.gds
+quit -noprompt
