@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# ota.tcl  transconductor transistors, rows and channel
+# ota.tcl  transconductor transistors in matched rows
 # ------------------------------------------------------------------------------
 
 # Coordinates are internal units (0.005 um) throughout.
@@ -25,7 +25,7 @@ proc ota_via2 {x y} {
     ota_paint via2   [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
 }
 
-# li strip under an mcon, metal1 and a via1, for tying a ring or tap to metal2
+# mcon, metal1 and via1 on a li ring, up to metal2
 proc ota_tap {x y} {
     ota_paint metal1 [expr {$x - 29}] [expr {$y - 32}] [expr {$x + 29}] [expr {$y + 32}]
     ota_paint mcon   [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
@@ -63,7 +63,8 @@ proc ota_unit_row {drains gate} {
 
 # Places one generated device with its bounding box's lower-left corner at
 # (x, y), and returns its geometry. Gate contacts are drawn on top only, so
-# the drain columns can run down across the ring on metal1.
+# the drain columns can run down across the ring on metal1. The offsets from
+# the bounding box were measured on the sky130A generator with these options.
 proc ota_device {name device w l nf x y extra} {
     set params [list w $w l $l nf $nf guard 1 topc 1 botc 0 viagb 0 viagt 0 viagl 0 viagr 0 {*}$extra]
     box 0 0 0 0
@@ -113,27 +114,21 @@ proc ota_device {name device w l nf x y extra} {
 # Row of devices
 # ------------------------------------------------------------------------------
 
-# Each spec is {name device w l nf columns gates ring extra}. A column or gate
-# named ring is tied to the device's guard ring on local interconnect; every
-# other column runs down on metal1 to a metal2 track below the row, and every
-# run of fingers with one gate net gets a bar, a stub and its own metal2 track
-# above the row. Every track and ring strap runs left to its net's trunk.
-# Returns the top of the row's upper tracks.
+# Each spec is {name device w l nf columns gates ring extra gap}, with the
+# generator's extra parameters and the space before the device (default 300).
+# A column or gate named ring is tied to the device's guard ring on local
+# interconnect. Every other column runs down on metal1 to a metal2 track below
+# the row, and every run of fingers on one gate net gets a metal1 bar, a
+# metal2 stub and its own metal2 track above the row. Tracks and ring straps
+# end on a via2 to their net's metal3 trunk. Returns the top of the row.
 proc ota_row {specs base} {
     upvar 1 trunk trunk taps taps row_x row_x
 
-    # track counts
+    # nets on the lower tracks
     set low_nets {}
-    set segments 0
     foreach spec $specs {
-        lassign $spec name device w l nf columns gates ring
-        foreach net $columns {
-            if {$net ne "ring" && [lsearch $low_nets $net] < 0} {lappend low_nets $net}
-        }
-        set last ""
-        foreach net $gates {
-            if {$net ne "ring" && $net ne $last} {incr segments}
-            set last $net
+        foreach net [lindex $spec 5] {
+            if {$net ne "ring" && $net ni $low_nets} {lappend low_nets $net}
         }
     }
     set y [expr {$base + 60 + [llength $low_nets] * 110}]
@@ -143,7 +138,8 @@ proc ota_row {specs base} {
     set geometry {}
     set top $y
     foreach spec $specs {
-        lassign $spec name device w l nf columns gates ring extra
+        lassign $spec name device w l nf columns gates ring extra gap
+        if {$gap ne ""} {incr x [expr {$gap - 300}]}
         set g [ota_device $name $device $w $l $nf $x $y $extra]
         lappend geometry $g
         set x [expr {[lindex [dict get $g bbox] 2] + 300}]
@@ -172,7 +168,8 @@ proc ota_row {specs base} {
         incr index
     }
 
-    # sources, dummies and ring straps
+    # sources, dummies and ring straps, one strap height per ring net
+    set rings {}
     foreach spec $specs g $geometry {
         lassign $spec name device w l nf columns gates ring
         foreach column $columns cx [dict get $g columns] {
@@ -183,7 +180,8 @@ proc ota_row {specs base} {
             if {$net ne "ring"} continue
             ota_paint locali [expr {$fx - 17}] [expr {[dict get $g pad_high] - 20}] [expr {$fx + 17}] [expr {[dict get $g ring_top] + 10}]
         }
-        set sy [expr {[dict get $g diff_bot] + 60}]
+        if {$ring ni $rings} {lappend rings $ring}
+        set sy [expr {[dict get $g diff_bot] + 60 + 110 * [lsearch $rings $ring]}]
         set rx [dict get $g ring_left]
         set tx [dict get $trunk $ring]
         ota_tap $rx $sy
@@ -290,8 +288,10 @@ proc draw_ota {} {
     set row_x 380
 
     # Input doublet and error amplifier pair. Nwell bars split one deep n-well
-    # into three isolated p-wells, each tied to its pair's common source. The
-    # error amplifier pair is drawn as two half-width fingers each, a b b a.
+    # into isolated p-wells, one for each pair, with the bulk on the pair's
+    # common source. The vss devices of the third row share the deep n-well
+    # and tie their p-well to vss. The error amplifier pair is drawn as two
+    # half-width fingers each, a b b a.
     set well_bottom 80
     set y [expr {$well_bottom + 206 + 60}]
     set doublet_a {ring foldp ring foldp ring foldp ring foldp ring foldn ring foldp ring foldp ring foldp ring foldp ring}
@@ -302,8 +302,17 @@ proc draw_ota {} {
     set divider_a [expr {$top_a + 40}]
     set top_b [ota_row [list [list xinb sky130_fd_pr__nfet_01v8_lvt 6 2.5 18 $doublet_b $gates_b srcb {}]] [expr {$divider_a + 200}]]
     set divider_b [expr {$top_b + 40}]
-    set top_cm [ota_row [list [list xcm sky130_fd_pr__nfet_01v8_lvt 2 0.5 4 {cmd1 ring cmd2 ring cmd1} {cms vcm vcm cms} cmsrc {}]] [expr {$divider_b + 200}]]
-    set well_top [expr {$top_cm + 206 + 60}]
+    lassign [ota_unit_row [ota_interleave $sink_fixed_units sinkp sinkn] vbns] columns gates
+    set top_c [ota_row [list \
+        [list xsinkf  sky130_fd_pr__nfet_01v8     1.5 2   [llength $gates] $columns $gates vss {}] \
+        [list xcmtail sky130_fd_pr__nfet_01v8     4   1   1 {cmsrc ring}               {vbcm}            vss   {}] \
+        [list xncasp  sky130_fd_pr__nfet_01v8     4   0.5 2 {sinkp outp sinkp}         {vbnc vbnc}       vss   {}] \
+        [list xncasn  sky130_fd_pr__nfet_01v8     4   0.5 2 {sinkn outn sinkn}         {vbnc vbnc}       vss   {}] \
+        [list xcm     sky130_fd_pr__nfet_01v8_lvt 2   0.5 4 {cmd1 ring cmd2 ring cmd1} {cms vcm vcm cms} cmsrc {} 700]] \
+        [expr {$divider_b + 200}]]
+    set well_top [expr {$top_c + 206 + 60}]
+    select cell xcm
+    set split_x [expr {[lindex [box values] 0] - 350}]
 
     select top cell
     set right [lindex [box values] 2]
@@ -314,6 +323,9 @@ proc draw_ota {} {
     foreach divider [list $divider_a $divider_b] {
         ota_paint nwell $well_left $divider $well_right [expr {$divider + 200}]
     }
+    ota_paint nwell [expr {$split_x - 100}] $divider_b [expr {$split_x + 100}] $well_top
+
+    # deep n-well ring to vdd
     set vx [expr {$well_left + 200}]
     ota_tap $vx [expr {$well_bottom - 6}]
     ota_paint metal2 [expr {[dict get $trunk vdd] - 37}] [expr {$well_bottom - 38}] $vx [expr {$well_bottom + 26}]
@@ -323,15 +335,7 @@ proc draw_ota {} {
     # tails
     set y [expr {$well_top + 80 + 200}]
     lassign [ota_unit_row [ota_interleave $tail_units srca srcb] vctl] columns gates
-    set y [ota_row [list [list xtail sky130_fd_pr__nfet_01v8 4 2 [expr {[llength $gates]}] $columns $gates vss {}]] $y]
-
-    # sinks with fixed units, the error amplifier tail and the nmos cascodes
-    lassign [ota_unit_row [ota_interleave $sink_fixed_units sinkp sinkn] vbns] columns gates
-    set y [ota_row [list \
-        [list xsinkf  sky130_fd_pr__nfet_01v8 1.5 2   [llength $gates] $columns $gates vss {}] \
-        [list xcmtail sky130_fd_pr__nfet_01v8 4   1   1 {cmsrc ring}           {vbcm}      vss {}] \
-        [list xncasp  sky130_fd_pr__nfet_01v8 4   0.5 2 {sinkp outp sinkp}     {vbnc vbnc} vss {}] \
-        [list xncasn  sky130_fd_pr__nfet_01v8 4   0.5 2 {sinkn outn sinkn}     {vbnc vbnc} vss {}]] [expr {$y + 100}]]
+    set y [ota_row [list [list xtail sky130_fd_pr__nfet_01v8 4 2 [llength $gates] $columns $gates vss {}]] $y]
 
     # sinks with cmfb units, and the cmfb diode in the middle
     set drains [ota_interleave $sink_cmfb_units sinkp sinkn]
@@ -348,10 +352,12 @@ proc draw_ota {} {
         [list xcmmir sky130_fd_pr__pfet_01v8_lvt 2 0.5  1 {cmfb ring} {cmd1} vdd {}] \
         [list xcml2  sky130_fd_pr__pfet_01v8_lvt 2 0.5  1 {cmd2 ring} {cmd2} vdd {}]] [expr {$y + 200}]]
 
-    # top sources, each unit two drain columns, split over two rows
+    # top sources, each unit two drain columns, over two mirrored rows
+    set drains [ota_interleave $top_units foldp foldn]
     foreach row {1 2} {
-        lassign [ota_unit_row [ota_interleave $top_units foldp foldn] vbp] columns gates
+        lassign [ota_unit_row $drains vbp] columns gates
         set y [ota_row [list [list xtop$row sky130_fd_pr__pfet_01v8 4.5 1 [llength $gates] $columns $gates vdd {}]] [expr {$y + 200}]]
+        set drains [lreverse $drains]
     }
 
     # trunks and pins
