@@ -348,9 +348,10 @@ proc draw_ota {} {
     set y [ota_row [list \
         [list xpcasp sky130_fd_pr__pfet_01v8_lvt 8 0.35 6 {foldp outp foldp outp foldp outp foldp} [lrepeat 6 vbpc] vdd {}] \
         [list xpcasn sky130_fd_pr__pfet_01v8_lvt 8 0.35 6 {foldn outn foldn outn foldn outn foldn} [lrepeat 6 vbpc] vdd {}] \
-        [list xcml1  sky130_fd_pr__pfet_01v8_lvt 2 0.5  1 {cmd1 ring} {cmd1} vdd {}] \
-        [list xcmmir sky130_fd_pr__pfet_01v8_lvt 2 0.5  1 {cmfb ring} {cmd1} vdd {}] \
-        [list xcml2  sky130_fd_pr__pfet_01v8_lvt 2 0.5  1 {cmd2 ring} {cmd2} vdd {}]] [expr {$y + 200}]]
+        [list xcml1  sky130_fd_pr__pfet_01v8_lvt 2 0.5  1 {cmd1 ring}                           {cmd1}             vdd {}] \
+        [list xcmmir sky130_fd_pr__pfet_01v8_lvt 2 0.5  1 {cmfb ring}                           {cmd1}             vdd {}] \
+        [list xcml2  sky130_fd_pr__pfet_01v8_lvt 2 0.5  1 {cmd2 ring}                           {cmd2}             vdd {}]] \
+        [expr {$y + 200}]]
 
     # top sources, each unit two drain columns, over two mirrored rows
     set drains [ota_interleave $top_units foldp foldn]
