@@ -3,13 +3,16 @@
 # ------------------------------------------------------------------------------
 
 CONFIG  := signoff/puktunedfilter.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON  ?= python3
 CORNER  ?= tt
 BENCH   ?= function
 JOBS    ?= 2
 REQUIRE := numpy scipy pytest matplotlib
 
-.PHONY: all setup function bench test pytest signoff review review-drive review-erramp \
+.PHONY: all setup layout function bench test pytest signoff review review-drive review-erramp \
         hd3-levels noise-contributors crossings mismatch plots cases clean
 
 all: function
@@ -20,23 +23,37 @@ all: function
 
 setup:
 	$(PYTHON) -m pip install --quiet $(REQUIRE)
-	signoff validate $(CONFIG)
+	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+
+# Magic keeps its prompt open after a script error, so it reads no input and
+# the GDS and the script's closing line are both checked.
+layout:
+	rm -f build/layout/core.gds
+	mkdir -p build/layout
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || true
+	@grep -q "^core size:" build/layout/core.log && test -s build/layout/core.gds || \
+	    { tail -n 30 build/layout/core.log; echo "layout: core.tcl did not finish"; exit 1; }
+	@grep "^core size:" build/layout/core.log
 
 # ------------------------------------------------------------------------------
 # Main job: the whole filter at the typical corner
 # ------------------------------------------------------------------------------
 
-function: setup
+function: setup layout
 	signoff sim $(CONFIG) function --corner tt
 
-bench: setup
+bench: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: setup pytest signoff
+test: setup layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -44,7 +61,9 @@ pytest:
 signoff:
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Design-review runs, recorded in doc/design_review.rst
@@ -100,7 +119,6 @@ crossings: setup
 MISMATCH_SEED    ?= 7
 MISMATCH_SAMPLES ?= 30
 MISMATCH_OUT     ?= build/mismatch
-JOBS             ?= 2
 
 # The table is written even when samples fail, and the target then fails
 # with the bench's status.

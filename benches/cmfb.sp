@@ -57,7 +57,8 @@ xota3   n1p     n1n     outp    outn    vcm vctl vbp vbpc vbnc vbcm vbns cms3 cm
 * C1 and C2
 xcaps   n1p n1n outp outn vss core_capacitors
 
-* core wire loads
+* The core's wire loads as estimated before its layout. This deck opens loops
+* inside the core, so it simulates a schematic copy and not the extracted core.
 cwn1p   n1p     vss     30f
 cwn1n   n1n     vss     30f
 cwoutp  outp    vss     30f

@@ -64,20 +64,20 @@ proc draw_capacitors {} {
     select clear
 
     # unit map, top row first, columns -4 to +4 (ring of dummies not shown)
-    #   P1 N1  C1 unit on n1p, n1n      p1 n1  C1 half unit
+    #   P1 N1  C1 unit on n1p, n1n
     #   P2 N2  C2 unit on outp, outn    --     dummy
     set map {
         N2 P2 N2 P2 -- N2 P2 N2 P2
         N2 P2 N1 P2 -- N2 P1 N2 P2
-        P1 P2 N2 P2 p1 N2 P2 N2 N1
+        P1 P2 N2 P2 -- N2 P2 N2 N1
         N2 P2 N1 P2 N1 N2 P1 N2 P2
         N2 P2 -- P2 -- N2 -- N2 P2
         N2 P2 N1 P2 P1 N2 P1 N2 P2
-        P1 P2 N2 P2 n1 N2 P2 N2 N1
+        P1 P2 N2 P2 -- N2 P2 N2 N1
         N2 P2 N1 P2 -- N2 P1 N2 P2
         N2 P2 N2 P2 -- N2 P2 N2 P2
     }
-    set nets {P1 n1p N1 n1n p1 n1p n1 n1n P2 outp N2 outn -- vss}
+    set nets {P1 n1p N1 n1n P2 outp N2 outn -- vss}
 
     # pitches, centre, buses and stubs (um)
     set pitch_x    12.4
@@ -105,11 +105,10 @@ proc draw_capacitors {} {
             set net [dict get $nets $code]
             set x   [expr {$centre_x + $column * $pitch_x}]
             set y   [expr {$centre_y + $row * $pitch_y}]
-            set length [expr {$code in {p1 n1} ? 5 : 10}]
             set name [format "unit_%s%d_%s%d" \
                 [lindex {l c r} [expr {($column > 0) - ($column < 0) + 1}]] [expr {abs($column)}] \
                 [lindex {b m t} [expr {($row > 0) - ($row < 0) + 1}]] [expr {abs($row)}]]
-            capacitors_unit $name $x $y $length [expr {$column > 0}]
+            capacitors_unit $name $x $y 10 [expr {$column > 0}]
 
             if {$net eq "vss"} {
                 # tie the top plate to the unit's own bottom-plate strip

@@ -38,11 +38,13 @@ proc place {cell instance x y} {
     identify $instance
 }
 
-# PROCS: the cells' own procs follow here
-
 # ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
+
+source $root/layout/ota.tcl
+source $root/layout/sense.tcl
+source $root/layout/capacitors.tcl
 
 set ota_cell   [draw_ota]
 set sense_cell [draw_sense]
@@ -114,8 +116,39 @@ foreach net $tracks {
 }
 set channel_top [expr {$y + 3.0}]
 
-# capacitor array above the channel, centred on the row
-set caps_x [expr {max(0.0, ($row_width - [dict get $caps_cell width]) / 2.0)}]
+# Capacitor array above the channel, as near the row's centre as its stubs
+# allow: a stub coming down from the array must not meet one coming up from
+# the row on the same metal3.
+proc stub_half {net} {
+    return [expr {$net in {vdd vss} ? 1.0 : 0.25}]
+}
+
+proc stubs_clear {stubs caps_cell caps_x} {
+    dict for {pin pin_x} [dict get $caps_cell pins] {
+        set x [expr {$caps_x + $pin_x}]
+        foreach stub $stubs {
+            lassign $stub net stub_x
+            set room [expr {[stub_half $pin] + [stub_half $net] + 0.5}]
+            if {abs($x - $stub_x) < $room} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+set centred [expr {max(0.0, ($row_width - [dict get $caps_cell width]) / 2.0)}]
+set caps_x {}
+for {set step 0} {$step < 200} {incr step} {
+    set trial [expr {$centred + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.25}]
+    if {$trial >= 0 && [stubs_clear $stubs $caps_cell $trial]} {
+        set caps_x $trial
+        break
+    }
+}
+if {$caps_x eq {}} {
+    error "no place for the capacitor array's stubs"
+}
 place core_capacitors xcaps $caps_x $channel_top
 dict for {pin pin_x} [dict get $caps_cell pins] {
     lappend stubs [list $pin [expr {$caps_x + $pin_x}] $channel_top]
@@ -127,7 +160,7 @@ foreach stub $stubs {
     lassign $stub net stub_x edge
     set track [expr {[string match cms* $net] ? "cms" : $net}]
     lassign [dict get $track_y $track] centre width
-    set half [expr {$track in {vdd vss} ? 1.0 : 0.25}]
+    set half [stub_half $track]
     rect metal3 [expr {$stub_x - $half}] [expr {min($edge, $centre - $width / 2.0)}] \
                 [expr {$stub_x + $half}] [expr {max($edge, $centre + $width / 2.0)}]
     set vias [expr {$track in {vdd vss} ? 3 : 1}]
@@ -159,7 +192,8 @@ dict for {net places} $extent {
 # ------------------------------------------------------------------------------
 
 select top cell
-puts "core size: [box size]"
+set size [box size]
+puts [format "core size: %.1f um x %.1f um" [expr {[lindex $size 0] / 200.0}] [expr {[lindex $size 1] / 200.0}]]
 cd $out
 writeall force
 gds write core.gds

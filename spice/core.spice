@@ -22,13 +22,4 @@ xota3   n1p     n1n     outp    outn    vcm vctl vbp vbpc vbnc vbcm vbns cms3 cm
 
 xcaps   n1p n1n outp outn vss core_capacitors
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cwn1p   n1p     vss     30f
-cwn1n   n1n     vss     30f
-cwoutp  outp    vss     30f
-cwoutn  outn    vss     30f
-
 .ends core

@@ -2,11 +2,12 @@
 * core_capacitors.spice  C1 and C2 arrays of 0.2 pF MIM units
 * ------------------------------------------------------------------------------
 
-* C1 7.5 units a side, C2 29 units a side. Q = sqrt(C1/C2) counts the ADC's
+* C1 7 units a side, C2 29 units a side. Q = sqrt(C1/C2) counts the ADC's
 * 1 pF in C2, which does not follow the MIM corner, and the transconductors'
 * own loading. The gate capacitance of the input doublets on node 1 stands in
 * for about six units of C1 and does not follow the MIM corner either, so Q
-* runs about 4% higher at ff than at ss. C1 is set to centre the two.
+* runs about 4% higher at ff than at ss. C1 is set to centre the two on the
+* extracted core, whose wiring adds about half a unit to node 1.
 
 .subckt core_capacitors n1p n1n outp outn vss
 
@@ -18,7 +19,6 @@ xc1p03 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1p04 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1p05 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1p06 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p07 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=5                $ half unit
 xc1n00 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n01 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n02 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -26,7 +26,6 @@ xc1n03 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n04 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n05 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1n06 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n07 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=5
 
 * C2
 xc2p00 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
