@@ -85,6 +85,12 @@ xrsp     outp    cms     vss     sky130_fd_pr__res_high_po   w=0.35 l=1000      
 xrsn     outn    cms     vss     sky130_fd_pr__res_high_po   w=0.35 l=1000
 xcsp     outp    cms     sky130_fd_pr__cap_mim_m3_1          w=7 l=7              $ bypass, 0.1 pF
 xcsn     outn    cms     sky130_fd_pr__cap_mim_m3_1          w=7 l=7
+* The tap's 0.3 pF to vss cuts the common-mode loop gain 2.5 times above
+* about 2 MHz and keeps its dc gain, because the master's loop has only 5 to
+* 7 dB at dc.
+xcsg1    cms     vss     sky130_fd_pr__cap_mim_m3_1          w=7 l=7
+xcsg2    cms     vss     sky130_fd_pr__cap_mim_m3_1          w=7 l=7
+xcsg3    cms     vss     sky130_fd_pr__cap_mim_m3_1          w=7 l=7
 
 * error amplifier
 xcm1     cmd1    cmi     cmsrc   cmsrc   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
