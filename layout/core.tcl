@@ -76,20 +76,16 @@ set x 0.0
 set stubs {}
 foreach {instance nets} $connections {
     place ota $instance $x 0
-    set cms_from [expr {$x + [dict get $ota_cell pins cms]}]
     dict for {pin pin_x} [dict get $ota_cell pins] {
-        if {[dict exists $nets $pin]} {
-            set net [dict get $nets $pin]
-        } else {
-            set net $pin
-        }
+        set net [expr {[dict exists $nets $pin] ? [dict get $nets $pin] : $pin}]
         lappend stubs [list $net [expr {$x + $pin_x}] [dict get $ota_cell height]]
     }
     set x [expr {$x + $ota_width + $gap}]
 
     place ota_sense [string map {xota xsense} $instance] $x 0
     dict for {pin pin_x} [dict get $sense_cell pins] {
-        lappend stubs [list [dict get $nets $pin] [expr {$x + $pin_x}] [dict get $sense_cell height]]
+        set net [expr {[dict exists $nets $pin] ? [dict get $nets $pin] : $pin}]
+        lappend stubs [list $net [expr {$x + $pin_x}] [dict get $sense_cell height]]
     }
     set x [expr {$x + $sense_width + $gap}]
 }

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# sense.tcl  CMFB sense resistors and bypass capacitors
+# sense.tcl  CMFB sense resistors, bypass and tap capacitors
 # ------------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------------
@@ -193,11 +193,37 @@ proc draw_sense {} {
     }
 
     # ------------------------------------------------------------------
+    # Tap capacitors, cms to vss
+    # ------------------------------------------------------------------
+
+    # A column at the left, top plates strapped on metal4 to the cms stub,
+    # bottom plates one metal3 strip that leaves as the vss stub. The units
+    # are mirrored, because the generator brings the bottom plate up to
+    # metal4 on the side that the straps would cross.
+    set tap_x     9.0
+    set tap_pitch 9.0
+    set tap_first [expr {$cap_y + 3.7 + 2.5 + 3.7}]
+    for {set unit 0} {$unit < 3} {incr unit} {
+        set y [expr {$tap_first + $unit * $tap_pitch}]
+        sense_box [expr {$tap_x - 5.16}] [expr {$y - 3.7}] [expr {$tap_x - 5.16}] [expr {$y - 3.7}]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 tap_$unit w 7 l 7
+        select cell tap_$unit
+        sideways
+        select clear
+        sense_paint metal4 $tap_x [expr {$y - 0.5}] [expr {$middle + 0.4}] [expr {$y + 0.5}]
+        sense_square via3 $middle $y 0.4
+    }
+    set tap_last [expr {$tap_first + 2 * $tap_pitch}]
+    sense_paint metal3 [expr {$tap_x - 3.7}] [expr {$tap_first - 3.7}] \
+                       [expr {$tap_x + 3.7}] [expr {$tap_last + 3.7}]
+
+    # ------------------------------------------------------------------
     # Pin stubs and ports
     # ------------------------------------------------------------------
 
-    set top [expr {$cap_y + 3.7 + 2.0}]
-    set pins [dict create outp $outp_x outn $outn_x cms $middle]
+    set top [expr {$tap_last + 3.7 + 2.0}]
+    set pins [dict create outp $outp_x outn $outn_x cms $middle vss $tap_x]
+    sense_paint metal3 [expr {$tap_x - 1.0}] $tap_last [expr {$tap_x + 1.0}] $top
     foreach net {outp outn} {
         set x [dict get $pins $net]
         sense_paint metal3 [expr {$x - 0.25}] [expr {$stack_y + 0.35}] [expr {$x + 0.25}] $top
@@ -205,9 +231,10 @@ proc draw_sense {} {
     sense_paint metal3 [expr {$middle - 0.25}] $cap_y [expr {$middle + 0.25}] $top
 
     set index 1
-    foreach net {outp outn cms} {
+    foreach net {outp outn cms vss} {
         set x [dict get $pins $net]
-        sense_box [expr {$x - 0.25}] [expr {$top - 0.5}] [expr {$x + 0.25}] $top
+        set half [expr {$net eq "vss" ? 1.0 : 0.25}]
+        sense_box [expr {$x - $half}] [expr {$top - 0.5}] [expr {$x + $half}] $top
         label $net FreeSans 0.1um 0 0 0 c metal3
         port make $index
         incr index
