@@ -66,7 +66,6 @@ set connections {
     xota4 {inp outn  inn outp  outp n1p  outn n1n  cms cms4}
     xota3 {inp n1p   inn n1n   outp outp outn outn cms cms3}
 }
-set shared {vcm vctl vbp vbpc vbnc vbcm vbns vdd vss}
 
 set ota_width    [dict get $ota_cell width]
 set sense_width  [dict get $sense_cell width]
