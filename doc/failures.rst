@@ -126,7 +126,70 @@ table gives the cause found and the change that removed it.
      - The divider ratio k depends on two resistor materials. Moved apart,
        k moves about 10% and the trim range cannot absorb it at the ends of
        the kit's spread.
-     - Open. Listed in signoff/pending.
+     - A wider trim span with the typical corner at the reset code:
+       segments of 24.0 um in place of 30.3 um and a fixed branch of
+       34.6 um, so code 31 gives -33.6% and code 0 +57.8% of the reset-code
+       resistance. The row is met at both corners (see the trim-range budget
+       in doc/design_review.rst).
+   * - Eight samples of a second seed draw missed the cutoff row on four of
+       sixteen points, with gain up to +0.69 dB and Q from 0.656 to 0.678
+     - The doublet's pairs work on the slope of their gm curves at zero
+       input, so the offset between pair a and pair b moves gm. The 4.8/1
+       unit device (2.5 mV sigma) set most of it: gain spread 3.3% and Q
+       spread 3.0% sigma between the slaves.
+     - Doublet units of 12/2.5 (6.25 times the area at the same W/L), so the
+       spread falls to 1.3% and 1.3% sigma. Four times the area gave 1.65%,
+       too near the 5.9% of the gain row at 3 sigma.
+   * - Q of 0.809 with 14 units of C1, 0.742 with 9, after the doublet
+       resize
+     - The larger doublet adds about 1 pF of gate capacitance on node 1.
+     - C1 of 7.5 units a side on the schematic (7 units after extraction,
+       below).
+   * - Headroom of 36 mV at ss_hot with 8/8 error-amplifier tails
+     - The longer tails raised the amplifier's input floor.
+     - Reverted. The offset was cut by another topology (below).
+   * - cmfb_pm of 44.5 deg at ff_hot and 47.1 deg at ff_cold after the
+       doublet resize
+     - Cutting C1 took common-mode capacitance off node 1, and the doublet's
+       gate capacitance loads node 1 differentially only. Node 1 crossed
+       unity at 43 MHz.
+     - Three 0.1 pF MIM units from each sense tap to vss. With the bypass
+       capacitors they form a lag network that cuts the sensed common mode
+       2.5 times above about 2 MHz and keeps the dc gain. 64.3 deg at the
+       worst corner (ff_cold) on the schematic.
+   * - A second cmfb diode with one more fixed sink a side left the master's
+       common-mode loop below unity at ss_cold
+     - The master's common-mode loop has only 4.7 dB to 7.5 dB at dc, and
+       the change took 6 dB of it.
+     - Not taken. The tap capacitors above were used instead.
+   * - Master gm error of 9.9% sigma over mismatch, 5.5% of it from the
+       error amplifier (10 mV sigma of input offset)
+     - The amplifier's split tails carried their mismatch through the 57
+       kohm degeneration resistor, and the low Gm referred the mirror's
+       mismatch to the input at a large gain.
+     - One common tail and each input split 1:3, with three quarters of the
+       current dumped to vdd, so Gm stays near 25 uS with no degeneration.
+       2.18 mV sigma at ss, -20 C. A 1:7 split with 10/4 loads reached
+       1.67 mV but took tuning_loop_pm to 38.2 deg at ff_cold, and 5/2 loads
+       gave 2.7 mV to 3.3 mV at 56.7 deg to 58.8 deg. 3.5/3.5 loads and a
+       23 kohm nulling resistor gave 2.18 mV at 63.4 deg.
+   * - On the extracted core, the cutoff after trim read 10.78 MHz at
+       ff_hot (Q 0.74), against 10.6 MHz
+     - The drawn core's wiring adds capacitance to node 1 that the 30 fF
+       estimate left out, and Q follows sqrt(C1/C2).
+     - C1 of 7 units a side (the half units are dummies now). 9.80 MHz to
+       10.50 MHz over the corners and their supply and temperature grid on
+       the extracted core.
+   * - The first assembled core failed LVS with n1n joined to vss
+     - A metal3 stub coming down from the capacitor array met a vss stub
+       coming up from a transconductor at the same x.
+     - The assembly moves the array in 0.25 um steps from the row's centre
+       until no stub of the array meets one of the row.
+   * - LVS found every sense tap joined to vss once the tap capacitors were
+       drawn
+     - The MIM generator brings the bottom plate up to metal4 on one side of
+       the unit, and the top-plate strap crossed it.
+     - The tap units are mirrored, so their straps leave on the other side.
 
 2. Benches and tools
 ====================
@@ -169,3 +232,34 @@ table gives the cause found and the change that removed it.
    * - Two runs of one bench at once overwrote each other
      - Each bench has one run folder.
      - One run of a bench at a time, or a separate --out folder.
+   * - The loop and cmfb benches printed "Dynamic gmin stepping failed" at
+       every corner and measured around whatever point the solver found
+     - No nodesets and no check of the operating point.
+     - Nodesets on vctl, the master's outputs and the signal nodes,
+       gminsteps=0, and windows on vctl (0.5 V to 1.0 V) and on the master's
+       common mode (50 mV), outside which the bench gives no figure.
+   * - A nodeset of vbp at vdd - 1.1 V fixed ff_hot but broke ss_cold and
+       ff_cold
+     - vdd - vbp runs from 1.03 V hot to 1.17 V cold.
+     - Not used.
+   * - The loop bench read a margin of 254.8 deg with the error amplifier's
+       inputs swapped
+     - Positive feedback at dc reads as a margin above 180 deg.
+     - The bench fails when the loop gain at dc has the wrong sign.
+   * - A word in a foreach list of the cmfb deck voided the run
+     - The control language reads it as a vector name.
+     - A numeric sentinel.
+   * - Offsets over 30 seeds moved by up to 15% between candidates of nearly
+       the same circuit
+     - Adding or removing an instance shifts the kit's random sequence.
+     - Offsets compared over 200 seeds.
+   * - The cmfb deck stopped with an unknown subcircuit core_capacitors once
+       the core became a listed cell
+     - signoff includes the cells that a deck uses, and the deck uses the
+       capacitor array but not the core.
+     - core_capacitors has a file of its own and is a listed cell.
+   * - LVS of the drawn core refused the schematic
+     - The schematic core held its estimated wire loads as ideal
+       capacitors.
+     - The loads left spice/core.spice with the layout. The extraction
+       bench puts them back into its schematic reference only.
