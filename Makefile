@@ -131,16 +131,20 @@ mismatch: setup
 	exit $$status
 
 # ------------------------------------------------------------------------------
-# Datasheet plot
+# Datasheet plots
 # ------------------------------------------------------------------------------
 
 PLOT_CORNERS := tt ss_cold ff_hot
 
-plots: setup
+# the layout picture needs the Python that carries KLayout's module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+plots: setup layout
 	for corner in $(PLOT_CORNERS); do \
 	    signoff sim $(CONFIG) response --corner $$corner --out build/plots/$$corner || exit 1; \
 	done
 	$(PYTHON) doc/plot_response.py build/plots
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/core.gds doc/layout.png
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

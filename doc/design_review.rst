@@ -74,7 +74,7 @@ Rows are the sign-off rows of signoff/puktunedfilter.toml and its limits.
      - The first trim reached only 0.732 of the mid-code R at code 31 and
        the search reported success while pinned at code 31.
      - Costs margin, blocks at the slow corner
-     - Code 0 at 1.37 and code 31 at 0.73 of the reset-code R, and a search
+     - Code 0 at 1.58 and code 31 at 0.66 of the reset-code R, and a search
        that fails when it ends at code 0 or 31 on the wrong side.
      - Rows trim_span_down and trim_span_up, the mismatch trim rows at
        ss_cold, and the pytest cases test_table_that_never_crosses_fails and
@@ -115,11 +115,14 @@ one corner first, and is kept as a row of the project's own where it held.
        together. Moved apart by 15%, k moves by about 10% and the trim range
        is used up.
      - Blocks the cutoff row at the res-low end
-     - Open. A sixth trim bit or a coarse k option is needed.
+     - The trim span widened to -33.6% and +57.8% with the typical corner
+       near the reset code (section 5, trim-range budget). A sixth bit is
+       not possible, because its search would take seven measurements, and
+       n-diffusion legs at their flat-TC k of 0.43 need no less range,
+       because the kit's n-diffusion corners move less than res_high_po.
      - Row divider_spread_cutoff (bench divider, p-diffusion legs at 0.85
-       and 1.15 of their corner value, ss_cold and ff_hot). At ss_cold with
-       the legs at 0.85 the search ends at code 31 with the phase at -93.1
-       deg, so the row is listed in signoff/pending.
+       and 1.15 of their corner value, ss_cold and ff_hot), on the extracted
+       core.
    * - R2
      - With the references late, the error amplifier's offset may drive
        vctl to vdd, where the master's effective gm might stop rising and
@@ -150,7 +153,7 @@ one corner first, and is kept as a row of the project's own where it held.
 =================================
 
 The two runs below are make targets. Their figures were recorded from one
-run each, on the schematic.
+run each, on the schematic (neither bench uses the core).
 
 .. list-table::
    :header-rows: 1
@@ -161,11 +164,243 @@ run each, on the schematic.
      - Figures
    * - make review-drive
      - tt at -20, 27 and 85 C
-     - Master Gm at its 53 mV drive against a slave's small-signal gm:
-       +0.57% at -20 C, +0.03% at 27 C, -0.21% at 85 C (signoff sim
-       ota_drive --corner tt --at temp=-20,27,85), so 0.78 points of drift
+     - Master Gm at its 52 mV to 55 mV drive against a slave's small-signal
+       gm: +0.29% at -20 C, -0.21% at 27 C, -0.41% at 85 C (signoff sim
+       ota_drive --corner tt --at temp=-20,27,85), so 0.70 points of drift
        over temperature.
    * - make review-erramp
      - ss_cold
-     - Input common mode 0.8 V to 1.2 V: least gain 65.8 dB, largest
-       offset 0.39 mV (signoff sim erramp_cm --corner ss_cold).
+     - Input common mode 0.8 V to 1.2 V: least gain 73.7 dB, largest
+       offset 1.48 mV, at 0.9 V (signoff sim erramp_cm --corner ss_cold).
+       The other points read 0.64 mV to 0.83 mV. The offset is systematic,
+       because the output stage runs at a lower current density than the
+       mirror loads, and the trim absorbs it.
+
+4. Findings on corners, mismatch and the drawn core
+===================================================
+
+A review of the whole filter after its first sign-off worked mismatch
+samples of a second seed draw, the crossings of the specification's ranges
+and the drawn core. The table gives each finding with its failing case,
+severity, fix and the run that covers it. The figures behind them are in
+section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Eight samples of a second draw (trim at ss_cold and ff_hot, 1.62 V,
+       -20 C) missed the cutoff row on four of sixteen points, with gain up
+       to +0.69 dB and Q from 0.656 to 0.678. The gm of the slaves spread
+       by 3.3% (gain) and 3.0% (Q) sigma, and the master's error by 9.9% of
+       gm sigma.
+     - Blocks the cutoff and gain rows over mismatch
+     - Doublet units of 12/2.5 (6.25 times the area), C1 retuned, and an
+       error amplifier with one tail and each input split 1:3 in place of
+       split tails and degeneration (offset 10.0 mV to 2.18 mV sigma).
+       Section 5.1.
+     - Rows trim_mismatch_cutoff, trim_mismatch_gain and trim_measurements
+       (three seeds, in CI) and the run ``make mismatch`` (30 samples of
+       seed 7 at ss_cold and ff_hot), section 5.2.
+   * - M2
+     - The doublet resize cut C1, and cmfb_pm fell to 44.5 deg at ff_hot.
+     - Blocks cmfb_pm
+     - 0.3 pF of MIM from each sense tap to vss, a lag network that keeps
+       the dc loop gain.
+     - Row cmfb_pm at every corner.
+   * - R1
+     - See section 2. With the core extracted the untrimmed cutoff falls
+       7% to 8%, which uses three more codes at the slow end.
+     - Blocks the cutoff row at the slow end
+     - The wider span of section 2.
+     - Row divider_spread_cutoff on the extracted core, and the trim-range
+       budget of section 5.3.
+   * - X1
+     - The corners had not been run at the crossings of the ranges (slow
+       and cold, fast and hot at low supply, passives against transistors).
+     - Unknown until run
+     - None needed where every figure holds (section 5.4).
+     - The run ``make crossings`` (review/crossings.toml, which adds the
+       crossing corners to the sign-off configuration outside CI).
+   * - H1
+     - HD3 read -85.9 dBc at tt and -47.0 dBc at ss_hot, so the doublet's
+       third-order term passes through zero near the typical corner, and
+       the typical figure says nothing of the margin.
+     - Hides the true worst case
+     - None to the design. HD3 against output level shows the null and the
+       worst corner (section 5.5).
+     - The run ``make hd3-levels`` (tt and ss_hot, 150 mV to 300 mV peak
+       differential) and row hd3 at every corner on the extracted core.
+   * - N1
+     - The output noise row had 5% of margin at ss_hot, and whether the
+       res_high_po sense resistors make their thermal noise in ngspice was
+       not shown.
+     - Could hide a noise miss
+     - None to the design. The contributors are listed (section 5.6).
+     - The run ``make noise-contributors`` and row output_noise at tt and
+       ss_hot on the extracted core.
+   * - O1
+     - The loop and cmfb benches printed "Dynamic gmin stepping failed" at
+       every corner and took their AC analysis around whatever point the
+       solver found.
+     - Could report a margin of the wrong state
+     - Nodesets, gminsteps=0 and windows on vctl (0.5 V to 1.0 V) and on
+       the master's output common mode (50 mV). A point outside them, an ac
+       analysis that leaves the checked point by 5 mV on vctl, or a loop gain
+       of the wrong sign at dc gives no figure.
+     - Rows tuning_loop_pm and cmfb_pm at every corner (section 5.7).
+   * - L1
+     - The drawn core's wiring adds capacitance to node 1 that the 30 fF
+       estimate left out. On the extracted core Q rose to 0.74 at ff_hot
+       and the cutoff after trim to 10.78 MHz.
+     - Blocks the cutoff row on the extracted core
+     - C1 of 7 units a side in place of 7.5.
+     - Rows cutoff_after_trim and extraction_shift on the extracted core,
+       and row core_q of signoff/core.toml.
+   * - B1
+     - The loop and cmfb decks copy the top cell's, master's and core's
+       wiring by hand, and the cmfb copy of the master's middle leg was
+       stale (l = 38.6 against 42.7).
+     - Benches measure another circuit
+     - The copy brought in step, and a test that fails when a copied
+       element differs from its cell.
+     - tests/test_bench_wiring.py.
+
+5. Records
+==========
+
+5.1 Mismatch contributors
+-------------------------
+
+The kit's mismatch is a threshold shift of sigma Avt/sqrt(W L) on every
+transistor, with terms on res_high_po and MIM as well. Each device group
+below was given mismatch alone, every other device a subcircuit mult of 1e6,
+which scales only the mismatch term. With every device so marked, the
+operating point matched a run with MC_MM_SWITCH=0 to 0.01% (vctl 0.70981 V
+against 0.70980 V). Figures are sigma over seeds 1 to 20 at ss, -20 C,
+1.62 V and code 13, from a small-signal sweep of the whole schematic filter
+with one clean replica transconductor on the same bias lines for the
+master's error. The master's error is the gm shift that the loop sets,
+given in mV of the 54 mV drive. These runs are scratch decks, not benches,
+and they were run before the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Group
+     - Gain before (%)
+     - Q before (%)
+     - Master before (mV)
+     - Gain after (%)
+     - Q after (%)
+     - Master after (mV)
+   * - Doublet pair a
+     - 1.93
+     - 1.99
+     - 2.45
+     - 0.79
+     - 0.85
+     - 0.98
+   * - Doublet pair b
+     - 3.31
+     - 1.72
+     - 0.62
+     - 1.34
+     - 0.74
+     - 0.25
+   * - Tails
+     - 0.49
+     - 0.34
+     - 1.01
+     - 0.50
+     - 0.35
+     - 0.99
+   * - Top sources
+     - 0.04
+     - 0.07
+     - 2.43
+     - 0.04
+     - 0.14
+     - 2.37
+   * - Sinks
+     - 0.01
+     - 0.04
+     - 1.51
+     - 0.01
+     - 0.09
+     - 1.48
+   * - Error amplifier
+     - 0.01
+     - 0.07
+     - 2.95
+     - 0.01
+     - 0.16
+     - 0.56
+   * - p-cascodes, n-cascodes, CMFB amplifier, bias mirrors, trim
+       switches, res_high_po, MIM (each)
+     - 0.11 or less
+     - 0.15 or less
+     - 0.13 or less
+     -
+     -
+     -
+   * - Every device
+     - 3.25
+     - 2.99
+     - 5.85
+     - 1.32
+     - 1.28
+     - 3.18
+
+"After" is the 12/2.5 doublet with the new error amplifier. The error
+amplifier's own input offset (200 seeds, ss, -20 C) fell from 10.01 mV to
+2.18 mV sigma: its tails from 6.30 mV to 0.02 mV, its mirror loads from
+7.79 mV to 1.29 mV and its inputs from 2.55 mV to 1.72 mV. Each mV of it
+moves gm by 0.54%. The master's remaining error comes mostly from the
+transconductor's top sources, sinks and tails, which the trim absorbs. Note
+that adding or removing an instance shifts the kit's random sequence, so the
+every-device figures of two candidates differ by more than their groups
+predict, and 20 seeds leave about 16% of uncertainty on each sigma.
+
+The error amplifier's instances changed as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Instance
+     - Before
+     - After
+     - Reason
+   * - xtail_n, xtail_p
+     - two 2/2 units, one a side
+     - xtail, one 2/2 unit
+     - tail mismatch moves only the common mode
+   * - xdegen
+     - res_high_po, 57 kohm
+     - removed
+     - its drop turned tail mismatch into offset
+   * - xin_n, xin_p
+     - 10/1, nf = 2
+     - 20/1, nf = 4
+     - matching of the devices that feed the mirror
+   * - xdump_n, xdump_p
+     -
+     - 60/1, nf = 12, drain to vdd
+     - Gm near 25 uS by current division
+   * - xload_n, xload_p
+     - pfet_01v8_lvt 40/2
+     - 3.5/3.5
+     - low gm at 1.25 uA
+   * - xnull
+     - l = 36 (17 kohm)
+     - l = 48 (23 kohm)
+     - phase at the loop's crossing
+
