@@ -260,9 +260,11 @@ section 5.
        estimate left out. On the extracted core Q rose to 0.74 at ff_hot
        and the cutoff after trim to 10.78 MHz.
      - Blocks the cutoff row on the extracted core
-     - C1 of 7 units a side in place of 7.5.
-     - Rows cutoff_after_trim and extraction_shift on the extracted core,
-       and row core_q of signoff/core.toml.
+     - C1 of 6 units a side, and three gate-oxide capacitors on each output
+       in place of 14 MIM units of C2, so that the MIM corner no longer moves
+       Q (the doublets' gate capacitance is near half of C1).
+     - Rows cutoff_after_trim, trim_mismatch_cutoff and extraction_shift on
+       the extracted core, and row core_q of signoff/core.toml.
    * - B1
      - The loop and cmfb decks copy the top cell's, master's and core's
        wiring by hand, and the cmfb copy of the master's middle leg was

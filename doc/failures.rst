@@ -179,7 +179,20 @@ table gives the cause found and the change that removed it.
        estimate left out, and Q follows sqrt(C1/C2).
      - C1 of 7 units a side (the half units are dummies now). 9.80 MHz to
        10.50 MHz over the corners and their supply and temperature grid on
-       the extracted core.
+       the extracted core, without mismatch.
+   * - On the extracted core with C1 of 7 units, row trim_mismatch_cutoff
+       read 10.77 MHz at ff_hot (sample 3, 1.98 V, 27 C), with Q from 0.742
+       to 0.754 on that sample, while ss_cold samples read Q 0.694 to 0.718
+     - Q rose 4% from ss to ff. The doublets' gate capacitance is near half
+       of C1 and does not follow the MIM corner, while C2 was MIM but for
+       the ADC's 1 pF. Re-centring C1 alone could not hold both ends, since
+       the Q spread of the corners and of mismatch together is wider than
+       the cutoff row allows after the trim's resolution.
+     - Three gate-oxide capacitors (nfet_01v8 10/12.5) on each output in place
+       of 14 MIM units of C2, so both integrating nodes carry the same share
+       of capacitance that does not follow the MIM corner, and C1 of 6
+       units. The Q ratio of ff_hot to ss_cold fell from 1.062 to 1.011
+       (bench core_ac on the schematic).
    * - The first assembled core failed LVS with n1n joined to vss
      - A metal3 stub coming down from the capacitor array met a vss stub
        coming up from a transconductor at the same x.

@@ -67,15 +67,15 @@ proc draw_capacitors {} {
     #   P1 N1  C1 unit on n1p, n1n
     #   P2 N2  C2 unit on outp, outn    --     dummy
     set map {
-        N2 P2 N2 P2 -- N2 P2 N2 P2
-        N2 P2 N1 P2 -- N2 P1 N2 P2
-        P1 P2 N2 P2 -- N2 P2 N2 N1
-        N2 P2 N1 P2 N1 N2 P1 N2 P2
-        N2 P2 -- P2 -- N2 -- N2 P2
-        N2 P2 N1 P2 P1 N2 P1 N2 P2
-        P1 P2 N2 P2 -- N2 P2 N2 N1
-        N2 P2 N1 P2 -- N2 P1 N2 P2
-        N2 P2 N2 P2 -- N2 P2 N2 P2
+        -- -- N2 P2 -- N2 P2 -- --
+        -- P2 N1 -- -- -- P1 N2 --
+        P1 P2 N2 -- -- -- P2 N2 N1
+        N2 P2 N1 -- -- -- P1 N2 P2
+        N2 -- -- -- -- -- -- -- P2
+        N2 P2 N1 -- -- -- P1 N2 P2
+        P1 P2 N2 -- -- -- P2 N2 N1
+        -- P2 N1 -- -- -- P1 N2 --
+        -- -- N2 P2 -- N2 P2 -- --
     }
     set nets {P1 n1p N1 n1n P2 outp N2 outn -- vss}
 

@@ -149,6 +149,82 @@ dict for {pin pin_x} [dict get $caps_cell pins] {
     lappend stubs [list $pin [expr {$caps_x + $pin_x}] $channel_top]
 }
 
+# ------------------------------------------------------------------------------
+# Gate-oxide share of C2
+# ------------------------------------------------------------------------------
+
+# One nfet_01v8 of three 10/12.5 fingers a side, gate on the output, source,
+# drain and guard ring on vss, left of the array. Internal units as the
+# generator draws them: finger pitch l + 58, ring bar 114 outside the end
+# columns, gate pads from w/2 + 32 to w/2 + 78.
+proc free_x {stubs from half} {
+    for {set x $from} {$x < $from + 200.0} {set x [expr {$x + 0.25}]} {
+        set clear 1
+        foreach stub $stubs {
+            lassign $stub net stub_x
+            if {abs($x - $stub_x) < $half + [stub_half $net] + 0.5} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return $x
+        }
+    }
+    error "no free place for a stub near $from um"
+}
+
+set finger_w 2000
+set finger_l 2500
+set fingers  3
+set pitch    [expr {$finger_l + 58}]
+set mos_y    [expr {$channel_top + 2.0}]
+foreach {instance net mos_x} {xmosp outp 4.0 xmosn outn 9.0} {
+    box [um $mos_x] [um $mos_y] [um $mos_x] [um $mos_y]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $instance w 10 l 12.5 nf $fingers guard 1
+    select cell $instance
+    lassign [box values] left bottom right top
+    select clear
+    set cx [expr {($left + $right) / 2}]
+    set cy [expr {($bottom + $top) / 2}]
+    set first [expr {$cx - $fingers * $pitch / 2}]
+    set last  [expr {$cx + $fingers * $pitch / 2}]
+
+    # source and drain columns joined on metal1, and to the ring on li
+    ota_paint metal1 [expr {$first - 23}] [expr {$cy - 100}] [expr {$last + 23}] [expr {$cy + 100}]
+    ota_paint li [expr {$first - 114}] [expr {$cy - 100}] $first [expr {$cy + 100}]
+    ota_paint li $last [expr {$cy - 100}] [expr {$last + 114}] [expr {$cy + 100}]
+
+    # gates joined over the bottom pads
+    set gate_y [expr {$cy - $finger_w / 2 - 55}]
+    ota_paint metal1 [expr {$first + 58 / 2 + 4}] [expr {$gate_y - 23}] \
+                     [expr {$last - 58 / 2 - 4}] [expr {$gate_y + 23}]
+
+    # stubs down to the channel
+    # the gate via sits over a finger, clear of the source and drain columns
+    set gate_x {}
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set centre [expr {($first + ($finger + 0.5) * $pitch) / 200.0}]
+        if {[free_x $stubs $centre 0.25] == $centre} {
+            set gate_x $centre
+            break
+        }
+    }
+    if {$gate_x eq {}} {
+        error "no finger of $instance is free for its gate stub"
+    }
+    lappend stubs [list $net $gate_x [expr {$gate_y / 200.0}]]
+    set vss_x [free_x $stubs [expr {$gate_x + 2.0}] 1.0]
+    lappend stubs [list vss $vss_x [expr {$cy / 200.0}]]
+    ota_via1 [um $gate_x] $gate_y
+    ota_via2 [um $gate_x] $gate_y
+    foreach offset {-0.5 0.5} {
+        ota_via1 [um [expr {$vss_x + $offset}]] $cy
+        ota_via2 [um [expr {$vss_x + $offset}]] $cy
+    }
+    set mos_y [expr {$top / 200.0 + 3.0}]
+}
+
 # stubs on metal3 to their tracks, each ending on a via3
 set extent {}
 foreach stub $stubs {
