@@ -229,8 +229,9 @@ def run_headroom():
     bench, result = _trimmed_bench()
     conditions = bench.conditions
     session = bench.session
+    # the core comes from signoff's netlist, extracted where it is drawn
     subcircuits = read_subcircuits([conditions.netlist] + [
-        ROOT / "spice" / name for name in ("core.spice", "master.spice", "puktunedfilter.spice")])
+        ROOT / "spice" / name for name in ("master.spice", "puktunedfilter.spice")])
     devices = transistors(subcircuits, "puktunedfilter", "xdut", skip=HEADROOM_SKIP)
 
     readings = []
