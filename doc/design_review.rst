@@ -406,3 +406,822 @@ The error amplifier's instances changed as listed below.
      - l = 48 (23 kohm)
      - phase at the loop's crossing
 
+5.2 Mismatch table
+------------------
+
+``make mismatch`` runs the trim bench with 30 samples of seed 7 (samples
+70001 to 70030) at ss_cold and ff_hot, 1.62 V and -20 C, and
+doc/mismatch_table.py writes the table below from the run folders. The table
+was made on the schematic at commit 9af2f64 (doublet resize, C1 of 7.5 MIM
+units and C2 of 29, new error amplifier), after trim and before the layout.
+The design has changed since (the core is drawn and extracted, C1 is 6
+units, C2 15 units with gate-oxide capacitors). The 30-sample run was not
+repeated on the extracted core. On it, CI's three seeds give 9.90 MHz to
+10.34 MHz and -0.25 dB to -0.01 dB over the mismatch rows' supply and
+temperature grid, with Q from 0.699 to 0.715 and codes 19 to 20 at ss_cold
+and 6 to 7 at ff_hot (``signoff sim signoff/puktunedfilter.toml trim
+--corner ss_cold,ff_hot -j 8``, extracted core, after trim).
+
+On the schematic design of the table, two ff_hot samples miss the cutoff
+row (70021 at 10.662 MHz with Q 0.745, and 70025 at 10.612 MHz with Q
+0.748), with their codes inside the range. Their cause is the one that the
+gate-oxide share of C2 removes (finding L1): Q ran 4% higher at ff than at
+ss, and the slaves' Q mismatch came on top. A fresh draw (seed 41, eight
+samples a corner) met 15 of 16 points on the same design, with the miss at
+ff_hot (sample 410008, 10.616 MHz, Q 0.744).
+
+Every mismatch sample after the production trim is listed below. A sample
+whose search ends outside the trim range has no figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 12 10 22 12 10
+
+   * - Corner
+     - Sample
+     - f3db (MHz)
+     - Gain (dB)
+     - Q
+     - Code
+     - Measurements
+     - Meets all
+   * - ff_hot
+     - 70001
+     - 10.466
+     - -0.328
+     - 0.732
+     - 6
+     - 5
+     - yes
+   * - ff_hot
+     - 70002
+     - 10.314
+     - -0.047
+     - 0.740
+     - 2
+     - 5
+     - yes
+   * - ff_hot
+     - 70003
+     - 10.028
+     - +0.008
+     - 0.720
+     - 5
+     - 5
+     - yes
+   * - ff_hot
+     - 70004
+     - 10.010
+     - -0.130
+     - 0.722
+     - 5
+     - 5
+     - yes
+   * - ff_hot
+     - 70005
+     - 10.449
+     - +0.027
+     - 0.737
+     - 6
+     - 5
+     - yes
+   * - ff_hot
+     - 70006
+     - 10.143
+     - -0.078
+     - 0.736
+     - 2
+     - 5
+     - yes
+   * - ff_hot
+     - 70007
+     - 10.190
+     - -0.257
+     - 0.728
+     - 7
+     - 5
+     - yes
+   * - ff_hot
+     - 70008
+     - 10.414
+     - -0.134
+     - 0.730
+     - 6
+     - 5
+     - yes
+   * - ff_hot
+     - 70009
+     - 9.977
+     - +0.013
+     - 0.719
+     - 7
+     - 5
+     - yes
+   * - ff_hot
+     - 70010
+     - 10.128
+     - -0.200
+     - 0.731
+     - 5
+     - 5
+     - yes
+   * - ff_hot
+     - 70011
+     - 10.130
+     - -0.060
+     - 0.719
+     - 3
+     - 5
+     - yes
+   * - ff_hot
+     - 70012
+     - 10.005
+     - -0.046
+     - 0.724
+     - 7
+     - 5
+     - yes
+   * - ff_hot
+     - 70013
+     - 10.396
+     - -0.177
+     - 0.736
+     - 5
+     - 5
+     - yes
+   * - ff_hot
+     - 70014
+     - 10.311
+     - +0.039
+     - 0.737
+     - 7
+     - 5
+     - yes
+   * - ff_hot
+     - 70015
+     - 10.461
+     - -0.047
+     - 0.734
+     - 7
+     - 5
+     - yes
+   * - ff_hot
+     - 70016
+     - 10.321
+     - -0.214
+     - 0.725
+     - 7
+     - 5
+     - yes
+   * - ff_hot
+     - 70017
+     - 10.050
+     - -0.137
+     - 0.725
+     - 5
+     - 5
+     - yes
+   * - ff_hot
+     - 70018
+     - 10.392
+     - -0.046
+     - 0.729
+     - 7
+     - 5
+     - yes
+   * - ff_hot
+     - 70019
+     - 10.057
+     - -0.100
+     - 0.724
+     - 2
+     - 5
+     - yes
+   * - ff_hot
+     - 70020
+     - 10.213
+     - -0.062
+     - 0.737
+     - 6
+     - 5
+     - yes
+   * - ff_hot
+     - 70021
+     - 10.662
+     - -0.177
+     - 0.745
+     - 6
+     - 5
+     - no
+   * - ff_hot
+     - 70022
+     - 10.066
+     - -0.096
+     - 0.725
+     - 6
+     - 5
+     - yes
+   * - ff_hot
+     - 70023
+     - 9.895
+     - -0.061
+     - 0.719
+     - 5
+     - 5
+     - yes
+   * - ff_hot
+     - 70024
+     - 10.469
+     - -0.033
+     - 0.737
+     - 5
+     - 5
+     - yes
+   * - ff_hot
+     - 70025
+     - 10.612
+     - -0.254
+     - 0.748
+     - 3
+     - 5
+     - no
+   * - ff_hot
+     - 70026
+     - 10.169
+     - -0.107
+     - 0.732
+     - 4
+     - 5
+     - yes
+   * - ff_hot
+     - 70027
+     - 9.843
+     - +0.002
+     - 0.718
+     - 2
+     - 5
+     - yes
+   * - ff_hot
+     - 70028
+     - 9.979
+     - -0.161
+     - 0.726
+     - 4
+     - 5
+     - yes
+   * - ff_hot
+     - 70029
+     - 10.088
+     - -0.224
+     - 0.734
+     - 4
+     - 5
+     - yes
+   * - ff_hot
+     - 70030
+     - 10.065
+     - -0.007
+     - 0.729
+     - 4
+     - 5
+     - yes
+   * - ss_cold
+     - 70001
+     - 9.878
+     - -0.307
+     - 0.703
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70002
+     - 9.939
+     - -0.051
+     - 0.711
+     - 16
+     - 5
+     - yes
+   * - ss_cold
+     - 70003
+     - 9.660
+     - -0.004
+     - 0.694
+     - 20
+     - 5
+     - yes
+   * - ss_cold
+     - 70004
+     - 9.789
+     - -0.124
+     - 0.695
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70005
+     - 9.848
+     - +0.014
+     - 0.707
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70006
+     - 9.927
+     - -0.081
+     - 0.708
+     - 16
+     - 5
+     - yes
+   * - ss_cold
+     - 70007
+     - 9.792
+     - -0.238
+     - 0.700
+     - 23
+     - 5
+     - yes
+   * - ss_cold
+     - 70008
+     - 9.825
+     - -0.130
+     - 0.702
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70009
+     - 9.653
+     - +0.006
+     - 0.693
+     - 23
+     - 5
+     - yes
+   * - ss_cold
+     - 70010
+     - 9.959
+     - -0.196
+     - 0.703
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70011
+     - 9.710
+     - -0.063
+     - 0.693
+     - 17
+     - 5
+     - yes
+   * - ss_cold
+     - 70012
+     - 9.820
+     - -0.052
+     - 0.697
+     - 24
+     - 5
+     - yes
+   * - ss_cold
+     - 70013
+     - 9.974
+     - -0.171
+     - 0.707
+     - 20
+     - 5
+     - yes
+   * - ss_cold
+     - 70014
+     - 9.887
+     - +0.029
+     - 0.707
+     - 23
+     - 5
+     - yes
+   * - ss_cold
+     - 70015
+     - 9.811
+     - -0.052
+     - 0.705
+     - 22
+     - 5
+     - yes
+   * - ss_cold
+     - 70016
+     - 9.883
+     - -0.201
+     - 0.698
+     - 23
+     - 5
+     - yes
+   * - ss_cold
+     - 70017
+     - 9.845
+     - -0.135
+     - 0.698
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70018
+     - 9.765
+     - -0.046
+     - 0.701
+     - 22
+     - 5
+     - yes
+   * - ss_cold
+     - 70019
+     - 9.758
+     - -0.095
+     - 0.697
+     - 16
+     - 5
+     - yes
+   * - ss_cold
+     - 70020
+     - 9.889
+     - -0.072
+     - 0.708
+     - 22
+     - 5
+     - yes
+   * - ss_cold
+     - 70021
+     - 10.080
+     - -0.167
+     - 0.714
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70022
+     - 9.768
+     - -0.094
+     - 0.698
+     - 22
+     - 5
+     - yes
+   * - ss_cold
+     - 70023
+     - 9.750
+     - -0.064
+     - 0.693
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70024
+     - 10.045
+     - -0.042
+     - 0.708
+     - 20
+     - 5
+     - yes
+   * - ss_cold
+     - 70025
+     - 10.039
+     - -0.228
+     - 0.716
+     - 17
+     - 5
+     - yes
+   * - ss_cold
+     - 70026
+     - 9.870
+     - -0.105
+     - 0.704
+     - 19
+     - 5
+     - yes
+   * - ss_cold
+     - 70027
+     - 9.517
+     - -0.008
+     - 0.692
+     - 16
+     - 5
+     - yes
+   * - ss_cold
+     - 70028
+     - 9.687
+     - -0.159
+     - 0.699
+     - 19
+     - 5
+     - yes
+   * - ss_cold
+     - 70029
+     - 9.793
+     - -0.202
+     - 0.705
+     - 19
+     - 5
+     - yes
+   * - ss_cold
+     - 70030
+     - 9.757
+     - -0.016
+     - 0.701
+     - 19
+     - 5
+     - yes
+
+The cutoff error is taken against 10 MHz. Mean and sigma cover the samples
+whose search found a code, and the counts give the samples that meet each
+row (cutoff 9.4 to 10.6 MHz, gain within +-0.5 dB, at most 6 measurements).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 8 10 10 10 10 9 9 9
+
+   * - Corner
+     - Samples
+     - Searched
+     - Cutoff error mean (%)
+     - Cutoff error sigma (%)
+     - Gain mean (dB)
+     - Gain sigma (dB)
+     - Meet cutoff
+     - Meet gain
+     - Meet measurements
+   * - ff_hot
+     - 30
+     - 30
+     - +2.10
+     - 2.15
+     - -0.103
+     - 0.09
+     - 28
+     - 30
+     - 30
+   * - ss_cold
+     - 30
+     - 30
+     - -1.69
+     - 1.24
+     - -0.102
+     - 0.08
+     - 30
+     - 30
+     - 30
+   * - all
+     - 60
+     - 60
+     - +0.20
+     - 2.59
+     - -0.103
+     - 0.09
+     - 58
+     - 60
+     - 60
+
+5.3 Trim-range budget
+---------------------
+
+The loop sets gm = 1/(k R), and the trim conductance is G = G0 + code dG
+with G0 about 22.5 dG, so G(code)/G(13) = (22.5 + code)/35.5. Code 31 gives
++50.7% of G and code 0 gives -36.6% (bench rtrim: span -33.6% and +57.8% of
+R). The table gives each term as the share of G that it asks for at the
+slow end (ss_cold) and at the fast end (ff_hot), from the codes found on the
+extracted core after trim unless the source says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 18 18
+
+   * - Term
+     - Source
+     - Slow end
+     - Fast end
+   * - res_high_po corner spread (370 and 277 ohm/sq against 325)
+     - kit
+     - +13.8%
+     - -14.8%
+   * - MIM corner spread (2.23 and 1.78 fF/um2 against 2.0)
+     - kit
+     - +11.5%
+     - -11.0%
+   * - Extraction shift of the untrimmed cutoff
+     - bench extraction, section 5.8
+     - about +8%
+     - about +8%
+   * - R, MIM, transistors and extraction together: codes 21 and 8
+     - bench trim, extracted core
+     - +22.5%
+     - -14.1%
+   * - p-diffusion legs 15% apart from res_high_po: codes 27 (legs 0.85)
+       and 5 (legs 1.15)
+     - bench divider, extracted core
+     - +39.4%
+     - -22.5%
+   * - Trim conductance spread over mismatch, sigma (30 samples)
+     - make mismatch, schematic design of section 5.2 (codes 16 to 24 and
+       2 to 7)
+     - 5.4%
+     - 6.0%
+   * - Needed with the legs and 3 sigma of mismatch
+     -
+     - +56%
+     - -40%
+   * - Available at code 31 and code 0
+     - rtrim
+     - +50.7%
+     - -36.6%
+   * - Left in hand
+     -
+     - -5%
+     - -3%
+
+Without mismatch every end holds, so row divider_spread_cutoff is met at
+both corners. With the legs apart and 3 sigma of mismatch on top, the budget
+does not close: about 5% of G is missing at the slow end and 3% at the
+fast end. The mismatch term is the master's own error (3.2 mV sigma of
+equivalent input on its 53 mV drive after the error amplifier fix, mostly
+from the transconductor's top sources, sinks and tails) and is the term to
+cut at its cause. A wider span would cost resolution, which is already
++-2.2% of cutoff at the fast end. The shortfall is listed in signoff/pending.
+
+The cures weighed were these. A sixth bit is not possible, because its
+search takes seven measurements and row trim_measurements allows six.
+n-diffusion legs at their flat-TC k of 0.43 lower the leg share from 0.73
+to 0.57, but the kit's n-diffusion corners move only +-10% against
+res_high_po's +13.8% and -14.8%, so the total range needed stays within
+0.5%, and a trial at 87 mV of drive drifted 2.9 points over temperature
+against 0.7 now (scratch copy, bench ota_drive at tt). A smaller step at
+the fine end needs weights that are not binary, which the search does not
+handle. The span was widened instead (section 2, R1).
+
+5.4 Crossings
+-------------
+
+review/crossings.toml includes signoff/puktunedfilter.toml and adds the
+crossing corners outside CI: ff_hot_lowvdd (ff, 1.62 V, 85 C, res and cap
+low), ss_rclow_cold and ss_rclow_hot (ss devices at 1.62 V with res and cap
+low, at -20 C and 85 C), and ff_rchigh_cold and ff_rchigh_hot (ff devices
+at 1.98 V with res and cap high). Slow and cold is the locked ss_cold
+corner. ``make crossings`` runs cmfb, loop, startup, rtrim, erramp_cm,
+headroom, hd3, trim and divider at each of them, with the corner's supply
+and temperature given by --at.
+
+The table below was made on the schematic at commit 8099a66, before the
+doublet resize, the error amplifier change, the wider trim span and the
+layout. Figures are after trim for trim, hd3, headroom and divider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 13 13 13 12 12
+
+   * - Figure (row limit)
+     - ss_cold
+     - ff_hot_lowvdd
+     - ss_rclow_cold
+     - ss_rclow_hot
+     - ff_rchigh_cold
+     - ff_rchigh_hot
+   * - cutoff_after_trim (9.4 to 10.6 MHz)
+     - 9.972
+     - 9.789
+     - 9.735
+     - 9.861
+     - 9.932
+     - 10.047
+   * - passband_gain (+-0.5 dB)
+     - -0.071
+     - -0.071
+     - -0.083
+     - -0.086
+     - -0.042
+     - -0.046
+   * - hd3 (at most -36 dBc)
+     - -66.4
+     - -87.7
+     - -50.0
+     - -63.2
+     - -58.9
+     - -49.7
+   * - tuning_loop_pm (at least 55 deg)
+     - 85.6
+     - 64.1
+     - 66.7
+     - 66.4
+     - 84.6
+     - 82.6
+   * - cmfb_pm (at least 50 deg)
+     - 70.9
+     - 60.3
+     - 64.0
+     - 61.7
+     - 67.6
+     - 65.8
+   * - tuning_startup, from vdd, late references (at most 50 us)
+     - 2.21, 2.54, 2.90
+     - 0.78, 2.05, 2.61
+     - 4.58, 4.84, 5.23
+     - 0.50, 1.37, 2.53
+     - 1.57, 3.91, 5.99
+     - 2.69, 7.93, 9.17
+   * - headroom_margin (at least 50 mV)
+     - 76.2
+     - 73.3
+     - 79.7
+     - 79.9
+     - 104.6
+     - 116.1
+   * - trim_span_down, trim_span_up (at most -25%, at least 25%)
+     - -30.3, +45.7
+     - -30.3, +45.7
+     - -30.3, +45.7
+     - -30.3, +45.7
+     - -30.3, +45.7
+     - -30.3, +45.7
+   * - divider_spread_cutoff, legs 0.85 and 1.15 (9.4 to 10.6 MHz)
+     - no value, 9.852
+     - 10.001, 9.909
+     - 9.712, 9.829
+     - 9.831, 9.960
+     - no value, 10.039
+     - no value, 10.166
+   * - erramp_cm least gain (dB), largest offset (mV)
+     - 65.8, 0.39
+     - 65.2, 0.26
+     - 67.2, 0.35
+     - 67.4, 0.37
+     - 66.3, 0.14
+     - 64.1, 0.19
+
+Every block worked at every crossing and every row held there, except
+divider_spread_cutoff with the legs at 0.85, whose search ended at code 31
+(-93.1 deg at ss_cold, -94.1 deg at ff_rchigh_cold and ff_rchigh_hot).
+The miss followed the passives at their high end. On the final design, with
+the wider span and the extracted core, the divider bench was run again at
+those crossings (``signoff sim review/crossings.toml divider --corner
+CORNER --at vdd=VDD --at temp=TEMP -j 2``): codes 27 and 17 at
+ff_rchigh_cold (9.907 MHz and 9.870 MHz), codes 27 and 17 at ff_rchigh_hot
+(10.068 MHz and 10.052 MHz), codes 11 and 5 at ss_rclow_cold (9.696 MHz
+and 9.895 MHz), and the row is met at all three. The other benches
+of the table were not run again at the crossings on the final design, which
+is listed in signoff/pending.
+
+5.6 Output noise contributors
+-----------------------------
+
+The bench noise_contributors runs the noise bench's .noise sweep with one
+point per summary, so ngspice gives an output-noise density for every
+device and noise source. Each density is integrated over 10 kHz to 20 MHz
+as row output_noise is, and the devices inside a kit subcircuit are added
+in power to the instance that holds them. The shares add to 100.0% of the
+total. The run is ``make noise-contributors`` (ss_hot, after trim).
+
+On the extracted core (code 21) the total is 234.8 uVrms. The five largest
+contributors are extracted transistors of the core (x309, x937, x223, x631
+and x24 in the extracted netlist), at 23.0 uVrms (0.96%) for each of the
+first four and 20.9 uVrms (0.79%) for the fifth. The extracted netlist
+carries no schematic names, so the table below, from the same run on the
+schematic at commit 8099a66 (code 27, total 237.0 uVrms), names them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Instance
+     - Output noise (uVrms)
+     - Share of power
+   * - xdut.xcore.xota3.xina1
+     - 33.88
+     - 2.04%
+   * - xdut.xcore.xota3.xinb2
+     - 33.88
+     - 2.04%
+   * - xdut.xcore.xota2.xinb2
+     - 29.61
+     - 1.56%
+   * - xdut.xcore.xota2.xina1
+     - 29.61
+     - 1.56%
+   * - xdut.xcore.xota1.xinb2
+     - 29.60
+     - 1.56%
+
+No device holds more than about 2% of the power, so the noise is spread over
+the folded cascodes. The 1 Mohm CMFB sense resistors gave 0.020% on the
+schematic, all of it from their thermal part, and the 238 res_high_po
+devices of the extracted run together give 0.029%. The kit's res_high_po
+does make its thermal noise in ngspice 45. Its noise is common mode at the
+outputs, which the differential output rejects.
+
+5.7 Operating points of the loop and cmfb benches
+-------------------------------------------------
+
+The loop and cmfb benches steer the solver with nodesets and skip gmin
+stepping. Each operating point must hold vctl within 0.5 V to 1.0 V and the
+master's output common mode within 50 mV of vcm, each ac analysis must stay
+within 5 mV of the checked vctl, and the loop gain must have the right sign
+at dc, or the run gives no figure. The tuned values over the five corners
+are 0.635 V to 0.749 V and 11 mV (0.609 V to 0.784 V and 14 mV at the
+crossings), and the untuned solution sits near 1.5 V. With vctl_high set
+to 0.6 V in a scratch copy, both benches printed their error and gave no
+figure at tt. A physically wrong state could not be forced: nodesets at
+1.5 V still converge to the tuned state. At ff_hot ngspice's transient
+fallback gives the cmfb bench's point, and its master common-mode figure
+then varies between runs of nearly the same circuit, while vctl holds.
+

@@ -43,7 +43,7 @@ def main(folder):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     magnitude.legend(fontsize=8)
-    magnitude.set_title("puktunedfilter, schematic, after trim at 27 C and 1.8 V", fontsize=9)
+    magnitude.set_title("puktunedfilter, extracted core, after trim at 27 C and 1.8 V", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "response.png", dpi=80)
 

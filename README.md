@@ -92,7 +92,7 @@ ff_hot (1.98 V, 85 C), with res and cap moving with the process.
 The design-review runs that are not rows are given with their figures in
 doc/design_review.rst (section 3).
 
-The plot below shows the response at three corners, on the schematic, after
+The plot below shows the response at three corners, on the extracted core, after
 the trim at 27 C and 1.8 V, measured at each corner's own supply and
 temperature. It is made by `make plots` (the response bench, then
 doc/plot_response.py).
@@ -114,26 +114,59 @@ or 31 with the phase still on the wrong side fails with an error
 (python/puktunedfilter/trim.py). The code is found at 27 C and 1.8 V and then
 held.
 
-## 5. Use
+## 5. Layout
+
+The biquad core is drawn in Magic from the kit's device generators by
+layout/core.tcl, which sources one file a cell: layout/ota.tcl (the
+transconductor's transistors), layout/sense.tcl (its CMFB sense resistors,
+bypass and tap capacitors) and layout/capacitors.tcl (the C1 and C2 array).
+The script places four transconductors with their sense cells in a row,
+the capacitor array and the gate-oxide capacitors above a channel of
+metal4 tracks, one a net, and labels the core's ports on the tracks. It
+writes build/layout/core.gds and the .mag files, which are never committed.
+The core measures 396.9 um by 281.9 um (111,860 um2). signoff/core.toml
+holds the core by itself (DRC in Magic and in the kit's KLayout deck, LVS
+by netgen, capacitance extraction, and row core_q at tt, ss_cold and
+ff_hot), and signoff/puktunedfilter.toml simulates the extracted core in
+every bench that uses it. The cmfb bench opens loops inside the core and
+so simulates a schematic copy of it, with the former estimated wire loads.
+
+The matching drawn is given below.
+
+| Devices | Arrangement |
+|---|---|
+| Input doublet | each pair in its own isolated p-well inside one deep n-well, bulk tied to the pair's common source, the single unit's two fingers at the centre of the eight-unit device's sixteen |
+| Tails, top sources, sinks | one row each, the two sides interleaved a b b a, a dummy finger at each row end |
+| C1 and C2 | one 9 by 9 array of 0.2 pF units in a ring of dummies, the p side the mirror of the n side, every net's centroid at the array's centre |
+| Sense resistors | 40 series segments of 50 um, the two resistors interleaved a b b a, a dummy segment at each end |
+
+The picture below is made by `make plots` (doc/plot_layout.py, under the
+Python that carries KLayout's module).
+
+![Drawn core](doc/layout.png)
+
+## 6. Use
 
 The project needs the `signoff` command on the PATH (the project's sign-off
-tool; `signoff help`), ngspice 45 and the sky130A PDK under PDK_ROOT. Only a
-`signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failure is on the pending list.
+tool; `signoff help`), ngspice 45, Magic and the sky130A PDK under
+PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failure is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | Does |
 |---|---|
-| `make` | installs the Python packages and runs the main job, the whole filter at tt from power-up (bench function) |
-| `make test` | installs the Python packages, runs pytest and then `signoff run` on signoff/puktunedfilter.toml |
+| `make` | installs the Python packages, draws the core and runs the main job, the whole filter at tt from power-up (bench function) |
+| `make test` | installs the Python packages, draws the core, runs pytest and then `signoff run` on every configuration in signoff/ |
 
 `make bench BENCH=hd3 CORNER=ss_cold` runs one bench at one corner. `make
 review` runs the two design-review runs that are not sign-off rows (section 3
-of doc/design_review.rst). `.ci/run` installs make where it is missing and runs
-`make test`. One whole `.ci/run` in a fresh clone with an empty HOME took 358 s on 8 cores, almost all of it in the sign-off.
+of doc/design_review.rst), and `make mismatch`, `make crossings`, `make
+hd3-levels` and `make noise-contributors` run the longer review runs of its
+section 5. `.ci/run` installs make and patch where they are missing and runs
+`make test`. CI_TIME_SENTENCE
 
-## 6. Documents
+## 7. Documents
 
 doc/design_review.rst holds the review findings and the run or test that
 covers each. doc/failures.rst holds each design failure met, with its cause
