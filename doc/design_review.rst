@@ -50,8 +50,10 @@ Rows are the sign-off rows of signoff/puktunedfilter.toml and its limits.
        the trim centres the -90 deg point.
      - Blocks the cutoff row
      - 1 Mohm of res_high_po per side, C2 near 7 pF, and C1/C2 set with the
-       measured loading in 0.2 pF units (14 and 30 a side). Q after trim is
-       0.703 at tt, 0.704 at ss_cold and 0.701 at ff_hot (make plots).
+       measured loading in 0.2 pF units (now 6 and 15 a side, with
+       gate-oxide capacitors in C2, finding L1). Q after trim on the
+       extracted core is 0.700 at tt, 0.701 at ss_cold and 0.699 at ff_hot
+       (make plots).
      - Trim bench figures f3db_mhz, f90_mhz and q at every corner, and the
        cmfb bench on node 1 and node 2.
    * - DR4
@@ -1001,10 +1003,10 @@ extracted core after trim unless the source says otherwise.
      - kit
      - +11.5%
      - -11.0%
-   * - Extraction shift of the untrimmed cutoff
+   * - Extraction shift of the untrimmed cutoff (-5.6% to -6.0%)
      - bench extraction, section 5.8
-     - about +8%
-     - about +8%
+     - about +6%
+     - about +6%
    * - R, MIM, transistors and extraction together: codes 21 and 8
      - bench trim, extracted core
      - +22.5%
@@ -1162,6 +1164,45 @@ and 9.895 MHz), and the row is met at all three. The other benches
 of the table were not run again at the crossings on the final design, which
 is listed in signoff/pending.
 
+5.5 HD3 against output level
+----------------------------
+
+The hd3 bench takes its peak differential output from the parameter
+peak_mv, 150 mV (300 mVpp, the row's level) unless given. The table gives
+``make hd3-levels`` (``signoff sim signoff/puktunedfilter.toml hd3 --corner
+tt,ss_hot --at peak_mv=150,200,250,300``) on the extracted core, after
+trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner (trim code)
+     - 150 mV
+     - 200 mV
+     - 250 mV
+     - 300 mV
+   * - tt (14)
+     - -57.5 dBc
+     - -50.4 dBc
+     - -39.8 dBc
+     - -28.7 dBc
+   * - ss_hot (21)
+     - -46.2 dBc
+     - -44.9 dBc
+     - -43.2 dBc
+     - -39.1 dBc
+
+At ss_hot HD3 grows slowly with level and the row's figure is the true worst
+at 150 mV. At tt the third-order term is near its null at the row's level
+(-85.9 dBc on the schematic before the doublet resize, -57.5 dBc now), and
+HD3 rises by 29 dB for 6 dB more output, so the folded cascode's sinks run
+short of current there and the tt figure says nothing of margin. The row
+holds at 150 mV with 10 dB of margin at ss_hot, the worst corner. Above
+about 230 mV of peak output the -36 dBc limit is missed at tt, which is
+outside the specification's level. The target exits non-zero because signoff
+judges the hd3 rows at every level.
+
 5.6 Output noise contributors
 -----------------------------
 
@@ -1225,3 +1266,17 @@ figure at tt. A physically wrong state could not be forced: nodesets at
 fallback gives the cmfb bench's point, and its master common-mode figure
 then varies between runs of nearly the same circuit, while vctl holds.
 
+
+5.8 Extraction
+--------------
+
+The bench extraction simulates the untrimmed cutoff at the reset code twice
+at each corner: on the extracted core that signoff gives, and on the
+schematic core with its former estimated wire loads (30 fF on each of n1p,
+n1n, outp and outn) put back by the bench. In the CI run of the README the
+shift is -5.6% (ff_cold) to -6.0% (ss_hot), before trim (-5.8% at tt,
+9.56 MHz against 10.15 MHz). The trim absorbs it at the cost of about two
+codes (tt trims to code 14 in place of 13). The extracted wiring adds 6125 fF in all
+(``signoff run signoff/core.toml --only lvs,pex -v``), most of it in the
+capacitor array, where Magic also reports about 9.5 fF between the plates
+of each MIM unit beside the device.

@@ -54,40 +54,50 @@ The top cell's ports are given below.
 
 ## 3. Results
 
-All figures below come from ngspice 45 on the schematic, since no layout
-exists yet. The table gives each row's worst figure over the corners it is
-judged at, from one whole run of `.ci/run` (`signoff run
-signoff/puktunedfilter.toml`, verdict SIGNOFF OPEN), and says whether it is
-taken before or after trim. Corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and
-ff_hot (1.98 V, 85 C), with res and cap moving with the process.
+All figures below come from ngspice 45, from one whole run of `.ci/run` in a
+fresh clone with an empty HOME at commit 3e5e432 (`signoff run` on
+signoff/core.toml, verdict SIGNOFF PASS, and on
+signoff/puktunedfilter.toml, verdict SIGNOFF OPEN). Every bench that
+instantiates the core simulates its capacitance extraction from Magic. The
+cmfb bench opens loops inside the core and so simulates a schematic copy
+with the former estimated wire loads, and the rtrim bench holds no core.
+Note that signoff's own table labels every figure of
+signoff/puktunedfilter.toml "on the schematic", because its other cells
+are schematics; the run's netlists show the extracted core. The table gives
+each row's worst figure over the corners it is judged at, whether it comes
+from the extracted core (ext) or the schematic (sch), and whether it is
+taken before or after trim. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V,
+85 C), with res and cap moving with the process.
 
-| Row | Limit | Worst | Where | Trim |
-|---|---|---|---|---|
-| cutoff_after_trim | 9.4 MHz to 10.6 MHz | 9.66 MHz (range 9.66 to 10.14) | ff_hot, -20 C, 1.62 V | after |
-| cutoff_after_trim_stretch | 9.7 MHz to 10.3 MHz | 9.66 MHz, missed | ff_hot, -20 C, 1.62 V | after |
-| passband_gain | -0.5 dB to 0.5 dB | -0.081 dB | ss_hot | after |
-| hd3 | at most -36 dBc | -47.0 dBc | ss_hot | after |
-| hd3_stretch | at most -42 dBc | -47.0 dBc | ss_hot | after |
-| output_noise | at most 250 uVrms | 237 uVrms (230.7 at tt) | ss_hot | after |
-| tuning_loop_pm | at least 55 deg | 65.0 deg | ff_hot, least over codes 0, 13, 31 | codes fixed |
-| tuning_startup | at most 50 us | 2.25 us | ff_hot | reset code |
-| tuning_startup_from_vdd (own) | at most 50 us | 5.43 us | ff_hot | reset code |
-| tuning_startup_late_references (own) | at most 50 us | 6.25 us | ff_hot | reset code |
-| cmfb_pm | at least 50 deg | 57.7 deg | ff_hot, node 1 | reset code |
-| power | at most 3 mW | 1.92 mW | tt | reset code |
-| trim_span_down | at most -25% | -30.3% | ss_cold | not applicable |
-| trim_span_up | at least 25% | +45.7% | ss_cold | not applicable |
-| function_tt | at least 20 dB | 28.6 dB | tt | reset code, from power-up |
-| function | at least 20 dB | 24.0 dB | ff_hot | reset code, from power-up |
-| trim_mismatch_cutoff | 9.4 MHz to 10.6 MHz | 9.61 MHz (range 9.61 to 10.13) | ff_hot, -20 C, 1.62 V, sample 3 | after |
-| trim_mismatch_gain | -0.5 dB to 0.5 dB | -0.140 dB | ff_hot, -20 C, 1.62 V, sample 1 | after |
-| trim_measurements | at most 6 | 5 | every sample | search |
-| headroom_margin (own) | at least 50 mV | 66.0 mV | ss_hot | after |
-| divider_spread_cutoff (own) | 9.4 MHz to 10.6 MHz | no figure: the search ends at code 31 at ss_cold with the p-diffusion legs at 0.85 | ss_cold | search fails |
-| model_cutoff | at most 3% | not built | | |
-| logic_bench, logic_reset, flow_slack, flow_violations | | not built | | |
-| core_area, extraction_shift (stretch) | | no layout yet | | |
+| Row | Limit | Worst | Where | Netlist | Trim |
+|---|---|---|---|---|---|
+| cutoff_after_trim | 9.4 MHz to 10.6 MHz | 9.69 MHz (range 9.69 to 10.15) | tt, -20 C, 1.62 V | ext | after |
+| cutoff_after_trim_stretch | 9.7 MHz to 10.3 MHz | 9.69 MHz, missed | tt, -20 C, 1.62 V | ext | after |
+| passband_gain | -0.5 dB to 0.5 dB | -0.080 dB | ss_hot | ext | after |
+| hd3 | at most -36 dBc | -46.2 dBc | ss_hot | ext | after |
+| hd3_stretch | at most -42 dBc | -46.2 dBc | ss_hot | ext | after |
+| output_noise | at most 250 uVrms | 234.8 uVrms (223.0 at tt) | ss_hot | ext | after |
+| tuning_loop_pm | at least 55 deg | 61.4 deg | ff_cold, least over codes 0, 13, 31 | ext | codes fixed |
+| tuning_startup | at most 50 us | 1.38 us | ss_cold | ext | reset code |
+| tuning_startup_from_vdd (own) | at most 50 us | 5.51 us | ff_hot | ext | reset code |
+| tuning_startup_late_references (own) | at most 50 us | 8.47 us | ff_hot | ext | reset code |
+| cmfb_pm | at least 50 deg | 64.0 deg | ff_cold | sch copy | reset code |
+| power | at most 3 mW | 2.10 mW | tt | ext | reset code |
+| trim_span_down | at most -25% | -33.6% | ff_hot | sch | not applicable |
+| trim_span_up | at least 25% | +57.8% | ss_cold | sch | not applicable |
+| function_tt | at least 20 dB | 26.3 dB | tt | ext | reset code, from power-up |
+| function | at least 20 dB | 22.9 dB | ff_hot | ext | reset code, from power-up |
+| trim_mismatch_cutoff | 9.4 MHz to 10.6 MHz | 9.91 MHz to 10.34 MHz | ff_hot, 85 C, 1.98 V, sample 3 | ext | after |
+| trim_mismatch_gain | -0.5 dB to 0.5 dB | -0.254 dB | ff_hot, -20 C, 1.62 V, sample 1 | ext | after |
+| trim_measurements | at most 6 | 5 | every sample | ext | search |
+| headroom_margin (own) | at least 50 mV | 62.6 mV | ss_hot | ext | after |
+| divider_spread_cutoff (own) | 9.4 MHz to 10.6 MHz | 9.81 MHz to 10.17 MHz (codes 27, 17, 11, 5) | ss_cold, legs at 1.15 | ext | after |
+| core_area (stretch) | reported | 111,860 um2 (396.9 um x 281.9 um) | bounding box | layout | not applicable |
+| extraction_shift (stretch) | reported | -5.6% to -6.0% | ss_hot (-6.0%) | ext against sch | before, reset code |
+| core_q (own, signoff/core.toml) | 0.67 to 0.75 | 0.691 to 0.702 | ss_cold | ext | vctl held at 0.69 V |
+| model_cutoff | at most 3% | not built | | | |
+| logic_bench, logic_reset, flow_slack, flow_violations | | not built | | | |
 
 The design-review runs that are not rows are given with their figures in
 doc/design_review.rst (section 3).
@@ -164,7 +174,7 @@ review` runs the two design-review runs that are not sign-off rows (section 3
 of doc/design_review.rst), and `make mismatch`, `make crossings`, `make
 hd3-levels` and `make noise-contributors` run the longer review runs of its
 section 5. `.ci/run` installs make and patch where they are missing and runs
-`make test`. CI_TIME_SENTENCE
+`make test`. That whole `.ci/run` took 1928 s on this 8-core machine, with two single-core review runs beside it for part of the time, almost all of it in the sign-off of signoff/puktunedfilter.toml. The trim bench takes 45 s to 60 s a run, and about 6 minutes where a mismatch sample's operating point falls back to ngspice's transient operating point.
 
 ## 7. Documents
 
