@@ -10,6 +10,8 @@ import re
 
 import pytest
 
+from puktunedfilter.netlist import logical_lines
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # the cmfb deck splits each sense tap from its amplifier input and joins the
@@ -19,16 +21,7 @@ _SENSE = re.compile(r"^cm[si]\d$")
 
 def elements(path, subcircuit=None):
     """Element name -> (nodes and values) of a subcircuit, or of the deck's top level."""
-    text = pathlib.Path(path).read_text()
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line.strip())
+    lines = logical_lines(pathlib.Path(path).read_text())
 
     found = {}
     inside = None

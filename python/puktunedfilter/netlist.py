@@ -24,7 +24,7 @@ def read_subcircuits(paths):
             text = open(path).read()
         except OSError as error:
             raise SimulationError("cannot read netlist %s: %s" % (path, error)) from error
-        for line in _logical_lines(text):
+        for line in logical_lines(text):
             words = line.split()
             keyword = words[0].lower()
             if keyword == ".subckt":
@@ -39,7 +39,7 @@ def read_subcircuits(paths):
     return subcircuits
 
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for raw in text.splitlines():
         line = raw.split("$")[0].rstrip()
