@@ -118,15 +118,21 @@ proc stub_half {net} {
     return [expr {$net in {vdd vss} ? 1.0 : 0.25}]
 }
 
+# true where a stub of the given half width at x keeps clear of every stub
+proc clear_of {stubs x half} {
+    foreach stub $stubs {
+        lassign $stub net stub_x
+        if {abs($x - $stub_x) < $half + [stub_half $net] + 0.5} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc stubs_clear {stubs caps_cell caps_x} {
     dict for {pin pin_x} [dict get $caps_cell pins] {
-        set x [expr {$caps_x + $pin_x}]
-        foreach stub $stubs {
-            lassign $stub net stub_x
-            set room [expr {[stub_half $pin] + [stub_half $net] + 0.5}]
-            if {abs($x - $stub_x) < $room} {
-                return 0
-            }
+        if {![clear_of $stubs [expr {$caps_x + $pin_x}] [stub_half $pin]]} {
+            return 0
         }
     }
     return 1
@@ -159,15 +165,7 @@ dict for {pin pin_x} [dict get $caps_cell pins] {
 # columns, gate pads from w/2 + 32 to w/2 + 78.
 proc free_x {stubs from half} {
     for {set x $from} {$x < $from + 200.0} {set x [expr {$x + 0.25}]} {
-        set clear 1
-        foreach stub $stubs {
-            lassign $stub net stub_x
-            if {abs($x - $stub_x) < $half + [stub_half $net] + 0.5} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} {
+        if {[clear_of $stubs $x $half]} {
             return $x
         }
     }
@@ -205,7 +203,7 @@ foreach {instance net mos_x} {xmosp outp 4.0 xmosn outn 9.0} {
     set gate_x {}
     for {set finger 0} {$finger < $fingers} {incr finger} {
         set centre [expr {($first + ($finger + 0.5) * $pitch) / 200.0}]
-        if {[free_x $stubs $centre 0.25] == $centre} {
+        if {[clear_of $stubs $centre 0.25]} {
             set gate_x $centre
             break
         }
