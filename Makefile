@@ -99,15 +99,19 @@ CROSSINGS_BENCHES := cmfb loop startup rtrim erramp_cm headroom hd3 trim divider
 CROSSINGS         := ss_cold:1.62:-20 ff_hot_lowvdd:1.62:85 ss_rclow_cold:1.62:-20 \
                      ss_rclow_hot:1.62:85 ff_rchigh_cold:1.98:-20 ff_rchigh_hot:1.98:85
 
+# The table (doc/crossings_table.py) is written even when a row misses, and
+# the target then fails with the benches' status.
 crossings: setup
 	signoff validate $(CROSSINGS_CONFIG)
-	@status=0; \
+	@status=0; folders=""; \
 	for crossing in $(CROSSINGS); do \
 	    corner=$${crossing%%:*}; rest=$${crossing#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
 	    command="signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner --at vdd=$$vdd --at temp=$$temp -j $(JOBS) --out build/crossings/$$corner"; \
 	    echo "$$command"; \
 	    $$command || status=1; \
+	    folders="$$folders build/crossings/$$corner"; \
 	done; \
+	$(PYTHON) doc/crossings_table.py build/crossings/crossings_table.rst $$folders || exit 1; \
 	exit $$status
 
 # ------------------------------------------------------------------------------

@@ -4,6 +4,7 @@ cmfb  common-mode loop gain of node 1, node 2 and the master
 * ------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/ota.spice
+.include spice/ota_master.spice
 .include spice/rtrim.spice
 .include spice/erramp.spice
 .include spice/bias.spice
@@ -36,9 +37,9 @@ cwmn    mn      vss     20f
 * sense tap to its amplifier input. Keep the copies in step with master.spice
 * and core.spice.
 rtop     refp     dp                rpdiff                       w=1     l=70.3
-xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=42.7
+xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=40.0
 rbot     dn       refn              rpdiff                       w=1     l=70.3
-xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm vbns cms5 cmi5 vdd vss ota
+xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm vbns cms5 cmi5 vdd vss ota_master
 xtrimp   refn mp t0 t1 t2 t3 t4 vdd vss rtrim
 xtrimn   refp mn t0 t1 t2 t3 t4 vdd vss rtrim
 

@@ -4,6 +4,7 @@ function  whole filter from power-up, 1 MHz against 50 MHz
 * ------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/ota.spice
+.include spice/ota_master.spice
 .include spice/rtrim.spice
 .include spice/erramp.spice
 .include spice/bias.spice

@@ -4,6 +4,7 @@ ota_drive  master transconductance at its drive against slave small-signal gm
 * ------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/ota.spice
+.include spice/ota_master.spice
 .include spice/rtrim.spice
 .include spice/bias.spice
 .include benches/fixture.spice

@@ -4,6 +4,7 @@ startup  tuning loop start-up from both rails and late references
 * ------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/ota.spice
+.include spice/ota_master.spice
 .include spice/rtrim.spice
 .include spice/erramp.spice
 .include spice/bias.spice

@@ -30,8 +30,8 @@ Rows are the sign-off rows of signoff/puktunedfilter.toml and its limits.
        1/R and the slaves' small-signal gm runs 12% to 15% high, moving with
        mobility over temperature.
      - Blocks the cutoff row
-     - A divider gives the master k Vref (k = 0.268, about 54 mV), and R is
-       scaled to 1/(k gm).
+     - A divider gives the master k Vref (k = 0.268, about 54 mV, then;
+       k = 0.256 and 51 mV since section 5.3), and R is scaled to 1/(k gm).
      - Row cutoff_after_trim at -20, 27 and 85 C. The run ``make
        review-drive`` (bench ota_drive at three temperatures) compares the
        master's Gm at its drive with a slave's small-signal gm. Its figures
@@ -223,13 +223,40 @@ section 5.
      - The wider span of section 2.
      - Row divider_spread_cutoff on the extracted core, and the trim-range
        budget of section 5.3.
+   * - R2
+     - The trim-range budget of section 5.3, with the legs 15% apart and
+       three sigma of mismatch, was short by about 5% of G at the slow end
+       and 3% at the fast end. The largest mismatch term was the master's
+       own error, 2.75 mV sigma of its 53 mV drive, most of it from its top
+       sources.
+     - Limits the trim at the corners' ends
+     - The master's transconductor (ota_master) with each side's top
+       sources stacked on four times the gate area (1.52 mV), and the
+       divider's k from 0.268 to 0.256, which puts the typical corner at
+       the reset code and centres the range. Sections 5.1 and 5.3.
+     - tests/test_master_replica.py; the run ``make mismatch`` and the seed
+       41 draw (section 5.2); row divider_spread_cutoff; benches loop, cmfb
+       and ota_drive at every corner in CI.
+   * - M3
+     - On the final design every one of 60 mismatch samples meets the
+       cutoff row, but the spread, read as Gaussian, reaches -6.5%
+       (ss_cold) and -7.2% (ff_hot) at three sigma against -6%.
+     - Yield over mismatch not shown at three sigma
+     - None yet. The terms are the slaves' Q spread (the doublet's
+       matching), the code step and the cold drift; listed in
+       signoff/pending as cutoff_mismatch_3sigma.
+     - The run ``make mismatch`` (section 5.2).
    * - X1
      - The corners had not been run at the crossings of the ranges (slow
        and cold, fast and hot at low supply, passives against transistors).
-     - Unknown until run
-     - None needed where every figure holds (section 5.4).
+     - Unknown until run; on the final design, row headroom_margin missed
+       at fast and hot on the lowest supply (43.9 mV)
+     - The vbpc diode of the bias at 6.2 um (58.0 mV there), and that
+       crossing (ff_hot_lowvdd) is now a corner of the sign-off
+       configuration, so CI holds every row at it (section 5.4).
      - The run ``make crossings`` (review/crossings.toml, which adds the
-       crossing corners to the sign-off configuration outside CI).
+       other crossing corners to the sign-off configuration outside CI),
+       and every row at corner ff_hot_lowvdd in CI.
    * - H1
      - HD3 read -85.9 dBc at tt and -47.0 dBc at ss_hot, so the doublet's
        third-order term passes through zero near the typical corner, and
@@ -408,29 +435,106 @@ The error amplifier's instances changed as listed below.
      - l = 48 (23 kohm)
      - phase at the loop's crossing
 
+The master's own error was cut once more after the layout, since the
+trim-range budget (section 5.3) did not close with it. A scratch op deck held
+one master transconductor at the tuned vctl of ss_cold (0.74 V, -20 C,
+1.62 V) with its inputs 53 mV apart and its outputs held at vcm, and read
+its output current over 40 seeds with one device group's mismatch at a time
+(the same mult marking as above, bias devices marked too). The error is the
+shift of that current, in mV of the drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Group
+     - Slaves' cell (mV)
+     - Stacked top sources (mV)
+     - Stacked top sources and sinks (mV)
+   * - Top sources
+     - 2.25
+     - 1.03
+     - 1.01
+   * - Fixed sinks
+     - 0.69
+     -
+     - 0.34
+   * - cmfb sinks and diode
+     - 0.73
+     -
+     - 0.41
+   * - Tails
+     - 0.75
+     -
+     -
+   * - Doublet pair a
+     - 0.63
+     -
+     -
+   * - Every device
+     - 2.75
+     - 1.52
+     - 1.44
+
+The master now has a transconductor of its own, ota_master
+(spice/ota_master.spice): the slaves' cell with each side's nine 18/1 top
+sources drawn as one stack of two 337.5/1 devices, four times the gate area
+at the slaves' length, so that they take the slaves' current from the same
+bias line. Longer devices at the same W/L (36/2) carried 27% less current
+there, since the kit's threshold depends on L, and stacked sinks followed the
+corner near their triode edge, so the sinks stay the slaves' own. The
+doublet, tails, cascodes, sinks and common-mode loop are the slaves'
+devices, which tests/test_master_replica.py checks. At tt the master's
+output common mode sits 1.5 mV from vcm, the loop margin is 71.5 deg and
+the cmfb margin 64.9 deg (benches loop and cmfb at tt, schematic).
+
 5.2 Mismatch table
 ------------------
 
 ``make mismatch`` runs the trim bench with 30 samples of seed 7 (samples
 70001 to 70030) at ss_cold and ff_hot, 1.62 V and -20 C, and
 doc/mismatch_table.py writes the table below from the run folders. The table
-was made on the schematic at commit 9af2f64 (doublet resize, C1 of 7.5 MIM
-units and C2 of 29, new error amplifier), after trim and before the layout.
-The design has changed since (the core is drawn and extracted, C1 is 6
-units, C2 15 units with gate-oxide capacitors). The 30-sample run was not
-repeated on the extracted core. On it, CI's three seeds give 9.90 MHz to
-10.34 MHz and -0.25 dB to -0.01 dB over the mismatch rows' supply and
-temperature grid, with Q from 0.699 to 0.715 and codes 19 to 20 at ss_cold
-and 6 to 7 at ff_hot (``signoff sim signoff/puktunedfilter.toml trim
---corner ss_cold,ff_hot -j 8``, extracted core, after trim).
+was made on the final design: the extracted core (C1 of 6 MIM units, C2 of
+15 MIM units with three gate-oxide capacitors a side), the master with its
+stacked top sources (ota_master), its divider at k = 0.256 and the bias's
+vbpc diode at 6.2 um, after trim.
+The search runs at 27 C and 1.8 V, as production does, and the figures are
+read at -20 C and 1.62 V.
 
-On the schematic design of the table, two ff_hot samples miss the cutoff
-row (70021 at 10.662 MHz with Q 0.745, and 70025 at 10.612 MHz with Q
-0.748), with their codes inside the range. Their cause is the one that the
-gate-oxide share of C2 removes (finding L1): Q ran 4% higher at ff than at
-ss, and the slaves' Q mismatch came on top. A fresh draw (seed 41, eight
-samples a corner) met 15 of 16 points on the same design, with the miss at
-ff_hot (sample 410008, 10.616 MHz, Q 0.744).
+All 60 samples meet every row: 9.579 MHz to 10.207 MHz at ss_cold and 9.453
+MHz to 10.112 MHz at ff_hot, gain -0.26 dB to +0.10 dB, five measurements
+each. The codes spread over 17 to 22 at ss_cold (sigma 1.55, nominal code
+20) and 4 to 8 at ff_hot (sigma 1.14, nominal code 7). The cutoff error is
+-1.69% mean and 1.60% sigma at ss_cold and -1.94% and 1.75% at ff_hot. The
+mean is the cold, low-supply drift of the trimmed cutoff; the spread is the
+code step (up to half of 3.4% of G at the fast end) and the slaves' Q
+(sigma 0.0081 and 0.0088, about 1.2%), which moves the -3 dB point against
+the -90 deg point that the trim sets. Read as Gaussian, three sigma reaches
+-6.5% at ss_cold and -7.2% at ff_hot against the row's -6%, so the 60 met
+samples do not yet show the cutoff held at three sigma. The next cut is the
+slaves' Q, that is the doublet's matching, which the next larger unit would
+halve at four times the doublet area in the drawn core. This stays in
+signoff/pending (cutoff_mismatch_3sigma).
+
+A fresh draw on the same design (seed 41, eight samples a corner,
+``signoff sim signoff/puktunedfilter.toml trim --corner ss_cold,ff_hot --at
+vdd=1.62 --at temp=-20 --samples 8 --seed 41 -j 8``) met 16 of 16 points:
+9.598 MHz to 9.914 MHz at ss_cold and 9.510 MHz to 10.068 MHz at ff_hot, Q
+0.689 to 0.713, gain -0.16 dB to +0.21 dB, codes 15 to 22 and 3 to 8.
+
+Two earlier states of the design were run the same way. On the schematic at
+commit 9af2f64 (doublet resize, C1 of 7.5 MIM units and C2 of 29, new error
+amplifier), 58 of 60 met, with two ff_hot misses on the high side (70021 at
+10.662 MHz with Q 0.745, and 70025 at 10.612 MHz with Q 0.748); their cause,
+Q 4% higher at ff than at ss, the gate-oxide share of C2 removed (finding
+L1), and seed 41 met 15 of 16 there. On the extracted core with ota_master
+but the divider still at k = 0.268, 59 of 60 met: ff_hot sample 70007 read
+9.384 MHz, its -90 deg point 2.7% low from the cold drift and the code step
+and its Q of 0.686 another 3.6%; codes 19 to 24 and 6 to 9, the typical
+corner at code 15, and seed 41 met 16 of 16. Moving k to 0.256 put the
+typical corner back at the reset code and centred the range (section 5.3).
+With k at 0.256 and the vbpc diode still at 5.5 um, 60 of 60 met (9.460 MHz
+least) with the same codes as the table.
 
 Every mismatch sample after the production trim is listed below. A sample
 whose search ends outside the trim range has no figures.
@@ -449,482 +553,482 @@ whose search ends outside the trim range has no figures.
      - Meets all
    * - ff_hot
      - 70001
-     - 10.466
-     - -0.328
-     - 0.732
-     - 6
+     - 9.641
+     - +0.037
+     - 0.693
+     - 5
      - 5
      - yes
    * - ff_hot
      - 70002
-     - 10.314
-     - -0.047
-     - 0.740
-     - 2
+     - 9.952
+     - -0.084
+     - 0.709
+     - 7
      - 5
      - yes
    * - ff_hot
      - 70003
-     - 10.028
-     - +0.008
-     - 0.720
-     - 5
+     - 9.915
+     - -0.021
+     - 0.699
+     - 8
      - 5
      - yes
    * - ff_hot
      - 70004
-     - 10.010
-     - -0.130
-     - 0.722
-     - 5
+     - 9.790
+     - -0.169
+     - 0.701
+     - 8
      - 5
      - yes
    * - ff_hot
      - 70005
-     - 10.449
-     - +0.027
-     - 0.737
-     - 6
+     - 9.790
+     - -0.119
+     - 0.701
+     - 5
      - 5
      - yes
    * - ff_hot
      - 70006
-     - 10.143
-     - -0.078
-     - 0.736
-     - 2
+     - 10.091
+     - +0.059
+     - 0.721
+     - 7
      - 5
      - yes
    * - ff_hot
      - 70007
-     - 10.190
-     - -0.257
-     - 0.728
-     - 7
-     - 5
-     - yes
-   * - ff_hot
-     - 70008
-     - 10.414
-     - -0.134
-     - 0.730
+     - 9.514
+     - +0.060
+     - 0.687
      - 6
      - 5
      - yes
    * - ff_hot
+     - 70008
+     - 9.905
+     - -0.083
+     - 0.702
+     - 8
+     - 5
+     - yes
+   * - ff_hot
      - 70009
-     - 9.977
-     - +0.013
-     - 0.719
-     - 7
+     - 9.700
+     - -0.042
+     - 0.703
+     - 5
      - 5
      - yes
    * - ff_hot
      - 70010
-     - 10.128
-     - -0.200
-     - 0.731
+     - 9.764
+     - -0.101
+     - 0.692
      - 5
      - 5
      - yes
    * - ff_hot
      - 70011
-     - 10.130
-     - -0.060
-     - 0.719
-     - 3
+     - 9.675
+     - +0.103
+     - 0.696
+     - 5
      - 5
      - yes
    * - ff_hot
      - 70012
-     - 10.005
-     - -0.046
-     - 0.724
-     - 7
+     - 9.851
+     - -0.136
+     - 0.697
+     - 8
      - 5
      - yes
    * - ff_hot
      - 70013
-     - 10.396
-     - -0.177
-     - 0.736
-     - 5
+     - 10.015
+     - -0.119
+     - 0.711
+     - 8
      - 5
      - yes
    * - ff_hot
      - 70014
-     - 10.311
-     - +0.039
-     - 0.737
-     - 7
+     - 9.997
+     - -0.072
+     - 0.709
+     - 6
      - 5
      - yes
    * - ff_hot
      - 70015
-     - 10.461
-     - -0.047
-     - 0.734
-     - 7
+     - 9.453
+     - -0.153
+     - 0.690
+     - 4
      - 5
      - yes
    * - ff_hot
      - 70016
-     - 10.321
-     - -0.214
-     - 0.725
-     - 7
+     - 10.112
+     - -0.161
+     - 0.722
+     - 6
      - 5
      - yes
    * - ff_hot
      - 70017
-     - 10.050
-     - -0.137
-     - 0.725
-     - 5
+     - 9.759
+     - -0.028
+     - 0.697
+     - 6
      - 5
      - yes
    * - ff_hot
      - 70018
-     - 10.392
-     - -0.046
-     - 0.729
-     - 7
+     - 9.797
+     - -0.228
+     - 0.706
+     - 6
      - 5
      - yes
    * - ff_hot
      - 70019
-     - 10.057
-     - -0.100
-     - 0.724
-     - 2
+     - 9.995
+     - -0.075
+     - 0.708
+     - 6
      - 5
      - yes
    * - ff_hot
      - 70020
-     - 10.213
-     - -0.062
-     - 0.737
+     - 9.556
+     - -0.059
+     - 0.694
      - 6
      - 5
      - yes
    * - ff_hot
      - 70021
-     - 10.662
-     - -0.177
-     - 0.745
+     - 9.664
+     - -0.113
+     - 0.695
      - 6
      - 5
-     - no
+     - yes
    * - ff_hot
      - 70022
-     - 10.066
-     - -0.096
-     - 0.725
-     - 6
+     - 9.939
+     - -0.134
+     - 0.704
+     - 8
      - 5
      - yes
    * - ff_hot
      - 70023
-     - 9.895
-     - -0.061
-     - 0.719
-     - 5
+     - 9.950
+     - -0.167
+     - 0.711
+     - 8
      - 5
      - yes
    * - ff_hot
      - 70024
-     - 10.469
-     - -0.033
-     - 0.737
-     - 5
+     - 10.001
+     - -0.258
+     - 0.716
+     - 7
      - 5
      - yes
    * - ff_hot
      - 70025
-     - 10.612
-     - -0.254
-     - 0.748
-     - 3
+     - 9.619
+     - +0.036
+     - 0.695
+     - 7
      - 5
-     - no
+     - yes
    * - ff_hot
      - 70026
-     - 10.169
-     - -0.107
-     - 0.732
-     - 4
+     - 9.593
+     - +0.080
+     - 0.692
+     - 6
      - 5
      - yes
    * - ff_hot
      - 70027
-     - 9.843
-     - +0.002
-     - 0.718
-     - 2
+     - 9.890
+     - -0.079
+     - 0.701
+     - 6
      - 5
      - yes
    * - ff_hot
      - 70028
-     - 9.979
-     - -0.161
-     - 0.726
-     - 4
+     - 9.735
+     - +0.091
+     - 0.708
+     - 6
      - 5
      - yes
    * - ff_hot
      - 70029
-     - 10.088
-     - -0.224
-     - 0.734
-     - 4
+     - 9.645
+     - -0.079
+     - 0.700
+     - 7
      - 5
      - yes
    * - ff_hot
      - 70030
-     - 10.065
-     - -0.007
-     - 0.729
-     - 4
+     - 9.872
+     - -0.201
+     - 0.709
+     - 7
      - 5
      - yes
    * - ss_cold
      - 70001
-     - 9.878
-     - -0.307
-     - 0.703
-     - 21
+     - 9.753
+     - +0.009
+     - 0.693
+     - 18
      - 5
      - yes
    * - ss_cold
      - 70002
-     - 9.939
-     - -0.051
-     - 0.711
-     - 16
+     - 9.874
+     - -0.087
+     - 0.707
+     - 20
      - 5
      - yes
    * - ss_cold
      - 70003
-     - 9.660
-     - -0.004
-     - 0.694
-     - 20
+     - 9.733
+     - -0.031
+     - 0.698
+     - 21
      - 5
      - yes
    * - ss_cold
      - 70004
-     - 9.789
-     - -0.124
-     - 0.695
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70005
-     - 9.848
-     - +0.014
-     - 0.707
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70006
-     - 9.927
-     - -0.081
-     - 0.708
-     - 16
-     - 5
-     - yes
-   * - ss_cold
-     - 70007
-     - 9.792
-     - -0.238
-     - 0.700
-     - 23
-     - 5
-     - yes
-   * - ss_cold
-     - 70008
-     - 9.825
-     - -0.130
-     - 0.702
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70009
-     - 9.653
-     - +0.006
-     - 0.693
-     - 23
-     - 5
-     - yes
-   * - ss_cold
-     - 70010
-     - 9.959
-     - -0.196
-     - 0.703
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70011
-     - 9.710
-     - -0.063
-     - 0.693
-     - 17
-     - 5
-     - yes
-   * - ss_cold
-     - 70012
-     - 9.820
-     - -0.052
-     - 0.697
-     - 24
-     - 5
-     - yes
-   * - ss_cold
-     - 70013
-     - 9.974
-     - -0.171
-     - 0.707
-     - 20
-     - 5
-     - yes
-   * - ss_cold
-     - 70014
-     - 9.887
-     - +0.029
-     - 0.707
-     - 23
-     - 5
-     - yes
-   * - ss_cold
-     - 70015
-     - 9.811
-     - -0.052
-     - 0.705
+     - 9.813
+     - -0.168
+     - 0.699
      - 22
      - 5
      - yes
    * - ss_cold
-     - 70016
-     - 9.883
-     - -0.201
-     - 0.698
-     - 23
+     - 70005
+     - 9.865
+     - -0.129
+     - 0.700
+     - 18
      - 5
      - yes
    * - ss_cold
-     - 70017
-     - 9.845
-     - -0.135
-     - 0.698
+     - 70006
+     - 10.207
+     - +0.040
+     - 0.718
      - 21
      - 5
      - yes
    * - ss_cold
-     - 70018
-     - 9.765
-     - -0.046
+     - 70007
+     - 9.579
+     - +0.038
+     - 0.687
+     - 19
+     - 5
+     - yes
+   * - ss_cold
+     - 70008
+     - 9.922
+     - -0.092
      - 0.701
      - 22
      - 5
      - yes
    * - ss_cold
-     - 70019
-     - 9.758
-     - -0.095
-     - 0.697
-     - 16
+     - 70009
+     - 9.749
+     - -0.052
+     - 0.702
+     - 18
      - 5
      - yes
    * - ss_cold
-     - 70020
-     - 9.889
-     - -0.072
-     - 0.708
-     - 22
-     - 5
-     - yes
-   * - ss_cold
-     - 70021
-     - 10.080
-     - -0.167
-     - 0.714
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70022
-     - 9.768
-     - -0.094
-     - 0.698
-     - 22
-     - 5
-     - yes
-   * - ss_cold
-     - 70023
-     - 9.750
-     - -0.064
-     - 0.693
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70024
-     - 10.045
-     - -0.042
-     - 0.708
-     - 20
-     - 5
-     - yes
-   * - ss_cold
-     - 70025
-     - 10.039
-     - -0.228
-     - 0.716
+     - 70010
+     - 9.649
+     - -0.120
+     - 0.691
      - 17
      - 5
      - yes
    * - ss_cold
-     - 70026
-     - 9.870
-     - -0.105
+     - 70011
+     - 9.587
+     - +0.083
+     - 0.695
+     - 17
+     - 5
+     - yes
+   * - ss_cold
+     - 70012
+     - 9.684
+     - -0.154
+     - 0.696
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70013
+     - 10.025
+     - -0.136
+     - 0.709
+     - 22
+     - 5
+     - yes
+   * - ss_cold
+     - 70014
+     - 9.965
+     - -0.074
+     - 0.708
+     - 19
+     - 5
+     - yes
+   * - ss_cold
+     - 70015
+     - 9.707
+     - -0.162
+     - 0.691
+     - 17
+     - 5
+     - yes
+   * - ss_cold
+     - 70016
+     - 10.082
+     - -0.160
+     - 0.719
+     - 19
+     - 5
+     - yes
+   * - ss_cold
+     - 70017
+     - 9.766
+     - -0.031
+     - 0.696
+     - 19
+     - 5
+     - yes
+   * - ss_cold
+     - 70018
+     - 9.789
+     - -0.217
      - 0.704
      - 19
      - 5
      - yes
    * - ss_cold
-     - 70027
-     - 9.517
-     - -0.008
-     - 0.692
-     - 16
-     - 5
-     - yes
-   * - ss_cold
-     - 70028
-     - 9.687
-     - -0.159
-     - 0.699
-     - 19
-     - 5
-     - yes
-   * - ss_cold
-     - 70029
-     - 9.793
-     - -0.202
+     - 70019
+     - 9.946
+     - -0.077
      - 0.705
      - 19
      - 5
      - yes
    * - ss_cold
-     - 70030
-     - 9.757
-     - -0.016
-     - 0.701
+     - 70020
+     - 9.762
+     - -0.064
+     - 0.694
+     - 20
+     - 5
+     - yes
+   * - ss_cold
+     - 70021
+     - 9.683
+     - -0.121
+     - 0.695
      - 19
+     - 5
+     - yes
+   * - ss_cold
+     - 70022
+     - 9.764
+     - -0.132
+     - 0.702
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70023
+     - 9.991
+     - -0.166
+     - 0.709
+     - 22
+     - 5
+     - yes
+   * - ss_cold
+     - 70024
+     - 10.104
+     - -0.245
+     - 0.714
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70025
+     - 9.779
+     - +0.031
+     - 0.694
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70026
+     - 9.579
+     - +0.066
+     - 0.692
+     - 19
+     - 5
+     - yes
+   * - ss_cold
+     - 70027
+     - 9.842
+     - -0.090
+     - 0.700
+     - 19
+     - 5
+     - yes
+   * - ss_cold
+     - 70028
+     - 9.971
+     - +0.067
+     - 0.706
+     - 20
+     - 5
+     - yes
+   * - ss_cold
+     - 70029
+     - 9.790
+     - -0.076
+     - 0.699
+     - 21
+     - 5
+     - yes
+   * - ss_cold
+     - 70030
+     - 9.976
+     - -0.198
+     - 0.707
+     - 21
      - 5
      - yes
 
@@ -949,31 +1053,31 @@ row (cutoff 9.4 to 10.6 MHz, gain within +-0.5 dB, at most 6 measurements).
    * - ff_hot
      - 30
      - 30
-     - +2.10
-     - 2.15
-     - -0.103
-     - 0.09
-     - 28
+     - -1.94
+     - 1.75
+     - -0.074
+     - 0.10
+     - 30
      - 30
      - 30
    * - ss_cold
      - 30
      - 30
      - -1.69
-     - 1.24
-     - -0.102
-     - 0.08
+     - 1.60
+     - -0.082
+     - 0.09
      - 30
      - 30
      - 30
    * - all
      - 60
      - 60
-     - +0.20
-     - 2.59
-     - -0.103
+     - -1.81
+     - 1.67
+     - -0.078
      - 0.09
-     - 58
+     - 60
      - 60
      - 60
 
@@ -983,9 +1087,11 @@ row (cutoff 9.4 to 10.6 MHz, gain within +-0.5 dB, at most 6 measurements).
 The loop sets gm = 1/(k R), and the trim conductance is G = G0 + code dG
 with G0 about 22.5 dG, so G(code)/G(13) = (22.5 + code)/35.5. Code 31 gives
 +50.7% of G and code 0 gives -36.6% (bench rtrim: span -33.6% and +57.8% of
-R). The table gives each term as the share of G that it asks for at the
+R). The table gives each term as the share of G(13) that it asks for at the
 slow end (ss_cold) and at the fast end (ff_hot), from the codes found on the
-extracted core after trim unless the source says otherwise.
+extracted core after trim unless the source says otherwise. The mismatch
+term is three sigma of the code over mismatch, scaled from the corner's
+nominal code to the end's code, since the error is a share of gm.
 
 .. list-table::
    :header-rows: 1
@@ -1007,67 +1113,80 @@ extracted core after trim unless the source says otherwise.
      - bench extraction, section 5.8
      - about +6%
      - about +6%
-   * - R, MIM, transistors and extraction together: codes 21 and 8
-     - bench trim, extracted core
-     - +22.5%
-     - -14.1%
-   * - p-diffusion legs 15% apart from res_high_po: codes 27 (legs 0.85)
-       and 5 (legs 1.15)
+   * - R, MIM, transistors and extraction together: codes 20 and 7
+     - bench trim, extracted core (make mismatch, nominal runs)
+     - +19.7%
+     - -16.9%
+   * - p-diffusion legs 15% apart from res_high_po: codes 25 (legs 0.85)
+       and 4 (legs 1.15)
      - bench divider, extracted core
-     - +39.4%
-     - -22.5%
-   * - Trim conductance spread over mismatch, sigma (30 samples)
-     - make mismatch, schematic design of section 5.2 (codes 16 to 24 and
-       2 to 7)
-     - 5.4%
-     - 6.0%
-   * - Needed with the legs and 3 sigma of mismatch
+     - +33.8%
+     - -25.4%
+   * - Code over mismatch, sigma: 1.55 at code 20 and 1.14 at code 7 (seed
+       7, 30 samples); 1.74 and 1.27 pooled with seed 41 (38 samples)
+     - make mismatch and the seed 41 draw, section 5.2
+     - 3.6% of G (4.1% pooled)
+     - 3.9% of G (4.3% pooled)
+   * - Needed with the legs and 3 sigma of mismatch: codes 30.2 and 0.9
+       (30.8 and 0.6 pooled)
      -
-     - +56%
-     - -40%
+     - +48.5% (+50.1% pooled)
+     - -34.0% (-35.0% pooled)
    * - Available at code 31 and code 0
      - rtrim
      - +50.7%
      - -36.6%
    * - Left in hand
      -
-     - -5%
-     - -3%
+     - 2.2% (0.6% pooled)
+     - 2.6% (1.6% pooled)
 
-Without mismatch every end holds, so row divider_spread_cutoff is met at
-both corners. With the legs apart and 3 sigma of mismatch on top, the budget
-does not close: about 5% of G is missing at the slow end and 3% at the
-fast end. The mismatch term is the master's own error (3.2 mV sigma of
-equivalent input on its 53 mV drive after the error amplifier fix, mostly
-from the transconductor's top sources, sinks and tails) and is the term to
-cut at its cause. A wider span would cost resolution, which is already
-+-2.2% of cutoff at the fast end. The shortfall is listed in signoff/pending.
+The budget closes at both ends, with the legs 15% apart and three sigma of
+mismatch on top. Two changes closed it. The master's own error was the
+largest mismatch term; its top sources are now stacked on four times the
+gate area (ota_master, section 5.1). The code's sigma went from 2.35 at
+ss_cold and 1.68 at ff_hot (30 samples on the schematic design of commit
+9af2f64) to 1.55 and 1.14 (30 samples on the extracted core with
+ota_master); no 30-sample run was made on the extracted core without it. That left the range off centre: the typical corner trimmed to code 15
+and the slow end ran short by 1.2 codes with 1.9 codes spare at the fast
+end. The divider's res_high_po leg went from 42.7 um to 40.0 um, k from
+0.268 to 0.256 (bench ota_drive at tt), which scales every code's G by
+0.955, puts the typical corner at the reset code 13 again and shares the
+margin between the ends. The master's drive falls from 53.3 mV to 50.8 mV,
+which raises its error by 5% of itself. Row divider_spread_cutoff stays met
+at both corners (codes 25, 16, 10 and 4).
 
-The cures weighed were these. A sixth bit is not possible, because its
-search takes seven measurements and row trim_measurements allows six.
-n-diffusion legs at their flat-TC k of 0.43 lower the leg share from 0.73
-to 0.57, but the kit's n-diffusion corners move only +-10% against
-res_high_po's +13.8% and -14.8%, so the total range needed stays within
-0.5%, and a trial at 87 mV of drive drifted 2.9 points over temperature
-against 0.7 now (scratch copy, bench ota_drive at tt). A smaller step at
-the fine end needs weights that are not binary, which the search does not
-handle. The span was widened instead (section 2, R1).
+Before these changes the budget was short by about 5% of G at the slow end
+and 3% at the fast end (legs codes 27 and 5, mismatch sigma 5.4% and 6.0% of
+G from the schematic design of section 5.2). The cures weighed then were
+these. A sixth bit is not possible, because its search takes seven
+measurements and row trim_measurements allows six. n-diffusion legs at their
+flat-TC k of 0.43 lower the leg share from 0.73 to 0.57, but the kit's
+n-diffusion corners move only +-10% against res_high_po's +13.8% and
+-14.8%, so the total range needed stays within 0.5%, and a trial at 87 mV
+of drive drifted 2.9 points over temperature against 0.7 now (scratch copy,
+bench ota_drive at tt). A smaller step at the fine end needs weights that
+are not binary, which the search does not handle. The span was widened
+first (section 2, R1), then the master's error cut and k re-centred.
 
 5.4 Crossings
 -------------
 
 review/crossings.toml includes signoff/puktunedfilter.toml and adds the
-crossing corners outside CI: ff_hot_lowvdd (ff, 1.62 V, 85 C, res and cap
-low), ss_rclow_cold and ss_rclow_hot (ss devices at 1.62 V with res and cap
-low, at -20 C and 85 C), and ff_rchigh_cold and ff_rchigh_hot (ff devices
-at 1.98 V with res and cap high). Slow and cold is the locked ss_cold
-corner. ``make crossings`` runs cmfb, loop, startup, rtrim, erramp_cm,
-headroom, hd3, trim and divider at each of them, with the corner's supply
-and temperature given by --at.
+crossing corners outside CI: ss_rclow_cold and ss_rclow_hot (ss devices at
+1.62 V with res and cap low, at -20 C and 85 C), and ff_rchigh_cold and
+ff_rchigh_hot (ff devices at 1.98 V with res and cap high). Slow and cold is
+the locked ss_cold corner, and ff_hot_lowvdd (ff, 1.62 V, 85 C, res and cap
+low) is now a corner of signoff/puktunedfilter.toml itself (see below).
+``make crossings`` runs cmfb, loop, startup, rtrim, erramp_cm, headroom,
+hd3, trim and divider at each of them, with the corner's supply and
+temperature given by --at, and doc/crossings_table.py writes the table
+below from the run folders.
 
-The table below was made on the schematic at commit 8099a66, before the
-doublet resize, the error amplifier change, the wider trim span and the
-layout. Figures are after trim for trim, hd3, headroom and divider.
+The table was made on the final design (extracted core, ota_master, k =
+0.256, vbpc diode of 6.2 um), with ``make crossings JOBS=8``. Figures are
+after trim for trim, hd3, headroom and divider; trim_mismatch_cutoff gives
+the least and most of CI's three mismatch samples at the corner.
 
 .. list-table::
    :header-rows: 1
@@ -1081,88 +1200,115 @@ layout. Figures are after trim for trim, hd3, headroom and divider.
      - ff_rchigh_cold
      - ff_rchigh_hot
    * - cutoff_after_trim (9.4 to 10.6 MHz)
-     - 9.972
-     - 9.789
-     - 9.735
-     - 9.861
-     - 9.932
-     - 10.047
+     - 9.858
+     - 10.122
+     - 9.575
+     - 9.733
+     - 9.955
+     - 10.114
    * - passband_gain (+-0.5 dB)
+     - -0.077
      - -0.071
-     - -0.071
-     - -0.083
-     - -0.086
-     - -0.042
+     - -0.087
+     - -0.091
+     - -0.044
      - -0.046
    * - hd3 (at most -36 dBc)
-     - -66.4
-     - -87.7
-     - -50.0
-     - -63.2
-     - -58.9
+     - -65.3
      - -49.7
+     - -63.2
+     - -49.0
+     - -66.8
+     - -47.5
    * - tuning_loop_pm (at least 55 deg)
-     - 85.6
-     - 64.1
-     - 66.7
-     - 66.4
-     - 84.6
-     - 82.6
-   * - cmfb_pm (at least 50 deg)
+     - 72.4
+     - 66.9
+     - 66.6
      - 70.9
-     - 60.3
-     - 64.0
-     - 61.7
-     - 67.6
-     - 65.8
-   * - tuning_startup, from vdd, late references (at most 50 us)
-     - 2.21, 2.54, 2.90
-     - 0.78, 2.05, 2.61
-     - 4.58, 4.84, 5.23
-     - 0.50, 1.37, 2.53
-     - 1.57, 3.91, 5.99
-     - 2.69, 7.93, 9.17
-   * - headroom_margin (at least 50 mV)
-     - 76.2
-     - 73.3
-     - 79.7
+     - 61.9
      - 79.9
-     - 104.6
-     - 116.1
+   * - cmfb_pm (at least 50 deg)
+     - 65.4
+     - 65.3
+     - 63.3
+     - 64.7
+     - 66.9
+     - 67.8
+   * - tuning_startup, from vdd, late references (at most 50 us)
+     - 1.64, 1.15, 2.73
+     - 0.85, 1.85, 3.51
+     - 1.42, 1.19, 2.10
+     - 1.15, 1.41, 3.79
+     - 0.75, 2.67, 5.77
+     - 1.37, 7.17, 11.01
+   * - headroom_margin (at least 50 mV)
+     - 65.6
+     - 58.0
+     - 68.6
+     - 68.8
+     - 91.2
+     - 136.8
    * - trim_span_down, trim_span_up (at most -25%, at least 25%)
-     - -30.3, +45.7
-     - -30.3, +45.7
-     - -30.3, +45.7
-     - -30.3, +45.7
-     - -30.3, +45.7
-     - -30.3, +45.7
+     - -33.6, 57.8
+     - -33.6, 57.8
+     - -33.6, 57.7
+     - -33.6, 57.8
+     - -33.7, 57.8
+     - -33.7, 57.9
    * - divider_spread_cutoff, legs 0.85 and 1.15 (9.4 to 10.6 MHz)
-     - no value, 9.852
-     - 10.001, 9.909
-     - 9.712, 9.829
-     - 9.831, 9.960
-     - no value, 10.039
-     - no value, 10.166
+     - 9.804, 9.913
+     - 9.893, 10.119
+     - 9.722, 9.889
+     - 9.870, 10.050
+     - 9.874, 10.032
+     - 10.023, 10.202
+   * - trim_mismatch_cutoff, three samples, least and most (9.4 to 10.6 MHz)
+     - 9.619 to 9.727
+     - 9.780 to 9.908
+     - 9.510 to 9.691
+     - 9.717 to 9.844
+     - 9.738 to 9.837
+     - 9.932 to 10.045
    * - erramp_cm least gain (dB), largest offset (mV)
-     - 65.8, 0.39
-     - 65.2, 0.26
-     - 67.2, 0.35
-     - 67.4, 0.37
-     - 66.3, 0.14
-     - 64.1, 0.19
+     - 73.7, 1.48
+     - 72.8, 1.74
+     - 73.7, 0.83
+     - 74.1, 1.39
+     - 76.2, 0.91
+     - 74.1, 1.62
 
-Every block worked at every crossing and every row held there, except
-divider_spread_cutoff with the legs at 0.85, whose search ended at code 31
-(-93.1 deg at ss_cold, -94.1 deg at ff_rchigh_cold and ff_rchigh_hot).
-The miss followed the passives at their high end. On the final design, with
-the wider span and the extracted core, the divider bench was run again at
-those crossings (``signoff sim review/crossings.toml divider --corner
-CORNER --at vdd=VDD --at temp=TEMP -j 2``): codes 27 and 17 at
-ff_rchigh_cold (9.907 MHz and 9.870 MHz), codes 27 and 17 at ff_rchigh_hot
-(10.068 MHz and 10.052 MHz), codes 11 and 5 at ss_rclow_cold (9.696 MHz
-and 9.895 MHz), and the row is met at all three. The other benches
-of the table were not run again at the crossings on the final design, which
-is listed in signoff/pending.
+Every block works at every crossing, and every row, the project's own
+included, holds there, but one stretch row: cutoff_after_trim_stretch
+(9.7 MHz to 10.3 MHz, which gates nothing) reads 9.575 MHz at ss_rclow_cold.
+There the code is 6, near the fast end of the range, where one step is 3.4%
+of G, and the -90 deg point sits at 9.709 MHz at -20 C against 9.935 MHz at
+85 C with the same code (ss_rclow_hot), so the cold drift and the code step
+add up; Q of 0.699 takes another 1.4%. The row cutoff_after_trim (9.4 MHz)
+holds there.
+This is listed in signoff/pending (crossing_cutoff_stretch) with its figure.
+
+The first run on the final design, with the vbpc diode of the bias still at
+5.5 um, found row headroom_margin at 43.9 mV at ff_hot_lowvdd: the
+transconductors' p-cascodes lose Vds at fast, hot and low supply while the
+output swings to 1.125 V. The diode at 6.2 um moves about 11 mV from each
+top source to its p-cascode, which gives 58.0 mV there and 63.8 mV at
+ss_hot, the least of the five locked corners (headroom bench at each corner
+and at ff_hot_lowvdd, from a scratch copy that prints every device). A
+trial at 7 um gave the p-cascodes 71.0 mV but left the top sources 53.1 mV
+at ss_hot. Since a row missed at that crossing, ff_hot_lowvdd became a
+corner of the sign-off configuration, where CI holds every row at it; the
+function bench reads 22.5 dB there (``signoff sim review/crossings.toml
+function --corner ff_hot_lowvdd``, before the move into the sign-off).
+The same first run flagged the stacked top sources' source-side devices,
+which work in triode by design; the headroom bench now leaves out exactly
+those two and judges each stack on its drain-side device.
+
+Before the layout the crossings were recorded on the schematic at commit
+8099a66 (before the doublet resize, the error amplifier change, the wider
+trim span and the layout). There every row held but divider_spread_cutoff
+with the legs at 0.85, whose search ended at code 31 at ss_cold,
+ff_rchigh_cold and ff_rchigh_hot; the wider span and k = 0.256 mended it
+(codes 25 and 16 at all three now).
 
 5.5 HD3 against output level
 ----------------------------

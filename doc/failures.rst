@@ -203,6 +203,47 @@ table gives the cause found and the change that removed it.
      - The MIM generator brings the bottom plate up to metal4 on one side of
        the unit, and the top-plate strap crossed it.
      - The tap units are mirrored, so their straps leave on the other side.
+   * - The master's transconductor with its top sources at 36/2 and its
+       sinks at 6/4 (the slaves' W/L on four times the area) held its
+       outputs 180 mV under vcm, and the trim bench refused the point
+     - The kit's thresholds depend on L: at the bias line of the 18/1
+       replica a 36/2 top source carried 27% less current and a 6/4 sink
+       28% more, beyond the common-mode loop's range.
+     - Each side's top sources became a stack of two 1 um devices, which
+       keep the replica's threshold.
+   * - The first stacked master held its outputs at 0.196 V
+     - The edit that wrote the stacks dropped the cmfb diode, so the
+       common-mode loop had no mirror.
+     - The diode is back; tests/test_master_replica.py now requires every
+       device of the slave in the master.
+   * - A stack of two 324/1 top sources gave 3.2% to 4.3% less current than
+       the nine 18/1 units that it replaces, and stacked sinks gave +6% at
+       ss to -2% at ff
+     - The upper device of a stack sits in triode and takes part of the
+       lower one's gate drive; the sinks work near their triode edge, where
+       a stack's current follows the corner.
+     - The top stacks are 337.5 um wide (75 of the slaves' 4.5 um fingers),
+       within 0.8% of the slaves' current at three corners; the sinks stay
+       the slaves' own.
+   * - With the core extracted and the master's top sources stacked, the
+       typical corner trimmed to code 15, and the trim-range budget ran 1.2
+       codes short at the slow end with 1.9 codes spare at the fast end
+     - k = 0.268 had centred the range on the schematic; the extraction
+       shift and the master's change moved the centre.
+     - k = 0.256 (middle leg 40.0 um): the typical corner trims to code 13
+       again and the budget closes at both ends (design review, trim-range
+       budget).
+   * - make crossings found 43.9 mV of headroom (row headroom_margin, at
+       least 50 mV) at ff devices, 85 C and 1.62 V with res and cap low
+     - The p-cascodes' Vds falls with the lvt threshold at ff and hot, while
+       the output swings up to 1.125 V at vcm 1.05 V; the top sources kept
+       75 mV to 125 mV there.
+     - The vbpc diode (xpcdio in the bias) went from 5.5 um to 6.2 um,
+       which moves about 11 mV from each top source's Vds to its
+       p-cascode: 58.0 mV at that crossing, 63.8 mV least over the five
+       corners (ss_hot). The crossing became a corner of the sign-off
+       configuration (ff_hot_lowvdd). A trial at 7 um gave the cascodes 71
+       mV there but left the top sources 53 mV at ss_hot.
 
 2. Benches and tools
 ====================
@@ -276,3 +317,10 @@ table gives the cause found and the change that removed it.
        capacitors.
      - The loads left spice/core.spice with the layout. The extraction
        bench puts them back into its schematic reference only.
+   * - The headroom bench read -84.7 mV at ss_cold once the master's top
+       sources were stacked
+     - It judged the stacks' source-side devices, which work in triode by
+       design.
+     - The bench leaves out exactly those two devices, checks that it
+       found them, and judges each stack on its drain-side device
+       (tests/test_master_replica.py).

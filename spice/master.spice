@@ -18,14 +18,14 @@
 * ------------------------------------------------------------------------------
 
 rtop     refp     dp                rpdiff                       w=1     l=70.3     $ 13.8 kohm at 197 ohm/sq
-xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=42.7     $ k = 0.269 at 27 C, gm = 1/(k R) = 330 uS at the reset code
+xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=40.0     $ k = 0.256 at 27 C, gm = 1/(k R) = 345 uS at the reset code; the typical corner trims to code 13
 rbot     dn       refn              rpdiff                       w=1     l=70.3
 
 * ------------------------------------------------------------------------------
 * Transconductor
 * ------------------------------------------------------------------------------
 
-xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm vbns cms5 cms5 vdd vss ota
+xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm vbns cms5 cms5 vdd vss ota_master     $ the slaves' cell with its top sources stacked, for the master's offset
 
 * ------------------------------------------------------------------------------
 * Reference resistors

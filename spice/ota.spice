@@ -35,7 +35,7 @@ xtailb5  srcb    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2
 
 * top sources, nine bias replica units a side (1.8 x tail), so the sinks keep
 * twice the peak signal current
-xtopp1   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74      $ 1 um long, for the master's offset
+xtopp1   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74      $ 1 um long; the master's copy (ota_master) stacks them, for its offset
 xtopp2   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
 xtopp3   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
 xtopp4   foldp   vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74

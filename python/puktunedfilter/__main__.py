@@ -8,6 +8,7 @@ simulation or the trim search fails.
 """
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -223,6 +224,11 @@ OFF_CURRENT = 100e-9
 # trim switches and their inverters work in triode by design
 HEADROOM_SKIP = ("rtrim",)
 
+# so does the source-side device of each stacked top source of the master's
+# transconductor; the drain-side device, checked, holds the stack saturated
+HEADROOM_TRIODE = re.compile(r"\.xmaster\.xota5\.xtop[pn]a\.m")
+HEADROOM_TRIODE_COUNT = 2
+
 
 def run_headroom():
     # headroom is judged at the trimmed code, where the loop sets every overdrive
@@ -233,6 +239,11 @@ def run_headroom():
     subcircuits = read_subcircuits([conditions.netlist] + [
         ROOT / "spice" / name for name in ("master.spice", "puktunedfilter.spice")])
     devices = transistors(subcircuits, "puktunedfilter", "xdut", skip=HEADROOM_SKIP)
+    triode = [path for path, _ in devices if HEADROOM_TRIODE.search(path)]
+    if len(triode) != HEADROOM_TRIODE_COUNT:
+        raise SimulationError("headroom: %d stacked source-side devices found, %d expected"
+                              % (len(triode), HEADROOM_TRIODE_COUNT))
+    devices = [(path, model) for path, model in devices if path not in triode]
 
     readings = []
     for vcm in HEADROOM_VCM:

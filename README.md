@@ -31,7 +31,8 @@ lists them.
 | spice/ota.spice | folded-cascode transconductor, 1:8/8:1 nfet_01v8_lvt doublet input (12/2.5 units), tails gated by vctl, 1 Mohm resistive-sense CMFB with a 0.3 pF tap capacitor |
 | spice/core.spice | the biquad: ota1 to ota4 and the capacitor array |
 | spice/core_capacitors.spice | C1 (6) and C2 (15) units of 0.2 pF cap_mim_m3_1 per side, and three nfet_01v8 gate-oxide capacitors (10/12.5) on each output |
-| spice/master.spice | p-diffusion and res_high_po divider (k = 0.268), ota5, two rtrim |
+| spice/ota_master.spice | the master's transconductor: the slaves' cell with each side's top sources stacked on four times the gate area, for the master's offset |
+| spice/master.spice | p-diffusion and res_high_po divider (k = 0.256), ota5 (ota_master), two rtrim |
 | spice/rtrim.spice | res_high_po fixed branch with an always-on dummy switch, five binary branches (-33.6% and +57.8%) |
 | spice/erramp.spice | two-stage Miller op-amp, nfet_01v8_lvt input pair with one tail, each side split 1:3 into the pfet_01v8_lvt mirror |
 | spice/bias.spice | mirrors from ibias, vctl replica for the top sources, cascode, sink and CMFB biases |
