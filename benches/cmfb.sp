@@ -96,10 +96,10 @@ save v(vcm) v(vctl) v(n1p) v(n1n) v(outp) v(outn) v(mp) v(mn)
 * Operating point
 * ------------------------------------------------------------------------------
 
-* Tuned windows. Over the five corners vctl is 0.690 to 0.722 V here, and
-* 0.635 to 0.749 V in the loop bench over codes 0 to 31. The master's output
-* common mode is within 11 mV of vcm (0.609 to 0.784 V and 14 mV at the
-* crossing corners). The windows leave room for mismatch and exclude the
+* Tuned windows. Over the six corners vctl is 0.699 to 0.723 V here, and
+* 0.639 to 0.781 V in the loop bench over codes 0 to 31. The master's output
+* common mode is within 16 mV of vcm (0.613 to 0.825 V and 16 mV at the
+* review's crossing corners). The windows leave room for mismatch and exclude the
 * untuned solution by far.
 let vctl_low     = 0.5
 let vctl_high    = 1.0

@@ -47,9 +47,9 @@ iinject 0       eaout   dc 0 ac 0
 .control
 option num_threads=1
 
-* Tuned windows. Over the five corners and codes 0, 13 and 31, vctl is 0.635
-* to 0.749 V and the master's output common mode is within 11 mV of vcm (0.609
-* to 0.784 V and 14 mV at the crossing corners). The windows leave room for
+* Tuned windows. Over the six corners and codes 0, 13 and 31, vctl is 0.639
+* to 0.781 V and the master's output common mode is within 16 mV of vcm (0.613
+* to 0.825 V and 16 mV at the review's crossing corners). The windows leave room for
 * mismatch and exclude the untuned solution by far.
 let vctl_low     = 0.5
 let vctl_high    = 1.0

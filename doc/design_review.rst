@@ -1403,9 +1403,10 @@ The loop and cmfb benches steer the solver with nodesets and skip gmin
 stepping. Each operating point must hold vctl within 0.5 V to 1.0 V and the
 master's output common mode within 50 mV of vcm, each ac analysis must stay
 within 5 mV of the checked vctl, and the loop gain must have the right sign
-at dc, or the run gives no figure. The tuned values over the five corners
-are 0.635 V to 0.749 V and 11 mV (0.609 V to 0.784 V and 14 mV at the
-crossings), and the untuned solution sits near 1.5 V. With vctl_high set
+at dc, or the run gives no figure. The tuned values over the six corners of
+the sign-off are 0.639 V to 0.781 V and 16.1 mV (0.613 V to 0.825 V and
+15.6 mV at the other crossings; CI run and make crossings on the final
+design), and the untuned solution sits near 1.5 V. With vctl_high set
 to 0.6 V in a scratch copy, both benches printed their error and gave no
 figure at tt. A physically wrong state could not be forced: nodesets at
 1.5 V still converge to the tuned state. At ff_hot ngspice's transient
@@ -1421,8 +1422,9 @@ at each corner: on the extracted core that signoff gives, and on the
 schematic core with its former estimated wire loads (30 fF on each of n1p,
 n1n, outp and outn) put back by the bench. In the CI run of the README the
 shift is -5.6% (ff_cold) to -6.0% (ss_hot), before trim (-5.8% at tt,
-9.56 MHz against 10.15 MHz). The trim absorbs it at the cost of about two
-codes (tt trims to code 14 in place of 13). The extracted wiring adds 6125 fF in all
+9.93 MHz against 10.54 MHz). The trim absorbs it at the cost of about two
+codes; the divider's k of 0.256 is chosen with it counted, so tt trims to
+the reset code 13 (section 5.3). The extracted wiring adds 6125 fF in all
 (``signoff run signoff/core.toml --only lvs,pex -v``), most of it in the
 capacitor array, where Magic also reports about 9.5 fF between the plates
 of each MIM unit beside the device.

@@ -56,7 +56,7 @@ The top cell's ports are given below.
 ## 3. Results
 
 All figures below come from ngspice 45, from one whole run of `.ci/run` in a
-fresh clone with an empty HOME at commit 3e5e432 (`signoff run` on
+fresh clone with an empty HOME at commit a699433 (`signoff run` on
 signoff/core.toml, verdict SIGNOFF PASS, and on
 signoff/puktunedfilter.toml, verdict SIGNOFF OPEN). Every bench that
 instantiates the core simulates its capacitance extraction from Magic. The
@@ -69,31 +69,33 @@ each row's worst figure over the corners it is judged at, whether it comes
 from the extracted core (ext) or the schematic (sch), and whether it is
 taken before or after trim. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
 -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V,
-85 C), with res and cap moving with the process.
+85 C), with res and cap moving with the process, and the project's own
+ff_hot_lowvdd (ff devices, res and cap low, 1.62 V, 85 C), a crossing where
+the transconductors' p-cascodes have their least headroom.
 
 | Row | Limit | Worst | Where | Netlist | Trim |
 |---|---|---|---|---|---|
-| cutoff_after_trim | 9.4 MHz to 10.6 MHz | 9.69 MHz (range 9.69 to 10.15) | tt, -20 C, 1.62 V | ext | after |
-| cutoff_after_trim_stretch | 9.7 MHz to 10.3 MHz | 9.69 MHz, missed | tt, -20 C, 1.62 V | ext | after |
-| passband_gain | -0.5 dB to 0.5 dB | -0.080 dB | ss_hot | ext | after |
-| hd3 | at most -36 dBc | -46.2 dBc | ss_hot | ext | after |
-| hd3_stretch | at most -42 dBc | -46.2 dBc | ss_hot | ext | after |
-| output_noise | at most 250 uVrms | 234.8 uVrms (223.0 at tt) | ss_hot | ext | after |
-| tuning_loop_pm | at least 55 deg | 61.4 deg | ff_cold, least over codes 0, 13, 31 | ext | codes fixed |
-| tuning_startup | at most 50 us | 1.38 us | ss_cold | ext | reset code |
-| tuning_startup_from_vdd (own) | at most 50 us | 5.51 us | ff_hot | ext | reset code |
-| tuning_startup_late_references (own) | at most 50 us | 8.47 us | ff_hot | ext | reset code |
-| cmfb_pm | at least 50 deg | 64.0 deg | ff_cold | sch copy | reset code |
-| power | at most 3 mW | 2.10 mW | tt | ext | reset code |
-| trim_span_down | at most -25% | -33.6% | ff_hot | sch | not applicable |
+| cutoff_after_trim | 9.4 MHz to 10.6 MHz | 9.78 MHz (range 9.78 to 10.21) | tt, -20 C, 1.62 V | ext | after |
+| cutoff_after_trim_stretch | 9.7 MHz to 10.3 MHz | 9.78 MHz, met | tt, -20 C, 1.62 V | ext | after |
+| passband_gain | -0.5 dB to 0.5 dB | -0.087 dB | ss_hot | ext | after |
+| hd3 | at most -36 dBc | -45.8 dBc | ss_hot | ext | after |
+| hd3_stretch | at most -42 dBc | -45.8 dBc | ss_hot | ext | after |
+| output_noise | at most 250 uVrms | 233.9 uVrms (222.6 at tt) | ss_hot | ext | after |
+| tuning_loop_pm | at least 55 deg | 61.6 deg | ff_cold, least over codes 0, 13, 31 | ext | codes fixed |
+| tuning_startup | at most 50 us | 1.64 us | ss_cold | ext | reset code |
+| tuning_startup_from_vdd (own) | at most 50 us | 6.11 us | ff_hot | ext | reset code |
+| tuning_startup_late_references (own) | at most 50 us | 9.31 us | ff_hot | ext | reset code |
+| cmfb_pm | at least 50 deg | 63.8 deg | ff_hot | sch copy | reset code |
+| power | at most 3 mW | 2.21 mW | tt | ext | reset code |
+| trim_span_down | at most -25% | -33.6% | ss_cold | sch | not applicable |
 | trim_span_up | at least 25% | +57.8% | ss_cold | sch | not applicable |
-| function_tt | at least 20 dB | 26.3 dB | tt | ext | reset code, from power-up |
-| function | at least 20 dB | 22.9 dB | ff_hot | ext | reset code, from power-up |
-| trim_mismatch_cutoff | 9.4 MHz to 10.6 MHz | 9.91 MHz to 10.34 MHz | ff_hot, 85 C, 1.98 V, sample 3 | ext | after |
-| trim_mismatch_gain | -0.5 dB to 0.5 dB | -0.254 dB | ff_hot, -20 C, 1.62 V, sample 1 | ext | after |
+| function_tt | at least 20 dB | 25.7 dB | tt | ext | reset code, from power-up |
+| function | at least 20 dB | 22.3 dB | ff_hot | ext | reset code, from power-up |
+| trim_mismatch_cutoff | 9.4 MHz to 10.6 MHz | 9.57 MHz (range 9.57 to 10.02) | ff_hot, -20 C, 1.62 V, sample 1 | ext | after |
+| trim_mismatch_gain | -0.5 dB to 0.5 dB | -0.222 dB | ff_hot, -20 C, 1.62 V, sample 1 | ext | after |
 | trim_measurements | at most 6 | 5 | every sample | ext | search |
-| headroom_margin (own) | at least 50 mV | 62.6 mV | ss_hot | ext | after |
-| divider_spread_cutoff (own) | 9.4 MHz to 10.6 MHz | 9.81 MHz to 10.17 MHz (codes 27, 17, 11, 5) | ss_cold, legs at 1.15 | ext | after |
+| headroom_margin (own) | at least 50 mV | 58.0 mV | ff_hot_lowvdd | ext | after |
+| divider_spread_cutoff (own) | 9.4 MHz to 10.6 MHz | 10.21 MHz (range 9.80 to 10.21; codes 25, 16, 10, 4) | ff_hot, legs at 1.15 | ext | after |
 | core_area (stretch) | reported | 111,860 um2 (396.9 um x 281.9 um) | bounding box | layout | not applicable |
 | extraction_shift (stretch) | reported | -5.6% to -6.0% | ss_hot (-6.0%) | ext against sch | before, reset code |
 | core_q (own, signoff/core.toml) | 0.67 to 0.75 | 0.691 to 0.702 | ss_cold | ext | vctl held at 0.69 V |
@@ -175,7 +177,7 @@ review` runs the two design-review runs that are not sign-off rows (section 3
 of doc/design_review.rst), and `make mismatch`, `make crossings`, `make
 hd3-levels` and `make noise-contributors` run the longer review runs of its
 section 5. `.ci/run` installs make and patch where they are missing and runs
-`make test`. That whole `.ci/run` took 1928 s on this 8-core machine, with two single-core review runs beside it for part of the time, almost all of it in the sign-off of signoff/puktunedfilter.toml. The trim bench takes 45 s to 60 s a run, and about 6 minutes where a mismatch sample's operating point falls back to ngspice's transient operating point.
+`make test`. That whole `.ci/run` (commit a699433) took 750 s on this 8-core machine with nothing else running, 724 s of it in the sign-off of signoff/puktunedfilter.toml. In that run a trim bench run took 21 s to 55 s, function 304 s to 323 s a corner, hd3 133 s to 143 s, headroom 58 s to 73 s, divider 25 s to 27 s, noise 23 s and extraction 5 s to 6 s (from the run folders' file times). An earlier run took 1928 s, because every operating point of one mismatch sample fell back to ngspice's transient operating point; no sample of this run did so (the master's new cell changes the kit's random sequence, so CI's three samples are new draws).
 
 ## 7. Documents
 
