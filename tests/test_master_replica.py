@@ -14,7 +14,8 @@ import re
 
 import pytest
 
-from puktunedfilter.netlist import logical_lines
+from puktunedfilter.__main__ import HEADROOM_SKIP, headroom_devices
+from puktunedfilter.netlist import read_subcircuits, transistors
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -27,28 +28,22 @@ RAILS = ("vdd", "vss")
 
 
 def devices(name):
-    lines = logical_lines((ROOT / "spice" / ("%s.spice" % name)).read_text())
-    found, inside = {}, False
-    for line in lines:
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            inside = words[1] == name
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and not words[0].startswith("."):
-            found[words[0]] = words[1:]
-    assert found, "spice/%s.spice holds no subcircuit %s" % (name, name)
-    return found
+    """Instance name -> nodes and values of the cell's own subcircuit."""
+    cell = read_subcircuits([ROOT / "spice" / ("%s.spice" % name)]).get(name)
+    assert cell, "spice/%s.spice holds no subcircuit %s" % (name, name)
+    return {words[0]: words[1:] for words in cell}
+
+
+def values(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
 
 
 def size(words):
-    values = dict(word.split("=", 1) for word in words if "=" in word)
-    return float(values["w"]), float(values["l"])
+    return float(values(words)["w"]), float(values(words)["l"])
 
 
 def finger(words):
-    values = dict(word.split("=", 1) for word in words if "=" in word)
-    return float(values["w"]) / int(values["nf"])
+    return float(values(words)["w"]) / int(values(words)["nf"])
 
 
 def parallel_units(cell, drain, gate):
@@ -97,13 +92,12 @@ def test_stacks_carry_the_slaves_current(drain, gate):
 def test_headroom_leaves_out_only_the_stacks_source_side_devices():
     """The headroom bench skips the stacks' source-side devices, which work in
     triode by design, and must find exactly those two in the whole filter."""
-    from puktunedfilter.__main__ import HEADROOM_SKIP, HEADROOM_TRIODE
-    from puktunedfilter.netlist import read_subcircuits, transistors
-
     cells = ("puktunedfilter", "master", "core", "core_capacitors", "ota", "ota_master",
              "rtrim", "erramp", "bias")
     subcircuits = read_subcircuits([ROOT / "spice" / ("%s.spice" % cell) for cell in cells])
-    devices = transistors(subcircuits, "puktunedfilter", "xdut", skip=HEADROOM_SKIP)
-    triode = sorted(path for path, _ in devices if HEADROOM_TRIODE.search(path))
-    assert triode == ["xdut.xmaster.xota5.xtopna.msky130_fd_pr__pfet_01v8",
-                      "xdut.xmaster.xota5.xtoppa.msky130_fd_pr__pfet_01v8"]
+    every = transistors(subcircuits, "puktunedfilter", "xdut", skip=HEADROOM_SKIP)
+    judged = headroom_devices(subcircuits)
+    left_out = sorted(set(path for path, _ in every) - set(path for path, _ in judged))
+    assert left_out == ["xdut.xmaster.xota5.xtopna.msky130_fd_pr__pfet_01v8",
+                        "xdut.xmaster.xota5.xtoppa.msky130_fd_pr__pfet_01v8"]
+    assert len(judged) == len(every) - 2

@@ -230,20 +230,24 @@ HEADROOM_TRIODE = re.compile(r"\.xmaster\.xota5\.xtop[pn]a\.m")
 HEADROOM_TRIODE_COUNT = 2
 
 
+def headroom_devices(subcircuits):
+    """(path, model) of every transistor of the filter that must stay saturated."""
+    devices = transistors(subcircuits, "puktunedfilter", "xdut", skip=HEADROOM_SKIP)
+    triode = [path for path, _ in devices if HEADROOM_TRIODE.search(path)]
+    if len(triode) != HEADROOM_TRIODE_COUNT:
+        raise SimulationError("headroom: %d stacked source-side devices found, %d expected"
+                              % (len(triode), HEADROOM_TRIODE_COUNT))
+    return [(path, model) for path, model in devices if path not in triode]
+
+
 def run_headroom():
     # headroom is judged at the trimmed code, where the loop sets every overdrive
     bench, result = _trimmed_bench()
     conditions = bench.conditions
     session = bench.session
     # the core comes from signoff's netlist, extracted where it is drawn
-    subcircuits = read_subcircuits([conditions.netlist] + [
-        ROOT / "spice" / name for name in ("master.spice", "puktunedfilter.spice")])
-    devices = transistors(subcircuits, "puktunedfilter", "xdut", skip=HEADROOM_SKIP)
-    triode = [path for path, _ in devices if HEADROOM_TRIODE.search(path)]
-    if len(triode) != HEADROOM_TRIODE_COUNT:
-        raise SimulationError("headroom: %d stacked source-side devices found, %d expected"
-                              % (len(triode), HEADROOM_TRIODE_COUNT))
-    devices = [(path, model) for path, model in devices if path not in triode]
+    devices = headroom_devices(read_subcircuits([conditions.netlist] + [
+        ROOT / "spice" / name for name in ("master.spice", "puktunedfilter.spice")]))
 
     readings = []
     for vcm in HEADROOM_VCM:
