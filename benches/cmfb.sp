@@ -17,8 +17,8 @@ vsupply vdd 0 dc {vdd}
 * Bias and tuning loop
 * ------------------------------------------------------------------------------
 
-xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vdd vss bias
-xerramp mn mp vctl vbea vdd vss erramp
+xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea pd pdb vdd vss bias
+xerramp mn mp vctl vbea pd pdb vdd vss erramp
 cwvctl  vctl    vss     150f
 cwvbp   vbp     vss     150f
 cwvbpc  vbpc    vss     150f
@@ -28,6 +28,8 @@ cwvbns  vbns    vss     150f
 cwvbea  vbea    vss     20f
 cwmp    mp      vss     20f
 cwmn    mn      vss     20f
+cwpd    pd      vss     20f
+cwpdb   pdb     vss     20f
 
 * ------------------------------------------------------------------------------
 * Master, as in master.spice

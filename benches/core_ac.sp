@@ -21,7 +21,7 @@ vctlsrc vctlin  0       dc {vctl_level}
 rvctl   vctlin  vctl    1k
 ibias   vdd     ibias   dc 10u
 
-xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vdd vss bias
+xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vss pdb vdd vss bias
 xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss core
 
 * signal, 1 kohm differential around vcm

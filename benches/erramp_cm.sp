@@ -25,7 +25,7 @@ cservo hold  0 1
 rinn   hold  inn 12k
 
 cload  out   0 3p
-xamp   inp inn out vbea vdd 0 erramp
+xamp   inp inn out vbea 0 vdd vdd 0 erramp
 
 .control
 option num_threads=1

@@ -14,9 +14,9 @@ loop  tuning loop gain broken at vctl, codes 0, 13 and 31
 vsupply vdd 0 dc {vdd}
 
 * the top cell's wiring, with the probe between erramp and vctl
-xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vdd vss bias
+xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea pd pdb vdd vss bias
 xmaster refp refn mp mn vcm vctl vbp vbpc vbnc vbcm vbns t0 t1 t2 t3 t4 vdd vss master
-xerramp mn mp eaout vbea vdd vss erramp
+xerramp mn mp eaout vbea pd pdb vdd vss erramp
 xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss core
 cwvctl  vctl    vss     150f
 cwvbp   vbp     vss     150f
@@ -27,6 +27,8 @@ cwvbns  vbns    vss     150f
 cwvbea  vbea    vss     20f
 cwmp    mp      vss     20f
 cwmn    mn      vss     20f
+cwpd    pd      vss     20f
+cwpdb   pdb     vss     20f
 
 * Middlebrook double injection: series voltage, then shunt current
 vinject vctl    eaout   dc 0 ac 0

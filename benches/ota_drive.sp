@@ -17,7 +17,7 @@ vsupply vdd 0 dc {vdd}
 * ------------------------------------------------------------------------------
 
 vctlset vctl    vss     dc 0.7
-xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vdd vss bias
+xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea pd pdb vdd vss bias
 
 * ------------------------------------------------------------------------------
 * Master with free outputs, for the operating point

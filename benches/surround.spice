@@ -44,6 +44,14 @@ vsign2  sign2   vcmsrc  dc 0            sin(0 {-tone2_amp/2} {tone2_freq} {tone2
 rsigp   sigp    inp     500
 rsign   sign    inn     500
 
+* Power-down through 10 kohm: pd_level before pd_assert, high from pd_assert
+* to pd_release, low after it. The defaults leave the filter running.
+.param pd_level = 0  pd_assert = 1  pd_release = 2  pd_edge = 2n
+vpd     pdsrc   0       dc {pd_level*vdd}
++ pwl(0 {pd_level*vdd} {pd_assert} {pd_level*vdd} {pd_assert + pd_edge} {vdd}
++     {pd_release} {vdd} {pd_release + pd_edge} 0)
+rpd     pdsrc   pd      10k
+
 * ADC sampling capacitance
 cadcp   outp    vss     1p
 cadcn   outn    vss     1p

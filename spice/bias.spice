@@ -2,7 +2,7 @@
 * bias.spice  transconductor biases and error-amplifier reference
 * ------------------------------------------------------------------------------
 
-.subckt bias ibias vctl vbp vbpc vbnc vbcm vbns vbea vdd vss
+.subckt bias ibias vctl vbp vbpc vbnc vbcm vbns vbea pd pdb vdd vss
 
 * ------------------------------------------------------------------------------
 * Error-amplifier reference
@@ -49,5 +49,26 @@ xnsdio   vbns    vbns    vss     vss     sky130_fd_pr__nfet_01v8     w=3     l=2
 xcmsrc   cmx     vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1    nf=4  ad=2.61   as=3.915  pd=19.16  ps=28.74
 xcmcas   vbcm    vbpc    cmx     vdd     sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35 nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
 xcmdio   vbcm    vbcm    vss     vss     sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58       $ 1:1 with each tail
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+
+* Every line is pulled to the rail that turns its devices off, and each pull-up
+* holds the gate of the device that would feed its own line, so no switch
+* carries current from vdd. The reference current goes to vss through xoffref.
+
+xpdinvp  pdb     pd      vdd     vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpdinvn  pdb     pd      vss     vss     sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+xoffref  ibias   pd      vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58       $ 10 uA at under 20 mV
+xoffmir  eamir   pdb     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xoffbp   vbp     pdb     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xoffbpc  vbpc    pdb     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xoffncg  ncg     pdb     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58       $ xncsrc off, so xoffbnc carries nothing
+xoffbnc  vbnc    pd      vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xoffbns  vbns    pd      vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xoffbcm  vbcm    pd      vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xoffbea  vbea    pd      vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 .ends bias

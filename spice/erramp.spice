@@ -5,7 +5,7 @@
 * Every nfet_01v8 w=2 l=2 with its gate at vbea is a copy of the bias unit
 * and carries 10 uA. The amplifier draws two such units (20 uA).
 
-.subckt erramp inp inn out vbea vdd vss
+.subckt erramp inp inn out vbea pd pdb vdd vss
 
 * ------------------------------------------------------------------------------
 * input stage
@@ -49,5 +49,14 @@ xsink    out   vbea  vss   vss sky130_fd_pr__nfet_01v8     w=2  l=2 nf=1 ad=0.58
 * slower mirror take at the tuning loop's crossing (1.7 MHz to 3.6 MHz).
 xnull    first zero  vss   sky130_fd_pr__res_high_po w=0.69 l=48
 xmiller  zero  out   sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+
+* ------------------------------------------------------------------------------
+* power-down
+* ------------------------------------------------------------------------------
+
+* The drive's gate goes to vdd, so the switch that holds vctl at zero carries
+* no current, and the Miller capacitor is held across the supply.
+xoffout  out   pd    vss   vss sky130_fd_pr__nfet_01v8     w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xoffdrv  first pdb   vdd   vdd sky130_fd_pr__pfet_01v8     w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 .ends erramp

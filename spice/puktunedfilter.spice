@@ -2,13 +2,13 @@
 * puktunedfilter.spice  tuned Gm-C low-pass, top cell
 * ------------------------------------------------------------------------------
 
-.subckt puktunedfilter vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl
+.subckt puktunedfilter vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd
 
-xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vdd vss bias
+xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea pd pdb vdd vss bias
 xmaster refp refn mp mn vcm vctl vbp vbpc vbnc vbcm vbns t0 t1 t2 t3 t4 vdd vss master
 
 * vctl rises while mn is above mp, that is while gm*k*R < 1
-xerramp mn mp vctl vbea vdd vss erramp
+xerramp mn mp vctl vbea pd pdb vdd vss erramp
 
 xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss core
 
@@ -26,5 +26,9 @@ cwvbns  vbns    vss     150f
 cwvbea  vbea    vss     20f
 cwmp    mp      vss     20f
 cwmn    mn      vss     20f
+
+* power-down lines from the pin to the bias and the error amplifier
+cwpd    pd      vss     20f
+cwpdb   pdb     vss     20f
 
 .ends puktunedfilter

@@ -327,7 +327,7 @@ vground vss     0       dc 0
 vcmref  vcm     0       dc {vcm}
 ibias   vdd     ibias   dc 10u
 vctlset vctl    vss     dc {vctl}
-xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vdd vss bias
+xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vss pdb vdd vss bias
 """
 
 # The input is driven and both outputs are held at vcm, each pair moved
@@ -375,8 +375,8 @@ xhigh   higha highb t0 t1 t2 t3 t4 vdd vss rtrim
 # transconductors, whose outputs are held, as in the filter.
 AMPLIFIER = """
 vdrive  ampp    vcm     dc 0 ac 1
-xamp    ampp vcm vctla vbeaa vdd vss erramp
-xbiasa  ibiasa vctla vbpa vbpca vbnca vbcma vbnsa vbeaa vdd vss bias
+xamp    ampp vcm vctla vbeaa vss vdd vdd vss erramp
+xbiasa  ibiasa vctla vbpa vbpca vbnca vbcma vbnsa vbeaa vss pdba vdd vss bias
 ibiasa  vdd     ibiasa  dc 10u
 cwire   vctla   vss     150f
 """ + "".join("""xload{n} vcm vcm load{n}p load{n}n vcm vctla vbpa vbpca vbnca vbcma vbnsa cmsa{n} cmsa{n} vdd vss {cell}
