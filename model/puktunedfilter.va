@@ -13,12 +13,12 @@
 // simulations at one corner, and hold at that corner only. Quantities that
 // move with the control voltage are given at three control voltages (low, mid,
 // high: the master's balance at codes 0, 13 and 31) and follow the quadratic
-// through those three points.
+// through those three points, held half their span beyond the outer ones.
 
 module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
-                      t0, t1, t2, t3, t4, vctl);
-    inout vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias, t0, t1, t2, t3, t4, vctl;
-    electrical vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias, t0, t1, t2, t3, t4, vctl;
+                      t0, t1, t2, t3, t4, vctl, pd);
+    inout vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias, t0, t1, t2, t3, t4, vctl, pd;
+    electrical vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias, t0, t1, t2, t3, t4, vctl, pd;
 
     // node 1, the master outputs, and the pole state of each transconductor
     electrical n1p, n1n, mp, mn;
@@ -32,6 +32,10 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
     parameter real vctl_low  = 0.66;
     parameter real vctl_mid  = 0.70;
     parameter real vctl_high = 0.76;
+
+    // reach of the quadratics beyond the outer points (share of their span)
+    parameter real reach      = 0.5  from [0:inf);
+    parameter real reach_knee = 5e-3 from (0:inf);
 
     // slave transconductor: gm = scale (knee softplus((vctl - threshold)/knee))^power
     parameter real gm_scale     = 2.7e-3;
@@ -109,6 +113,11 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
     parameter real gcm   = 1e-3 from (0:inf);
     parameter real rbias = 70e3 from (0:inf);
 
+    // power-down: pin threshold width, leak of the floating nodes, fall of vctl
+    parameter real pd_width = 0.05  from (0:inf);
+    parameter real pd_leak  = 1e-9  from (0:inf);
+    parameter real pd_fall  = 20e-9 from (0:inf);
+
     // --------------------------------------------------------------------------
     // Functions
     // --------------------------------------------------------------------------
@@ -129,6 +138,13 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
                   + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1));
     endfunction
 
+    // x held between low and high, with soft knees
+    analog function real held;
+        input x, low, high, knee;
+        real x, low, high, knee;
+        held = x + knee * softplus((low - x) / knee) - knee * softplus((x - high) / knee);
+    endfunction
+
     analog function real transconductance;
         input vc, scale, threshold, knee, power;
         real vc, scale, threshold, knee, power;
@@ -145,43 +161,53 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
     // Equations
     // --------------------------------------------------------------------------
 
-    real supply, vc, gm, go, tau, feed, a3, a5, c1, c2, cin;
+    real supply, vc, vq, span, gm, go, tau, feed, a3, a5, c1, c2, cin;
     real mgm, mgo, mtau, mfeed, ma3, mcout, vdrive, gtrim;
     real vin1, vin2, vin3, vin4;
-    real line, target;
+    real line, target, cea;
+    real asleep, awake;
 
     analog begin
         supply = V(vdd, vss);
         vc     = V(vctl, vss);
+        asleep = logic_level(V(pd, vss), supply, pd_width);
+        awake  = 1.0 - asleep;
+
+        // The quadratics are read at vq, which stops half a span beyond the
+        // outer points. Power-down takes vctl to zero, far outside them, where
+        // cin alone would turn negative at ff_cold.
+        span = vctl_high - vctl_low;
+        vq   = held(vc, vctl_low - reach * span, vctl_high + reach * span, reach_knee);
 
         // slave transconductor at this control voltage
         gm   = transconductance(vc, gm_scale, gm_threshold, gm_knee, gm_power);
-        go   = quadratic(vc, vctl_low, vctl_mid, vctl_high, go_low, go_mid, go_high);
-        tau  = 1.0 / (2.0 * `M_PI * exp(quadratic(vc, vctl_low, vctl_mid, vctl_high,
+        go   = quadratic(vq, vctl_low, vctl_mid, vctl_high, go_low, go_mid, go_high);
+        tau  = 1.0 / (2.0 * `M_PI * exp(quadratic(vq, vctl_low, vctl_mid, vctl_high,
                                                   ln(pole_low), ln(pole_mid), ln(pole_high))));
-        feed = quadratic(vc, vctl_low, vctl_mid, vctl_high, feed_low, feed_mid, feed_high);
-        a3   = quadratic(vc, vctl_low, vctl_mid, vctl_high, a3_low, a3_mid, a3_high);
-        a5   = quadratic(vc, vctl_low, vctl_mid, vctl_high, a5_low, a5_mid, a5_high);
+        feed = quadratic(vq, vctl_low, vctl_mid, vctl_high, feed_low, feed_mid, feed_high);
+        a3   = quadratic(vq, vctl_low, vctl_mid, vctl_high, a3_low, a3_mid, a3_high);
+        a5   = quadratic(vq, vctl_low, vctl_mid, vctl_high, a5_low, a5_mid, a5_high);
 
         // master transconductor
         mgm   = transconductance(vc, mgm_scale, mgm_threshold, mgm_knee, mgm_power);
-        mgo   = quadratic(vc, vctl_low, vctl_mid, vctl_high, mgo_low, mgo_mid, mgo_high);
-        mtau  = 1.0 / (2.0 * `M_PI * exp(quadratic(vc, vctl_low, vctl_mid, vctl_high,
+        mgo   = quadratic(vq, vctl_low, vctl_mid, vctl_high, mgo_low, mgo_mid, mgo_high);
+        mtau  = 1.0 / (2.0 * `M_PI * exp(quadratic(vq, vctl_low, vctl_mid, vctl_high,
                                                    ln(mpole_low), ln(mpole_mid), ln(mpole_high))));
-        mfeed = quadratic(vc, vctl_low, vctl_mid, vctl_high, mfeed_low, mfeed_mid, mfeed_high);
-        ma3   = quadratic(vc, vctl_low, vctl_mid, vctl_high, ma3_low, ma3_mid, ma3_high);
-        mcout = quadratic(vc, vctl_low, vctl_mid, vctl_high, mcout_low, mcout_mid, mcout_high);
+        mfeed = quadratic(vq, vctl_low, vctl_mid, vctl_high, mfeed_low, mfeed_mid, mfeed_high);
+        ma3   = quadratic(vq, vctl_low, vctl_mid, vctl_high, ma3_low, ma3_mid, ma3_high);
+        mcout = quadratic(vq, vctl_low, vctl_mid, vctl_high, mcout_low, mcout_mid, mcout_high);
 
-        c1  = quadratic(vc, vctl_low, vctl_mid, vctl_high, c1_low, c1_mid, c1_high);
-        c2  = quadratic(vc, vctl_low, vctl_mid, vctl_high, c2_low, c2_mid, c2_high);
-        cin = quadratic(vc, vctl_low, vctl_mid, vctl_high, cin_low, cin_mid, cin_high);
+        c1  = quadratic(vq, vctl_low, vctl_mid, vctl_high, c1_low, c1_mid, c1_high);
+        c2  = quadratic(vq, vctl_low, vctl_mid, vctl_high, c2_low, c2_mid, c2_high);
+        cin = quadratic(vq, vctl_low, vctl_mid, vctl_high, cin_low, cin_mid, cin_high);
 
         // ----------------------------------------------------------------------
         // Biquad
         // ----------------------------------------------------------------------
 
         // Each transconductor is i = gm x - feed d(vin)/dt into its + output,
-        // where x is vin (1 + a3 vin^2 + a5 vin^4) through the pole.
+        // where x is vin (1 + a3 vin^2 + a5 vin^4) through the pole. Power-down
+        // turns off every output current, go and common-mode feedback with it.
         vin1 = V(inp, inn);
         vin2 = V(n1n, n1p);
         vin3 = V(n1p, n1n);
@@ -197,10 +223,10 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
         I(state4) <+ ddt(tau * V(state4));
 
         // input, damping and feedback into node 1, then the second integrator
-        I(n1p, n1n) <+ -(gm * V(state1) - ddt(feed * vin1)) / 2.0 + go / 2.0 * V(n1p, n1n);
-        I(n1p, n1n) <+ -(gm * V(state2) - ddt(feed * vin2)) / 2.0 + go / 2.0 * V(n1p, n1n);
-        I(n1p, n1n) <+ -(gm * V(state4) - ddt(feed * vin4)) / 2.0 + go / 2.0 * V(n1p, n1n);
-        I(outp, outn) <+ -(gm * V(state3) - ddt(feed * vin3)) / 2.0 + go / 2.0 * V(outp, outn);
+        I(n1p, n1n)   <+ awake * (-(gm * V(state1) - ddt(feed * vin1)) / 2.0 + go / 2.0 * V(n1p, n1n));
+        I(n1p, n1n)   <+ awake * (-(gm * V(state2) - ddt(feed * vin2)) / 2.0 + go / 2.0 * V(n1p, n1n));
+        I(n1p, n1n)   <+ awake * (-(gm * V(state4) - ddt(feed * vin4)) / 2.0 + go / 2.0 * V(n1p, n1n));
+        I(outp, outn) <+ awake * (-(gm * V(state3) - ddt(feed * vin3)) / 2.0 + go / 2.0 * V(outp, outn));
 
         I(n1p, vss)  <+ ddt(c1 * V(n1p, vss));
         I(n1n, vss)  <+ ddt(c1 * V(n1n, vss));
@@ -210,10 +236,19 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
         I(inn, vss)  <+ ddt(cin * V(inn, vss));
 
         // common-mode feedback holds each pair's mean at vcm
-        I(n1p, vss)  <+ gcm * ((V(n1p, vss) + V(n1n, vss)) / 2.0 - V(vcm, vss));
-        I(n1n, vss)  <+ gcm * ((V(n1p, vss) + V(n1n, vss)) / 2.0 - V(vcm, vss));
-        I(outp, vss) <+ gcm * ((V(outp, vss) + V(outn, vss)) / 2.0 - V(vcm, vss));
-        I(outn, vss) <+ gcm * ((V(outp, vss) + V(outn, vss)) / 2.0 - V(vcm, vss));
+        I(n1p, vss)  <+ awake * gcm * ((V(n1p, vss) + V(n1n, vss)) / 2.0 - V(vcm, vss));
+        I(n1n, vss)  <+ awake * gcm * ((V(n1p, vss) + V(n1n, vss)) / 2.0 - V(vcm, vss));
+        I(outp, vss) <+ awake * gcm * ((V(outp, vss) + V(outn, vss)) / 2.0 - V(vcm, vss));
+        I(outn, vss) <+ awake * gcm * ((V(outp, vss) + V(outn, vss)) / 2.0 - V(vcm, vss));
+
+        // Powered down, node 1 and the outputs float. Each keeps pd_leak to vcm,
+        // where it sits while running, so that a DC solution exists. With the
+        // node capacitances that is a time constant of milliseconds, so over a
+        // pulse the nodes hold their charge as the transistor circuit's do.
+        I(n1p, vcm)  <+ asleep * pd_leak * V(n1p, vcm);
+        I(n1n, vcm)  <+ asleep * pd_leak * V(n1n, vcm);
+        I(outp, vcm) <+ asleep * pd_leak * V(outp, vcm);
+        I(outn, vcm) <+ asleep * pd_leak * V(outn, vcm);
 
         // ----------------------------------------------------------------------
         // Master
@@ -224,11 +259,11 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
 
         I(state5) <+ V(state5) - vdrive * (1.0 + ma3 * vdrive * vdrive);
         I(state5) <+ ddt(mtau * V(state5));
-        I(mp, mn) <+ -(mgm * V(state5) - ddt(mfeed * vdrive)) / 2.0 + mgo / 2.0 * V(mp, mn);
+        I(mp, mn)  <+ awake * (-(mgm * V(state5) - ddt(mfeed * vdrive)) / 2.0 + mgo / 2.0 * V(mp, mn));
         I(mp, vss) <+ ddt(mcout * V(mp, vss));
         I(mn, vss) <+ ddt(mcout * V(mn, vss));
-        I(mp, vss) <+ gcm * ((V(mp, vss) + V(mn, vss)) / 2.0 - V(vcm, vss));
-        I(mn, vss) <+ gcm * ((V(mp, vss) + V(mn, vss)) / 2.0 - V(vcm, vss));
+        I(mp, vss) <+ awake * gcm * ((V(mp, vss) + V(mn, vss)) / 2.0 - V(vcm, vss));
+        I(mn, vss) <+ awake * gcm * ((V(mp, vss) + V(mn, vss)) / 2.0 - V(vcm, vss));
 
         // trimmed resistors from the opposite reference to each master output
         gtrim = trim_fixed
@@ -245,12 +280,18 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
         // ----------------------------------------------------------------------
 
         // The straight line through (ea_vin, ea_vout) with slope ea_gain, bent
-        // smoothly onto the rails, then one pole.
+        // smoothly onto the rails, then one pole (cea on ea_rout).
         line   = ea_vout + ea_gain * (V(mn, mp) - ea_vin);
         target = line - ea_bend * softplus((line - supply) / ea_bend)
                       + ea_bend * softplus(-line / ea_bend);
-        I(vctl, vss) <+ (V(vctl, vss) - target) / ea_rout;
-        I(vctl, vss) <+ ddt(V(vctl, vss)) / (2.0 * `M_PI * ea_pole * ea_rout);
+        cea    = 1.0 / (2.0 * `M_PI * ea_pole * ea_rout);
+        I(vctl, vss) <+ awake * (V(vctl, vss) - target) / ea_rout;
+        I(vctl, vss) <+ ddt(cea * V(vctl, vss));
+
+        // Powered down, the drive is off and vctl falls to vss with time
+        // constant pd_fall. The pull-down is scaled to cea because cea is the
+        // pole's stand-in, far larger than the pin's own capacitance.
+        I(vctl, vss) <+ asleep * cea / pd_fall * V(vctl, vss);
 
         // bias pin
         I(ibias, vss) <+ V(ibias, vss) / rbias;

@@ -6,11 +6,12 @@ import pathlib
 import numpy as np
 import pytest
 
-from puktunedfilter.model import (ModelError, coherent_spectrum, conductances_agree,
-                                  core_with_node1, cutoff_errors, drive_a3, fit_pole, fit_shape,
+from puktunedfilter.model import (ModelError, burst_phase, coherent_spectrum,
+                                  conductances_agree, core_with_node1, cutoff_errors,
+                                  cutoff_shift, drive_a3, fit_pole, fit_shape,
                                   fit_transconductance, fit_trim, harmonic, load_osdi,
-                                  node_capacitance, read_record, single_pole, solve,
-                                  transconductance, write_card, write_record)
+                                  node_capacitance, phase_slope, read_record, settling_time,
+                                  single_pole, solve, transconductance, write_card, write_record)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 GM = ("vctl_v", "gm_s")
@@ -262,3 +263,108 @@ def test_compiled_model_must_be_named(tmp_path):
         load_osdi(None, {"SPICE_USERINIT_DIR": str(tmp_path)})
     with pytest.raises(ModelError, match="unset"):
         load_osdi(None, {})
+
+
+# ------------------------------------------------------------------------------
+# Wake-up
+# ------------------------------------------------------------------------------
+
+def butterworth(frequency, cutoff):
+    x = np.asarray(frequency) / cutoff
+    return 1 / (1 - x ** 2 + 1j * np.sqrt(2) * x)
+
+
+def butterworth_phase(frequency, cutoff):
+    return float(np.degrees(np.angle(butterworth(frequency, cutoff))))
+
+
+def test_phase_slope_of_a_butterworth_at_its_cutoff():
+    frequency = np.logspace(5, np.log10(2e8), 1000)
+    slope = phase_slope(frequency, butterworth(frequency, 10e6), 10e6)
+    assert slope == pytest.approx(-np.degrees(np.sqrt(2)), rel=1e-3)
+
+
+def test_phase_slope_outside_the_sweep_fails():
+    frequency = np.logspace(5, 6.5, 100)
+    with pytest.raises(ModelError, match="does not hold"):
+        phase_slope(frequency, butterworth(frequency, 10e6), 10e6)
+
+
+def test_phase_slope_of_a_rising_phase_fails():
+    frequency = np.logspace(5, np.log10(2e8), 1000)
+    with pytest.raises(ModelError, match="does not fall"):
+        phase_slope(frequency, np.conj(butterworth(frequency, 10e6)), 10e6)
+
+
+@pytest.mark.parametrize("moved", [10.02e6, 9.98e6])
+def test_cutoff_shift_of_a_moved_butterworth(moved):
+    frequency = np.logspace(5, np.log10(2e8), 1000)
+    slope = phase_slope(frequency, butterworth(frequency, 10e6), 10e6)
+    shift = cutoff_shift(butterworth_phase(10e6, 10e6), butterworth_phase(10e6, moved), slope)
+    assert shift == pytest.approx(100 * (moved / 10e6 - 1), rel=5e-3)
+
+
+def test_cutoff_shift_across_the_phase_wrap():
+    assert cutoff_shift(179.95, -179.95, -81.0) == pytest.approx(
+        100 * (np.exp(-0.1 / -81.0) - 1), rel=1e-6)
+
+
+def test_cutoff_shift_of_a_missing_phase_fails():
+    with pytest.raises(ModelError, match="cannot convert"):
+        cutoff_shift(-90.0, float("nan"), -81.0)
+
+
+def test_settling_time_of_an_exponential():
+    time = np.linspace(0, 1e-3, 20001)
+    tau = 40e-6
+    value = np.where(time < 2e-6, 0.0, 0.7 * (1 - np.exp(-(time - 2e-6) / tau)))
+    settle = settling_time(time, value, 2e-6, hold=200e-6)
+    assert settle == pytest.approx(tau * np.log(200), rel=1e-3)
+
+
+def test_settling_time_of_a_value_still_moving_fails():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(ModelError, match="before the end of the record"):
+        settling_time(time, 0.1 + 600 * time, 2e-6, hold=200e-6)
+
+
+def test_settling_time_of_a_garbled_record_fails():
+    time = np.linspace(0, 1e-3, 1001)
+    value = np.full(time.size, 0.7)
+    value[500] = np.nan
+    with pytest.raises(ModelError, match="not a number"):
+        settling_time(time, value, 2e-6, hold=200e-6)
+    with pytest.raises(ModelError, match="does not span"):
+        settling_time(time, np.full(time.size, 0.7), 2e-3, hold=200e-6)
+
+
+def bursts(lag, end):
+    """Two 10 MHz bursts of five cycles, from 0 and from 2 us, the output lagging by lag."""
+    frequency = 10e6
+    time = np.arange(0, end, 1 / (frequency * 50))
+    source = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for start in (0.0, 2e-6):
+        inside = (time >= start) & (time <= start + 5 / frequency)
+        angle = 2 * np.pi * frequency * (time[inside] - start)
+        source[inside] = 0.05 * np.sin(angle)
+        output[inside] = 0.035 * np.sin(angle - np.radians(lag)) + 1e-3
+    return time, source, output
+
+
+def test_burst_phase_reads_each_burst():
+    time, source, output = bursts(88.0, 2.5e-6 + 1e-12)
+    assert burst_phase(time, source, output, 0.0, 10e6) == pytest.approx(-88.0, abs=1e-3)
+    assert burst_phase(time, source, output, 2e-6, 10e6) == pytest.approx(-88.0, abs=1e-3)
+
+
+def test_burst_cut_short_fails():
+    time, source, output = bursts(88.0, 2.3e-6)
+    with pytest.raises(ModelError, match="ends before the burst"):
+        burst_phase(time, source, output, 2e-6, 10e6)
+
+
+def test_burst_without_a_tone_fails():
+    time, source, output = bursts(88.0, 2.5e-6 + 1e-12)
+    with pytest.raises(ModelError, match="not a clean tone"):
+        burst_phase(time, source, np.zeros_like(output), 2e-6, 10e6)

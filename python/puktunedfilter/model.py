@@ -5,9 +5,10 @@
 
 The blocks are simulated on transistors at the corner, the model's card is
 fitted to them and written to $SIGNOFF_DIR, and the model then runs the trim
-table and a long HD3 record. The transistors' own untrimmed cutoff at codes 0,
-13 and 31 is simulated in a child process, because libngspice holds one
-session a process, and the model is judged against it.
+table, a long HD3 record and a power-down pulse. The transistors' own
+untrimmed cutoff at codes 0, 13 and 31 is simulated in a child process,
+because libngspice holds one session a process, and the model is judged
+against it.
 """
 
 import os
@@ -77,6 +78,26 @@ HD3_RECORD_CYCLES = 64
 HD3_POINTS = 512
 HD3_HARMONICS = 9
 TARGET_HZ = 10e6
+
+# Wake-up: a 10 MHz burst before a power-down pulse and another after the
+# release. The model's error amplifier has one pole and no slew limit, so
+# after the release vctl rises at 2 pi ea_pole (vdd - vctl), about 1.7 V/ms,
+# and takes about 0.5 ms to return (4.6 us on transistors). The second burst
+# starts 2 ms after the release, and between the bursts the time step may
+# grow to one tone period. The bursts' phases then carry about 0.5 deg of
+# integration error each, which cancels in their difference to within about
+# 0.01 deg, or 0.01% of the cutoff.
+WAKE_AMPLITUDE = 0.1
+WAKE_SETTLE_CYCLES = 2
+WAKE_FIT_CYCLES = 3
+WAKE_ASSERT = 1e-6
+WAKE_RELEASE = 2e-6
+WAKE_EDGE = 2e-9
+WAKE_RECORD = 2e-3
+WAKE_POINTS_PER_CYCLE = 50
+WAKE_STEP_CYCLES = 1
+WAKE_BAND = 0.005
+WAKE_OFF_LEVEL = 0.01
 
 
 class ModelError(RuntimeError):
@@ -295,6 +316,80 @@ def cutoff_errors(model, transistors):
         raise ModelError("the model and the transistors are compared at different codes")
     errors = {code: 100.0 * (model[code] / transistors[code] - 1.0) for code in model}
     return errors, max(abs(error) for error in errors.values())
+
+
+def phase_slope(frequency, transfer, at):
+    """d(phase)/d(ln f) in degrees at frequency at, from a sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.size < 5 or frequency.size != transfer.size or np.any(np.diff(frequency) <= 0):
+        raise ModelError("the sweep is too short or not rising")
+    if not np.all(np.isfinite(transfer)) or not frequency[1] <= at <= frequency[-2]:
+        raise ModelError("the sweep does not hold %g Hz inside it with finite values" % at)
+    phase = np.degrees(np.unwrap(np.angle(transfer)))
+    slope = float(np.interp(np.log(at), np.log(frequency), np.gradient(phase, np.log(frequency))))
+    if not slope < 0:
+        raise ModelError("the phase does not fall with frequency at %g Hz" % at)
+    return slope
+
+
+def cutoff_shift(before, after, slope):
+    """Cutoff change in % from the phase (deg) at one frequency before and after.
+
+    The response is taken to keep its shape and move along the frequency axis,
+    so a phase change dp at a slope of s deg per unit ln f is a cutoff change
+    of -dp/s in ln f.
+    """
+    if not np.isfinite(before) or not np.isfinite(after) or not slope < 0:
+        raise ModelError("cannot convert a phase of %r and %r at a slope of %r"
+                         % (before, after, slope))
+    change = (after - before + 180.0) % 360.0 - 180.0
+    return 100.0 * (np.exp(-change / slope) - 1.0)
+
+
+def settling_time(time, value, start, hold, band=WAKE_BAND):
+    """Time from start until value stays within band (a share) of its last value.
+
+    The value must then stay there for hold seconds to the end of the record.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 3 or time.size != value.size or np.any(np.diff(time) < 0):
+        raise ModelError("the record is too short or its time does not rise")
+    if not np.all(np.isfinite(value)) or not time[0] <= start < time[-1]:
+        raise ModelError("the record holds a value that is not a number or does not span "
+                         "%g s" % start)
+    final = value[-1]
+    limit = band * abs(final)
+    away = np.nonzero((time >= start) & (np.abs(value - final) > limit))[0]
+    if away.size == 0:
+        return 0.0
+
+    # the band edge is crossed between the last point outside and the next
+    index = away[-1]
+    edge = final + np.sign(value[index] - final) * limit
+    fraction = (value[index] - edge) / (value[index] - value[index + 1])
+    settled = time[index] + fraction * (time[index + 1] - time[index])
+    if time[-1] - settled < hold:
+        raise ModelError("the value settles %.3g s before the end of the record, not %.3g s"
+                         % (time[-1] - settled, hold))
+    return float(settled - start)
+
+
+def burst_phase(time, source, output, start, frequency):
+    """Output phase (deg) against the source over a burst's fitting cycles."""
+    time = np.asarray(time, dtype=float)
+    period = 1.0 / frequency
+    stop = start + (WAKE_SETTLE_CYCLES + WAKE_FIT_CYCLES) * period
+    window = (time >= start + WAKE_SETTLE_CYCLES * period - period / 8) & (time <= stop)
+    if time.size == 0 or time[-1] < stop - 1e-6 * period:
+        raise ModelError("the record ends before the burst from %g s does" % start)
+    try:
+        lead, _ = phase.tone_phase(time[window], np.asarray(source)[window],
+                                   np.asarray(output)[window], frequency, cycles=WAKE_FIT_CYCLES)
+    except phase.RecordError as error:
+        raise ModelError("burst from %g s: %s" % (start, error)) from error
+    return lead
 
 
 def coherent_spectrum(time, output, frequency, cycles, points=HD3_POINTS):
@@ -727,7 +822,7 @@ MODEL_DECK = """* puktunedfilter Verilog-A model in the whole-filter fixture
 .include {card}
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 vsupply vdd     0       dc {vdd}
-ndut    vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl {name}
+ndut    vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd {name}
 .nodeset v(vctl)={vctl}
 .end
 """
@@ -806,6 +901,48 @@ def long_hd3(bench):
         amplitude *= HD3_OUTPUT_PEAK / fundamental
     bench.tone(0.0, HD3_TONE_HZ)
     return spectrum, fundamental
+
+
+def wake_up(bench, frequency=TARGET_HZ):
+    """Phases of a burst before a power-down pulse and after the release, and vctl."""
+    session = bench.session
+    period = 1.0 / frequency
+    burst = (WAKE_SETTLE_CYCLES + WAKE_FIT_CYCLES) * period
+    second = WAKE_RELEASE + WAKE_RECORD
+    half = WAKE_AMPLITUDE / 2
+
+    # The fixture has two tone sources a side. The first burst is on the p
+    # side, ended by its partner in antiphase a whole number of cycles later,
+    # and the second is on the n side. The model sees the differential input
+    # alone, so the side makes no difference.
+    bursts = (("vsigp", half, 0.0), ("vsigp2", -half, burst),
+              ("vsign", -half, second), ("vsign2", 0.0, 0.0))
+    for name, amplitude, delay in bursts:
+        session.command("alter @%s[sin] = [ 0 %.9g %.9g %.9g ]"
+                        % (name, amplitude, frequency, delay))
+    session.command("alter @vpd[pwl] = [ 0 0 %.9g 0 %.9g %.9g %.9g %.9g %.9g 0 ]"
+                    % (WAKE_ASSERT, WAKE_ASSERT + WAKE_EDGE, bench.vdd,
+                       WAKE_RELEASE, bench.vdd, WAKE_RELEASE + WAKE_EDGE))
+
+    session.run("tran %.6g %.6g 0 %.6g" % (period / WAKE_POINTS_PER_CYCLE, second + burst,
+                                           WAKE_STEP_CYCLES * period))
+    time = session.vector("time").real
+    source = (session.vector("v(sigp)") - session.vector("v(sign)")).real
+    output = (session.vector("v(outp)") - session.vector("v(outn)")).real
+    control = session.vector("v(vctl)").real
+
+    for name, _, _ in bursts:
+        session.command("alter @%s[sin] = [ 0 0 %.9g 0 ]" % (name, frequency))
+    session.command("alter @vpd[pwl] = [ 0 0 1 0 ]")
+
+    asleep = (time >= WAKE_RELEASE - 100 * WAKE_EDGE) & (time <= WAKE_RELEASE)
+    if not np.any(asleep) or np.max(control[asleep]) > WAKE_OFF_LEVEL * control[0]:
+        raise ModelError("vctl stayed above %g%% of its running %.4f V in power-down"
+                         % (100 * WAKE_OFF_LEVEL, control[0]))
+    settle = settling_time(time, control, WAKE_RELEASE, hold=WAKE_RECORD / 2)
+    before = burst_phase(time, source, output, 0.0, frequency)
+    after = burst_phase(time, source, output, second, frequency)
+    return before, after, settle, zip(time, control)
 
 
 def transistor_cutoffs(conditions):
@@ -894,6 +1031,15 @@ def run_model():
             handle.write("%.6g,%.6g,%.6g\n" % (order * HD3_TONE_HZ, level,
                                                20 * np.log10(max(level, 1e-30) / fundamental)))
 
+    # power-down pulse at the same code
+    frequency, transfer = bench.response()
+    slope = phase_slope(frequency, transfer, TARGET_HZ)
+    before, after, settle, record = wake_up(bench)
+    shift = cutoff_shift(before, after, slope)
+    write_record(folder / "model_wake.csv", ("time_s", "vctl_v"), record,
+                 "model, corner %s, code %d: vctl through a power-down pulse from %g s to "
+                 "%g s" % (conditions.corner, hd3_code, WAKE_ASSERT, WAKE_RELEASE))
+
     figures = {"fc_error_pct": worst}
     for reference in REFERENCE_CODES:
         figures["fc_error_code%02d_pct" % reference] = errors[reference]
@@ -907,4 +1053,7 @@ def run_model():
                                               parameters["gm_power"]) * 1e6,
                    c1_mid_pf=parameters["c1_mid"] * 1e12, c2_mid_pf=parameters["c2_mid"] * 1e12,
                    k=parameters["k"], ea_gain=parameters["ea_gain"])
+    figures.update(wake_shift_pct=abs(shift), wake_shift_signed_pct=shift,
+                   wake_phase_before_deg=before, wake_phase_after_deg=after,
+                   wake_vctl_us=settle * 1e6)
     return figures
