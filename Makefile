@@ -133,40 +133,56 @@ noise-contributors: setup model
 	cat build/noise-contributors/spec/noise_contributors/ss_hot/command.log
 
 # ------------------------------------------------------------------------------
-# Crossing corners, outside CI
+# Review records, outside CI
 # ------------------------------------------------------------------------------
 
-# Each corner runs at its own supply and temperature, given with --at so that
-# the rows' own supply and temperature sweeps do not multiply the trim runs.
-CROSSINGS_CONFIG  := review/crossings.toml
-CROSSINGS_BENCHES := cmfb loop startup rtrim erramp_cm headroom hd3 trim divider
-CROSSINGS         := ss_cold:1.62:-20 ff_hot_lowvdd:1.62:85 ss_rclow_cold:1.62:-20 \
-                     ss_rclow_hot:1.62:85 ff_rchigh_cold:1.98:-20 ff_rchigh_hot:1.98:85
+# The first line of each record gives the make command with the variables set
+# on the command line or in the environment, and the commit.
+given = $(foreach name,$(1),$(if $(filter command line environment,$(origin $(name))), \
+            $(name)=$(if $(word 2,$($(name))),'$($(name))',$($(name)))))
 
-# The table (doc/crossings_table.py) is written even when a row misses, and
-# the target then fails with the benches' status.
+# Crossings: every bench at each process and passive pair of
+# review/crossings.toml and at each supply and temperature, one run folder a
+# point. Supply and temperature are given with --at, which replaces the rows'
+# own sweeps of both, so that these do not multiply the trim runs.
+CROSSINGS_CONFIG       := review/crossings.toml
+CROSSINGS_BENCHES      ?= cmfb loop startup rtrim erramp_cm headroom hd3 trim divider pd wakeup
+CROSSINGS_CORNERS      ?= ss_rclow ss_rchigh ff_rclow ff_rchigh
+CROSSINGS_SUPPLIES     ?= 1.62 1.98
+CROSSINGS_TEMPERATURES ?= -20 85
+CROSSINGS_OUT          ?= build/crossings
+CROSSINGS_TABLE        ?= doc/generated/crossings.rst
+CROSSINGS_COMMAND      := $(strip make crossings $(call given,JOBS CROSSINGS_BENCHES \
+                          CROSSINGS_CORNERS CROSSINGS_SUPPLIES CROSSINGS_TEMPERATURES))
+
+# The record is written even when a row misses, and the target then fails
+# with the benches' status.
 crossings: setup model
 	signoff validate $(CROSSINGS_CONFIG)
 	@status=0; folders=""; \
-	for crossing in $(CROSSINGS); do \
-	    corner=$${crossing%%:*}; rest=$${crossing#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
-	    command="signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner --at vdd=$$vdd --at temp=$$temp -j $(JOBS) --out build/crossings/$$corner"; \
-	    echo "$$command"; \
-	    $$command || status=1; \
-	    folders="$$folders build/crossings/$$corner"; \
+	for corner in $(CROSSINGS_CORNERS); do \
+	    for vdd in $(CROSSINGS_SUPPLIES); do \
+	        for temp in $(CROSSINGS_TEMPERATURES); do \
+	            folder=$(CROSSINGS_OUT)/$$corner/vdd_$${vdd}_temp_$$temp; \
+	            command="signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner --at vdd=$$vdd --at temp=$$temp -j $(JOBS) --out $$folder"; \
+	            echo "$$command"; \
+	            $$command || status=1; \
+	            folders="$$folders $$folder"; \
+	        done; \
+	    done; \
 	done; \
-	$(PYTHON) doc/crossings_table.py build/crossings/crossings_table.rst $$folders || exit 1; \
+	$(PYTHON) doc/crossings_table.py --config $(CROSSINGS_CONFIG) --benches "$(CROSSINGS_BENCHES)" \
+	    --command "$(CROSSINGS_COMMAND)" --out $(CROSSINGS_TABLE) $$folders || exit 1; \
 	exit $$status
 
-# ------------------------------------------------------------------------------
-# Mismatch table, recorded in doc/design_review.rst
-# ------------------------------------------------------------------------------
-
-# Seed 7 draws samples 70001 to 70030. It is kept apart from the sign-off
-# run's own draw (seed 0), so the table is a second look at the same rows.
+# Mismatch: seed 7 draws samples 70001 to 70030. It is kept apart from the
+# sign-off run's own draw (seed 0), so the table is a second look at the
+# same rows.
 MISMATCH_SEED    ?= 7
 MISMATCH_SAMPLES ?= 30
 MISMATCH_OUT     ?= build/mismatch
+MISMATCH_TABLE   ?= doc/generated/mismatch_samples.rst
+MISMATCH_COMMAND := $(strip make mismatch $(call given,JOBS MISMATCH_SEED MISMATCH_SAMPLES))
 
 # The table is written even when samples fail, and the target then fails
 # with the bench's status.
@@ -175,7 +191,8 @@ mismatch: setup model
 	signoff sim $(CONFIG) trim --corner ss_cold,ff_hot --at vdd=1.62 --at temp=-20 \
 	    --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) \
 	    --out $(MISMATCH_OUT) || status=$$?; \
-	$(PYTHON) doc/mismatch_table.py $(MISMATCH_OUT) || exit 1; \
+	$(PYTHON) doc/mismatch_table.py --command "$(MISMATCH_COMMAND)" --out $(MISMATCH_TABLE) \
+	    $(MISMATCH_OUT) || exit 1; \
 	exit $$status
 
 # ------------------------------------------------------------------------------

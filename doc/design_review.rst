@@ -492,14 +492,18 @@ the cmfb margin 64.9 deg (benches loop and cmfb at tt, schematic).
 ------------------
 
 ``make mismatch`` runs the trim bench with 30 samples of seed 7 (samples
-70001 to 70030) at ss_cold and ff_hot, 1.62 V and -20 C, and
-doc/mismatch_table.py writes the table below from the run folders. The table
-was made on the final design: the extracted core (C1 of 6 MIM units, C2 of
-15 MIM units with three gate-oxide capacitors a side), the master with its
-stacked top sources (ota_master), its divider at k = 0.256 and the bias's
-vbpc diode at 6.2 um, after trim.
-The search runs at 27 C and 1.8 V, as production does, and the figures are
-read at -20 C and 1.62 V.
+70001 to 70030) at ss_cold and ff_hot, 1.62 V and -20 C, and writes the
+mismatch record at the end of this section from its run folders. The search
+runs at 27 C and 1.8 V, as production does, and the figures are read at
+-20 C and 1.62 V, after trim.
+
+The record and the figures below are those of the earlier run, recorded at
+commit a699433 on the final design of this review: the extracted core (C1 of
+6 MIM units, C2 of 15 MIM units with three gate-oxide capacitors a side), the
+master with its stacked top sources (ota_master), its divider at k = 0.256
+and the bias's vbpc diode at 6.2 um. The power-down pin has since been added
+to the bias, the error amplifier and the top cell, so the record is to be
+made again with ``make mismatch`` on the present design.
 
 All 60 samples meet every row: 9.579 MHz to 10.207 MHz at ss_cold and 9.453
 MHz to 10.112 MHz at ff_hot, gain -0.26 dB to +0.10 dB, five measurements
@@ -536,550 +540,7 @@ typical corner back at the reset code and centred the range (section 5.3).
 With k at 0.256 and the vbpc diode still at 5.5 um, 60 of 60 met (9.460 MHz
 least) with the same codes as the table.
 
-Every mismatch sample after the production trim is listed below. A sample
-whose search ends outside the trim range has no figures.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 10 12 12 10 22 12 10
-
-   * - Corner
-     - Sample
-     - f3db (MHz)
-     - Gain (dB)
-     - Q
-     - Code
-     - Measurements
-     - Meets all
-   * - ff_hot
-     - 70001
-     - 9.641
-     - +0.037
-     - 0.693
-     - 5
-     - 5
-     - yes
-   * - ff_hot
-     - 70002
-     - 9.952
-     - -0.084
-     - 0.709
-     - 7
-     - 5
-     - yes
-   * - ff_hot
-     - 70003
-     - 9.915
-     - -0.021
-     - 0.699
-     - 8
-     - 5
-     - yes
-   * - ff_hot
-     - 70004
-     - 9.790
-     - -0.169
-     - 0.701
-     - 8
-     - 5
-     - yes
-   * - ff_hot
-     - 70005
-     - 9.790
-     - -0.119
-     - 0.701
-     - 5
-     - 5
-     - yes
-   * - ff_hot
-     - 70006
-     - 10.091
-     - +0.059
-     - 0.721
-     - 7
-     - 5
-     - yes
-   * - ff_hot
-     - 70007
-     - 9.514
-     - +0.060
-     - 0.687
-     - 6
-     - 5
-     - yes
-   * - ff_hot
-     - 70008
-     - 9.905
-     - -0.083
-     - 0.702
-     - 8
-     - 5
-     - yes
-   * - ff_hot
-     - 70009
-     - 9.700
-     - -0.042
-     - 0.703
-     - 5
-     - 5
-     - yes
-   * - ff_hot
-     - 70010
-     - 9.764
-     - -0.101
-     - 0.692
-     - 5
-     - 5
-     - yes
-   * - ff_hot
-     - 70011
-     - 9.675
-     - +0.103
-     - 0.696
-     - 5
-     - 5
-     - yes
-   * - ff_hot
-     - 70012
-     - 9.851
-     - -0.136
-     - 0.697
-     - 8
-     - 5
-     - yes
-   * - ff_hot
-     - 70013
-     - 10.015
-     - -0.119
-     - 0.711
-     - 8
-     - 5
-     - yes
-   * - ff_hot
-     - 70014
-     - 9.997
-     - -0.072
-     - 0.709
-     - 6
-     - 5
-     - yes
-   * - ff_hot
-     - 70015
-     - 9.453
-     - -0.153
-     - 0.690
-     - 4
-     - 5
-     - yes
-   * - ff_hot
-     - 70016
-     - 10.112
-     - -0.161
-     - 0.722
-     - 6
-     - 5
-     - yes
-   * - ff_hot
-     - 70017
-     - 9.759
-     - -0.028
-     - 0.697
-     - 6
-     - 5
-     - yes
-   * - ff_hot
-     - 70018
-     - 9.797
-     - -0.228
-     - 0.706
-     - 6
-     - 5
-     - yes
-   * - ff_hot
-     - 70019
-     - 9.995
-     - -0.075
-     - 0.708
-     - 6
-     - 5
-     - yes
-   * - ff_hot
-     - 70020
-     - 9.556
-     - -0.059
-     - 0.694
-     - 6
-     - 5
-     - yes
-   * - ff_hot
-     - 70021
-     - 9.664
-     - -0.113
-     - 0.695
-     - 6
-     - 5
-     - yes
-   * - ff_hot
-     - 70022
-     - 9.939
-     - -0.134
-     - 0.704
-     - 8
-     - 5
-     - yes
-   * - ff_hot
-     - 70023
-     - 9.950
-     - -0.167
-     - 0.711
-     - 8
-     - 5
-     - yes
-   * - ff_hot
-     - 70024
-     - 10.001
-     - -0.258
-     - 0.716
-     - 7
-     - 5
-     - yes
-   * - ff_hot
-     - 70025
-     - 9.619
-     - +0.036
-     - 0.695
-     - 7
-     - 5
-     - yes
-   * - ff_hot
-     - 70026
-     - 9.593
-     - +0.080
-     - 0.692
-     - 6
-     - 5
-     - yes
-   * - ff_hot
-     - 70027
-     - 9.890
-     - -0.079
-     - 0.701
-     - 6
-     - 5
-     - yes
-   * - ff_hot
-     - 70028
-     - 9.735
-     - +0.091
-     - 0.708
-     - 6
-     - 5
-     - yes
-   * - ff_hot
-     - 70029
-     - 9.645
-     - -0.079
-     - 0.700
-     - 7
-     - 5
-     - yes
-   * - ff_hot
-     - 70030
-     - 9.872
-     - -0.201
-     - 0.709
-     - 7
-     - 5
-     - yes
-   * - ss_cold
-     - 70001
-     - 9.753
-     - +0.009
-     - 0.693
-     - 18
-     - 5
-     - yes
-   * - ss_cold
-     - 70002
-     - 9.874
-     - -0.087
-     - 0.707
-     - 20
-     - 5
-     - yes
-   * - ss_cold
-     - 70003
-     - 9.733
-     - -0.031
-     - 0.698
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70004
-     - 9.813
-     - -0.168
-     - 0.699
-     - 22
-     - 5
-     - yes
-   * - ss_cold
-     - 70005
-     - 9.865
-     - -0.129
-     - 0.700
-     - 18
-     - 5
-     - yes
-   * - ss_cold
-     - 70006
-     - 10.207
-     - +0.040
-     - 0.718
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70007
-     - 9.579
-     - +0.038
-     - 0.687
-     - 19
-     - 5
-     - yes
-   * - ss_cold
-     - 70008
-     - 9.922
-     - -0.092
-     - 0.701
-     - 22
-     - 5
-     - yes
-   * - ss_cold
-     - 70009
-     - 9.749
-     - -0.052
-     - 0.702
-     - 18
-     - 5
-     - yes
-   * - ss_cold
-     - 70010
-     - 9.649
-     - -0.120
-     - 0.691
-     - 17
-     - 5
-     - yes
-   * - ss_cold
-     - 70011
-     - 9.587
-     - +0.083
-     - 0.695
-     - 17
-     - 5
-     - yes
-   * - ss_cold
-     - 70012
-     - 9.684
-     - -0.154
-     - 0.696
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70013
-     - 10.025
-     - -0.136
-     - 0.709
-     - 22
-     - 5
-     - yes
-   * - ss_cold
-     - 70014
-     - 9.965
-     - -0.074
-     - 0.708
-     - 19
-     - 5
-     - yes
-   * - ss_cold
-     - 70015
-     - 9.707
-     - -0.162
-     - 0.691
-     - 17
-     - 5
-     - yes
-   * - ss_cold
-     - 70016
-     - 10.082
-     - -0.160
-     - 0.719
-     - 19
-     - 5
-     - yes
-   * - ss_cold
-     - 70017
-     - 9.766
-     - -0.031
-     - 0.696
-     - 19
-     - 5
-     - yes
-   * - ss_cold
-     - 70018
-     - 9.789
-     - -0.217
-     - 0.704
-     - 19
-     - 5
-     - yes
-   * - ss_cold
-     - 70019
-     - 9.946
-     - -0.077
-     - 0.705
-     - 19
-     - 5
-     - yes
-   * - ss_cold
-     - 70020
-     - 9.762
-     - -0.064
-     - 0.694
-     - 20
-     - 5
-     - yes
-   * - ss_cold
-     - 70021
-     - 9.683
-     - -0.121
-     - 0.695
-     - 19
-     - 5
-     - yes
-   * - ss_cold
-     - 70022
-     - 9.764
-     - -0.132
-     - 0.702
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70023
-     - 9.991
-     - -0.166
-     - 0.709
-     - 22
-     - 5
-     - yes
-   * - ss_cold
-     - 70024
-     - 10.104
-     - -0.245
-     - 0.714
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70025
-     - 9.779
-     - +0.031
-     - 0.694
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70026
-     - 9.579
-     - +0.066
-     - 0.692
-     - 19
-     - 5
-     - yes
-   * - ss_cold
-     - 70027
-     - 9.842
-     - -0.090
-     - 0.700
-     - 19
-     - 5
-     - yes
-   * - ss_cold
-     - 70028
-     - 9.971
-     - +0.067
-     - 0.706
-     - 20
-     - 5
-     - yes
-   * - ss_cold
-     - 70029
-     - 9.790
-     - -0.076
-     - 0.699
-     - 21
-     - 5
-     - yes
-   * - ss_cold
-     - 70030
-     - 9.976
-     - -0.198
-     - 0.707
-     - 21
-     - 5
-     - yes
-
-The cutoff error is taken against 10 MHz. Mean and sigma cover the samples
-whose search found a code, and the counts give the samples that meet each
-row (cutoff 9.4 to 10.6 MHz, gain within +-0.5 dB, at most 6 measurements).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 8 8 10 10 10 10 9 9 9
-
-   * - Corner
-     - Samples
-     - Searched
-     - Cutoff error mean (%)
-     - Cutoff error sigma (%)
-     - Gain mean (dB)
-     - Gain sigma (dB)
-     - Meet cutoff
-     - Meet gain
-     - Meet measurements
-   * - ff_hot
-     - 30
-     - 30
-     - -1.94
-     - 1.75
-     - -0.074
-     - 0.10
-     - 30
-     - 30
-     - 30
-   * - ss_cold
-     - 30
-     - 30
-     - -1.69
-     - 1.60
-     - -0.082
-     - 0.09
-     - 30
-     - 30
-     - 30
-   * - all
-     - 60
-     - 60
-     - -1.81
-     - 1.67
-     - -0.078
-     - 0.09
-     - 60
-     - 60
-     - 60
+.. include:: generated/mismatch_samples.rst
 
 5.3 Trim-range budget
 ---------------------
@@ -1172,110 +633,40 @@ first (section 2, R1), then the master's error cut and k re-centred.
 5.4 Crossings
 -------------
 
-review/crossings.toml includes signoff/puktunedfilter.toml and adds the
-crossing corners outside CI: ss_rclow_cold and ss_rclow_hot (ss devices at
-1.62 V with res and cap low, at -20 C and 85 C), and ff_rchigh_cold and
-ff_rchigh_hot (ff devices at 1.98 V with res and cap high). Slow and cold is
-the locked ss_cold corner, and ff_hot_lowvdd (ff, 1.62 V, 85 C, res and cap
-low) is now a corner of signoff/puktunedfilter.toml itself (see below).
-``make crossings`` runs cmfb, loop, startup, rtrim, erramp_cm, headroom,
-hd3, trim and divider at each of them, with the corner's supply and
-temperature given by --at, and doc/crossings_table.py writes the table
-below from the run folders.
+Each bench must meet its rows at its own worst supply and temperature, so
+the crossing runs take every combination that the specification's ranges
+allow. review/crossings.toml includes signoff/puktunedfilter.toml and adds one
+corner for each process and passive pair: ss_rclow and ss_rchigh (ss devices
+with res and cap low or high) and ff_rclow and ff_rchigh (ff devices with
+res and cap low or high). ``make crossings`` runs cmfb, loop, startup, rtrim,
+erramp_cm, headroom, hd3, trim, divider, pd and wakeup at each pair, at
+1.62 V and 1.98 V and at -20 C and 85 C, given with --at, so 16 points a
+bench, with one run folder a point under build/crossings. It then writes the
+crossings record below from the run folders. Typical devices and typical
+passives lie between the pairs and are not run. The whole grid has not been
+run yet, and is expected to take about 20 minutes on eight cores (JOBS=8).
 
-The table was made on the final design (extracted core, ota_master, k =
-0.256, vbpc diode of 6.2 um), with ``make crossings JOBS=8``. Figures are
-after trim for trim, hd3, headroom and divider; trim_mismatch_cutoff gives
-the least and most of CI's three mismatch samples at the corner.
+The earlier run held the ff devices at 1.98 V only. That left out ff devices
+with res and cap high at 1.62 V and 85 C, where row headroom_margin reads
+38.9 mV against 50 mV (``make crossings CROSSINGS_BENCHES='rtrim headroom'
+CROSSINGS_CORNERS=ff_rchigh CROSSINGS_SUPPLIES=1.62`` on the design of
+commit 6c563e0, which reads 84.6 mV at -20 C).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 24 13 13 13 13 12 12
+The record below is still that of the earlier run, made with ``make
+crossings JOBS=8`` on the final design of this review (extracted core,
+ota_master, k = 0.256, vbpc diode of 6.2 um) and recorded at commit a699433.
+That run had six corners, each at its own supply and temperature: the
+locked ss_cold, ff_hot_lowvdd (ff devices, res and cap low, 1.62 V, 85 C),
+which is now a corner of the sign-off configuration itself (see below),
+ss_rclow_cold and ss_rclow_hot (ss devices, res and cap low, 1.62 V, -20 C
+and 85 C), and ff_rchigh_cold and ff_rchigh_hot (ff devices, res and cap
+high, 1.98 V, -20 C and 85 C). Figures are after trim for trim, hd3,
+headroom and divider, and trim_mismatch_cutoff gives the least and most of
+CI's three mismatch samples at the corner. The record is to be made again
+with ``make crossings`` over the whole grid once the circuits are final. The
+findings below are those of the earlier run.
 
-   * - Figure (row limit)
-     - ss_cold
-     - ff_hot_lowvdd
-     - ss_rclow_cold
-     - ss_rclow_hot
-     - ff_rchigh_cold
-     - ff_rchigh_hot
-   * - cutoff_after_trim (9.4 to 10.6 MHz)
-     - 9.858
-     - 10.122
-     - 9.575
-     - 9.733
-     - 9.955
-     - 10.114
-   * - passband_gain (+-0.5 dB)
-     - -0.077
-     - -0.071
-     - -0.087
-     - -0.091
-     - -0.044
-     - -0.046
-   * - hd3 (at most -36 dBc)
-     - -65.3
-     - -49.7
-     - -63.2
-     - -49.0
-     - -66.8
-     - -47.5
-   * - tuning_loop_pm (at least 55 deg)
-     - 72.4
-     - 66.9
-     - 66.6
-     - 70.9
-     - 61.9
-     - 79.9
-   * - cmfb_pm (at least 50 deg)
-     - 65.4
-     - 65.3
-     - 63.3
-     - 64.7
-     - 66.9
-     - 67.8
-   * - tuning_startup, from vdd, late references (at most 50 us)
-     - 1.64, 1.15, 2.73
-     - 0.85, 1.85, 3.51
-     - 1.42, 1.19, 2.10
-     - 1.15, 1.41, 3.79
-     - 0.75, 2.67, 5.77
-     - 1.37, 7.17, 11.01
-   * - headroom_margin (at least 50 mV)
-     - 65.6
-     - 58.0
-     - 68.6
-     - 68.8
-     - 91.2
-     - 136.8
-   * - trim_span_down, trim_span_up (at most -25%, at least 25%)
-     - -33.6, 57.8
-     - -33.6, 57.8
-     - -33.6, 57.7
-     - -33.6, 57.8
-     - -33.7, 57.8
-     - -33.7, 57.9
-   * - divider_spread_cutoff, legs 0.85 and 1.15 (9.4 to 10.6 MHz)
-     - 9.804, 9.913
-     - 9.893, 10.119
-     - 9.722, 9.889
-     - 9.870, 10.050
-     - 9.874, 10.032
-     - 10.023, 10.202
-   * - trim_mismatch_cutoff, three samples, least and most (9.4 to 10.6 MHz)
-     - 9.619 to 9.727
-     - 9.780 to 9.908
-     - 9.510 to 9.691
-     - 9.717 to 9.844
-     - 9.738 to 9.837
-     - 9.932 to 10.045
-   * - erramp_cm least gain (dB), largest offset (mV)
-     - 73.7, 1.48
-     - 72.8, 1.74
-     - 73.7, 0.83
-     - 74.1, 1.39
-     - 76.2, 0.91
-     - 74.1, 1.62
+.. include:: generated/crossings.rst
 
 Every block works at every crossing, and every row, the project's own
 included, holds there, but one stretch row: cutoff_after_trim_stretch

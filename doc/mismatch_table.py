@@ -2,16 +2,16 @@
 # ------------------------------------------------------------------------------
 # mismatch_table.py  trim results of every mismatch sample
 # ------------------------------------------------------------------------------
-"""Reads the trim bench's sample runs under FOLDER and writes FOLDER/mismatch_table.rst.
+"""Writes the mismatch record from the trim bench's sample runs under FOLDER."""
 
-usage: python3 doc/mismatch_table.py FOLDER
-"""
-
+import argparse
 import pathlib
 import re
 import sys
 
 import numpy as np
+
+from review_tables import RecordError, commit, render, run_line
 
 CUTOFF_MHZ = (9.4, 10.6)
 NOMINAL_MHZ = 10.0
@@ -23,10 +23,6 @@ FIGURES = ("f3db_mhz", "gain_db", "q", "code", "measurements")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 TRIM_FAILURE = re.compile(r"^trim: phase (\S+) deg at code (\d+) is (still below|already above) ")
 RUN_FOLDER = re.compile(r"^(\w+?)_temp_.*_sample_(\d+)$")
-
-
-class RecordError(RuntimeError):
-    pass
 
 
 class Sample:
@@ -67,6 +63,8 @@ def parse_record(text, where):
         match = FIGURE_LINE.match(line)
         if not match:
             continue
+        if match.group(1) in figures:
+            raise RecordError("%s: %s given twice" % (where, match.group(1)))
         try:
             figures[match.group(1)] = float(match.group(2))
         except ValueError:
@@ -85,7 +83,7 @@ def read_samples(folder):
     if not runs.is_dir():
         raise RecordError("%s: no trim runs (run make mismatch)" % runs)
     samples = []
-    for run in sorted(runs.iterdir()):
+    for run in runs.iterdir():
         match = RUN_FOLDER.match(run.name)
         if not run.is_dir() or not match:
             continue
@@ -96,7 +94,7 @@ def read_samples(folder):
         samples.append(Sample(match.group(1), int(match.group(2)), figures, failure))
     if not samples:
         raise RecordError("%s: no sample runs" % runs)
-    return samples
+    return sorted(samples, key=lambda sample: (sample.corner, sample.number))
 
 
 # ------------------------------------------------------------------------------
@@ -119,70 +117,75 @@ def sample_rows(samples):
     return rows
 
 
+def sigma(values):
+    return "%.2f" % np.std(values, ddof=1) if len(values) > 1 else "none"
+
+
 def summary_rows(samples):
     rows = []
     for corner in sorted({sample.corner for sample in samples}) + ["all"]:
         chosen = [sample for sample in samples if corner in ("all", sample.corner)]
         searched = [sample.figures for sample in chosen if sample.searched]
-        cutoff = np.array([(figures["f3db_mhz"] / NOMINAL_MHZ - 1) * 100 for figures in searched])
+        cutoff = np.array([figures["f3db_mhz"] for figures in searched])
+        error = (cutoff / NOMINAL_MHZ - 1) * 100
         gain = np.array([figures["gain_db"] for figures in searched])
-        spread = (lambda values: "%.2f" % np.std(values, ddof=1)) if len(searched) > 1 else \
-            (lambda values: "none")
-        rows.append([corner, "%d" % len(chosen), "%d" % len(searched),
-                     "%+.2f" % cutoff.mean() if searched else "none", spread(cutoff),
-                     "%+.3f" % gain.mean() if searched else "none", spread(gain),
-                     "%d" % sum(sample.meets_cutoff() for sample in chosen),
-                     "%d" % sum(sample.meets_gain() for sample in chosen),
-                     "%d" % sum(sample.meets_measurements() for sample in chosen)])
+        if searched:
+            spread = ["%.3f" % cutoff.min(), "%.3f" % cutoff.max(), "%+.2f" % error.mean(),
+                      sigma(error), "%+.3f" % gain.mean(), sigma(gain)]
+        else:
+            spread = ["none"] * 6
+        rows.append([corner, "%d" % len(chosen), "%d" % len(searched)] + spread
+                    + ["%d" % sum(sample.meets_cutoff() for sample in chosen),
+                       "%d" % sum(sample.meets_gain() for sample in chosen),
+                       "%d" % sum(sample.meets_measurements() for sample in chosen)])
     return rows
 
 
-def list_table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: %s" % " ".join(map(str, widths)),
-             ""]
-    for row in [header] + rows:
-        lines.append("   * - %s" % row[0])
-        lines.extend("     - %s" % cell for cell in row[1:])
-    return lines
-
-
-def write_table(samples, path):
+def record(samples, first_line):
     lines = [
+        first_line,
+        "",
         "Every mismatch sample after the production trim is listed below. A sample",
         "whose search ends outside the trim range has no figures.",
         "",
     ]
-    lines += list_table(["Corner", "Sample", "f3db (MHz)", "Gain (dB)", "Q", "Code",
-                         "Measurements", "Meets all"], sample_rows(samples),
-                        [12, 10, 12, 12, 10, 22, 12, 10])
+    lines += render(["Corner", "Sample", "f3db (MHz)", "Gain (dB)", "Q", "Code",
+                     "Measurements", "Meets all"], sample_rows(samples))
     lines += [
         "",
-        "The cutoff error is taken against 10 MHz. Mean and sigma cover the samples",
-        "whose search found a code, and the counts give the samples that meet each",
-        "row (cutoff %.1f to %.1f MHz, gain within +-%.1f dB, at most %d measurements)."
+        "The cutoff error is taken against %g MHz. Least, most, mean and sigma cover"
+        % NOMINAL_MHZ,
+        "the samples whose search found a code, and the counts give the samples that",
+        "meet each row (cutoff %.1f to %.1f MHz, gain within +-%.1f dB, at most %d"
         % (CUTOFF_MHZ[0], CUTOFF_MHZ[1], GAIN_DB, MEASUREMENTS),
+        "measurements).",
         "",
     ]
-    lines += list_table(["Corner", "Samples", "Searched", "Cutoff error mean (%)",
-                         "Cutoff error sigma (%)", "Gain mean (dB)", "Gain sigma (dB)",
-                         "Meet cutoff", "Meet gain", "Meet measurements"],
-                        summary_rows(samples), [8, 8, 8, 10, 10, 10, 10, 9, 9, 9])
-    path.write_text("\n".join(lines) + "\n")
+    lines += render(["Corner", "Samples", "Searched", "Least f3db (MHz)", "Most f3db (MHz)",
+                     "Error mean (%)", "Error sigma (%)", "Gain mean (dB)", "Gain sigma (dB)",
+                     "Meet cutoff", "Meet gain", "Meet measurements"], summary_rows(samples))
+    return "\n".join(lines) + "\n"
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.stderr.write(__doc__.split("\n\n")[1] + "\n")
-        return 2
-    folder = pathlib.Path(argv[1])
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--command", required=True, help="the command that made the runs")
+    parser.add_argument("--commit", help="the runs' commit, in place of HEAD")
+    parser.add_argument("--out", required=True, help="the record to write")
+    parser.add_argument("folder", metavar="FOLDER")
+    arguments = parser.parse_args(argv[1:])
+
     try:
-        samples = read_samples(folder)
+        samples = read_samples(arguments.folder)
+        first_line = run_line("mismatch_table.py", arguments.command,
+                              arguments.commit or commit())
     except RecordError as error:
         sys.stderr.write("mismatch_table: %s\n" % error)
         return 1
-    path = folder / "mismatch_table.rst"
-    write_table(samples, path)
-    print("wrote %s (%d samples)" % (path, len(samples)))
+    out = pathlib.Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(record(samples, first_line))
+    print("wrote %s (%d samples)" % (out, len(samples)))
     return 0
 
 

@@ -1,86 +1,269 @@
 # ------------------------------------------------------------------------------
-# test_crossings_table.py  the crossing-corner table from signoff's run folders
+# test_crossings_table.py  crossings record from signoff's run folders
 # ------------------------------------------------------------------------------
 import importlib.util
 import pathlib
+import re
+import shutil
+import sys
+import tomllib
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
 SPEC = importlib.util.spec_from_file_location("crossings_table", ROOT / "doc" / "crossings_table.py")
 crossings_table = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(crossings_table)
 
-ROWS = ("cutoff_after_trim", "passband_gain", "hd3", "tuning_loop_pm", "cmfb_pm",
-        "tuning_startup", "tuning_startup_from_vdd", "tuning_startup_late_references",
-        "headroom_margin", "trim_span_down", "trim_span_up")
+CASES = ROOT / "tests" / "cases" / "crossings"
+CONFIG = CASES / "crossings.toml"
+BENCHES = ["trim", "divider", "hd3", "headroom", "pd", "erramp_cm"]
+POINTS = ("ss_rclow/vdd_1.62_temp_-20", "ff_rchigh/vdd_1.62_temp_-20", "ff_rchigh/vdd_1.62_temp_85")
+
+# row: worst value, where, status
+KNOWN = {
+    "cutoff_after_trim": ("10.561 MHz", "ff_rchigh, 1.62 V, 85 C", "met"),
+    "cutoff_after_trim_stretch": ("10.561 MHz", "ff_rchigh, 1.62 V, 85 C", "stretch, missed"),
+    "passband_gain": ("-0.410 dB", "ss_rclow, 1.62 V, -20 C", "met"),
+    "trim_mismatch_cutoff": ("9.430 MHz", "ss_rclow, 1.62 V, -20 C, sample 2", "met"),
+    "trim_mismatch_gain": ("-0.120 dB", "ss_rclow, 1.62 V, -20 C, sample 3", "met"),
+    "trim_measurements": ("6", "ff_rchigh, 1.62 V, 85 C, sample 2", "met"),
+    "divider_spread_cutoff": ("10.480 MHz", "ff_rchigh, 1.62 V, 85 C, pdiff 1.15", "met"),
+    "hd3": ("-47.5 dBc", "ff_rchigh, 1.62 V, -20 C", "met"),
+    "hd3_stretch": ("-47.5 dBc", "ff_rchigh, 1.62 V, -20 C", "stretch, met"),
+    "headroom_margin": ("38.9 mV", "ff_rchigh, 1.62 V, 85 C", "missed"),
+    "pd_current": ("310.0 nA", "ff_rchigh, 1.62 V, 85 C", "met"),
+    "erramp_cm.gain_db_min": ("73.7 dB", "ss_rclow, 1.62 V, -20 C", "reported"),
+    "erramp_cm.offset_mv_max": ("1.62 mV", "ff_rchigh, 1.62 V, 85 C", "reported"),
+}
 
 
-def _run(folder, corner, headroom="62.5", erramp=True):
-    """One signoff sim folder at one corner, with every row the table reads."""
-    where = "%s temp=-20.0 vdd=1.62" % corner
-    lines = ["row,where,value,unit,netlist"]
-    for row in ROWS:
-        value = headroom if row == "headroom_margin" else "1.5"
-        lines.append("%s,%s,%s,x,schematic" % (row, where, value))
-    for leg, value in (("0.85", "9.8"), ("1.15", "10.1")):
-        lines.append("divider_spread_cutoff,%s pdiff=%s temp=-20.0 vdd=1.62,%s,MHz,schematic"
-                     % (corner, leg, value))
-    for sample, value in ((1, "9.7"), (2, "10.2"), (3, "9.9")):
-        lines.append("trim_mismatch_cutoff,%s sample %d,%s,MHz,schematic" % (where, sample, value))
-    spec = folder / "spec"
-    spec.mkdir(parents=True)
-    (spec / "values.csv").write_text("\n".join(lines) + "\n")
-    if erramp:
-        log = spec / "erramp_cm" / ("%s_temp_-20.0_vdd_1.62" % corner) / "run.log"
-        log.parent.mkdir(parents=True)
-        log.write_text("gain_db_min = 70.5\noffset_mv_max = 1.25\n")
-    return folder
+def _folders(root=CASES):
+    return [root / point for point in POINTS]
 
 
-def _all(tmp_path):
-    return [_run(tmp_path / corner, corner) for corner in crossings_table.CORNERS]
+def _copy(tmp_path):
+    shutil.copytree(CASES, tmp_path / "cases")
+    return tmp_path / "cases"
 
 
-def test_table_holds_every_corner(tmp_path):
-    rows = crossings_table.table_rows(*crossings_table.collect(_all(tmp_path)))
-    assert [row[0] for row in rows][-1].startswith("erramp_cm")
-    assert all(len(row) == 1 + len(crossings_table.CORNERS) for row in rows)
-    mismatch = [row for row in rows if row[0].startswith("trim_mismatch_cutoff")][0]
-    assert mismatch[1] == "9.700 to 10.200"
-    crossings_table.write_table(rows, tmp_path / "table.rst")
-    assert "ff_rchigh_hot" in (tmp_path / "table.rst").read_text()
+def _collect(folders, benches=BENCHES):
+    return crossings_table.collect(CONFIG, benches, folders)
 
 
-def test_a_later_folder_gives_the_rerun_figure(tmp_path):
-    folders = _all(tmp_path) + [_run(tmp_path / "rerun", "ss_cold", headroom="71.0", erramp=False)]
-    rows = crossings_table.table_rows(*crossings_table.collect(folders))
-    headroom = [row for row in rows if row[0].startswith("headroom_margin")][0]
-    assert headroom[1] == "71.0" and headroom[2] == "62.5"
+def _edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
 
 
-def test_missing_corner_fails(tmp_path):
-    folders = _all(tmp_path)[:-1]
-    with pytest.raises(crossings_table.RecordError, match="ff_rchigh_hot"):
-        crossings_table.table_rows(*crossings_table.collect(folders))
+# ------------------------------------------------------------------------------
+# Known answer
+# ------------------------------------------------------------------------------
+
+def test_case_record_gives_each_worst_point():
+    corners, figures, grid, left_out = _collect(_folders())
+    rows = {line[0]: tuple(line[2:]) for line in crossings_table.summary(figures, grid)[1]}
+    assert rows == KNOWN
+    assert left_out == ["pd_current_tt"]
 
 
-def test_garbled_value_fails(tmp_path):
-    folders = _all(tmp_path)
-    values = folders[0] / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("62.5", "6Z.5"))
-    with pytest.raises(crossings_table.RecordError, match="not a number"):
-        crossings_table.collect(folders)
+def test_case_record_cells(tmp_path):
+    corners, figures, grid, left_out = _collect(_folders())
+    header, lines = crossings_table.corner_table(figures, grid, "ff_rchigh")
+    assert header == ["Figure (limit)", "1.62 V, -20 C", "1.62 V, 85 C"]
+    cells = {line[0].split(" (")[0]: line[1:] for line in lines}
+    assert cells["divider_spread_cutoff, pdiff 0.85 and 1.15"] == ["10.023, 10.202",
+                                                                   "10.310, 10.480"]
+    assert cells["trim_mismatch_cutoff, 3 samples, least to most"] == ["9.932 to 10.045",
+                                                                       "10.250 to 10.410"]
+    assert cells["headroom_margin"] == ["84.6", "38.9"]
+    assert cells["erramp_cm.offset_mv_max"] == ["0.91", "1.62"]
 
 
-def test_missing_erramp_figure_fails(tmp_path):
-    folders = _all(tmp_path)
-    log = next((folders[0] / "spec" / "erramp_cm").glob("*/run.log"))
-    log.write_text("gain_db_min = 70.5\n")
-    with pytest.raises(crossings_table.RecordError, match="offset_mv_max"):
-        crossings_table.collect(folders)
+def test_record_is_written_when_a_row_misses(tmp_path, capsys):
+    out = tmp_path / "generated" / "crossings.rst"
+    status = crossings_table.main(
+        ["crossings_table.py", "--config", str(CONFIG), "--benches", " ".join(BENCHES),
+         "--command", "make crossings", "--commit", "abc1234", "--out", str(out)]
+        + [str(folder) for folder in _folders()])
+    assert status == 0
+    text = out.read_text()
+    assert text.splitlines()[0] == (".. Generated by doc/crossings_table.py from make crossings "
+                                    "at commit abc1234. Do not edit.")
+    prose = " ".join(text.split())
+    assert ("Typical devices and typical passives lie between the process and passive pairs and "
+            "are not run.") in prose
+    assert "Every figure at ss_rclow (ss devices with res and cap low)" in prose
+    assert re.search(r"headroom_margin +at least 50 mV +38\.9 mV +ff_rchigh, 1\.62 V, 85 C "
+                     r"+missed", text)
+    assert "missed: headroom_margin 38.9 mV" in capsys.readouterr().out
 
 
-def test_missing_values_file_fails(tmp_path):
-    with pytest.raises(crossings_table.RecordError, match="cannot read"):
-        crossings_table.collect([tmp_path / "nowhere"])
+# ------------------------------------------------------------------------------
+# Worst in either order
+# ------------------------------------------------------------------------------
+
+A = ("ff_rchigh", 1.62, 85.0)
+B = ("ss_rclow", 1.98, -20.0)
+
+
+def _worst(figure, first, second):
+    key = ((), None)
+    grid = {A: {(figure.name, key): first}, B: {(figure.name, key): second}}
+    value, point, _ = crossings_table.worst(figure, grid)
+    return value, point
+
+
+@pytest.mark.parametrize("figure, worse, better", [
+    (crossings_table.Figure("headroom_margin", "headroom", "mV", low=50), 38.6, 61.2),
+    (crossings_table.Figure("hd3", "hd3", "dBc", high=-36), -41.0, -52.5),
+    (crossings_table.Figure("cutoff_after_trim", "trim", "MHz", low=9.4, high=10.6), 10.58, 9.45),
+    (crossings_table.Figure("cutoff_after_trim", "trim", "MHz", low=9.4, high=10.6), 9.41, 10.55),
+    (crossings_table.Figure("erramp_cm.gain_db_min", "erramp_cm", "dB", worse="least"),
+     72.8, 76.2),
+    (crossings_table.Figure("erramp_cm.offset_mv_max", "erramp_cm", "mV", worse="greatest"),
+     1.74, 0.83),
+])
+def test_worst_in_either_order(figure, worse, better):
+    assert _worst(figure, worse, better) == (worse, A)
+    assert _worst(figure, better, worse) == (worse, B)
+
+
+def test_worst_sample_in_either_order():
+    figure = crossings_table.Figure("trim_mismatch_cutoff", "trim", "MHz", low=9.4, high=10.6,
+                                    samples=2)
+    for low, high in ((9.42, 9.9), (9.9, 9.42)):
+        grid = {A: {(figure.name, ((), 1)): low, (figure.name, ((), 2)): high}}
+        value, point, key = crossings_table.worst(figure, grid)
+        assert value == 9.42 and key == ((), 1 if low == 9.42 else 2)
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled input
+# ------------------------------------------------------------------------------
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(crossings_table.RecordError, match="missing run folder"):
+        _collect(_folders() + [tmp_path / "ff_rchigh" / "vdd_1.98_temp_85"])
+
+
+def test_missing_bench_fails(tmp_path):
+    root = _copy(tmp_path)
+    shutil.rmtree(root / POINTS[1] / "spec" / "hd3")
+    with pytest.raises(crossings_table.RecordError, match="no run of hd3"):
+        _collect(_folders(root))
+
+
+def test_missing_figure_fails(tmp_path):
+    root = _copy(tmp_path)
+    values = root / POINTS[2] / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith("headroom_margin,")))
+    with pytest.raises(crossings_table.RecordError,
+                       match="no value of headroom_margin at ff_rchigh, 1.62 V, 85 C"):
+        _collect(_folders(root))
+
+
+def test_missing_sample_fails(tmp_path):
+    root = _copy(tmp_path)
+    values = root / POINTS[0] / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if "trim_mismatch_gain" not in line or "sample 3" not in line))
+    with pytest.raises(crossings_table.RecordError, match="trim_mismatch_gain .* 2 of 3 samples"):
+        _collect(_folders(root))
+
+
+def test_missing_divider_leg_fails(tmp_path):
+    root = _copy(tmp_path)
+    values = root / POINTS[1] / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if "pdiff=1.15" not in line))
+    with pytest.raises(crossings_table.RecordError, match="divider_spread_cutoff .*settings"):
+        _collect(_folders(root))
+
+
+def test_missing_reported_figure_fails(tmp_path):
+    root = _copy(tmp_path)
+    log = next((root / POINTS[1] / "spec" / "erramp_cm").glob("*/run.log"))
+    _edit(log, "offset_mv_max = 0.912304\n", "")
+    with pytest.raises(crossings_table.RecordError, match="no offset_mv_max"):
+        _collect(_folders(root))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("38.9185", "3B.9185", "not a number"),
+    ("38.9185", "nan", "not finite"),
+    ("headroom_margin,ff_rchigh temp=85.0 vdd=1.62,38.9185,mV,schematic",
+     "headroom_margin,ff_rchigh temp=85.0 vdd=1.62,38.9185", "cannot read"),
+    ("hd3,ff_rchigh temp=85.0 vdd=1.62", "hd3,ff_rchigh temp 85.0 vdd=1.62", "cannot read place"),
+    ("hd3,ff_rchigh temp=85.0 vdd=1.62", "hd3,ff_rchigh vdd=1.62", "no supply or temperature"),
+    ("hd3,ff_rchigh temp=85.0", "hd3,ff_rchigh temp=-20.0", "one corner, supply and temperature"),
+    ("passband_gain,", "passband_gian,", "not in the configuration"),
+])
+def test_garbled_values_fail(tmp_path, old, new, message):
+    root = _copy(tmp_path)
+    _edit(root / POINTS[2] / "spec" / "values.csv", old, new)
+    with pytest.raises(crossings_table.RecordError, match=message):
+        _collect(_folders(root))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("gain_db_min = 74.1106", "gain_db_min = 74.1l06", "not a number"),
+    ("gain_db_min = 74.1106", "gain_db_min = ", "cannot read"),
+    ("offset_mv_max = 1.62315", "offset_mv_max = 1.62315\noffset_mv_max = 1.1", "given twice"),
+])
+def test_garbled_reported_figure_fails(tmp_path, old, new, message):
+    root = _copy(tmp_path)
+    _edit(next((root / POINTS[2] / "spec" / "erramp_cm").glob("*/run.log")), old, new)
+    with pytest.raises(crossings_table.RecordError, match=message):
+        _collect(_folders(root))
+
+
+def test_repeated_point_fails():
+    with pytest.raises(crossings_table.RecordError, match="repeats"):
+        _collect(_folders() + [CASES / POINTS[0]])
+
+
+def test_bench_that_was_not_run_fails():
+    with pytest.raises(crossings_table.RecordError, match="no run of loop"):
+        crossings_table.collect(ROOT / "review" / "crossings.toml", BENCHES + ["loop"], _folders())
+
+
+def test_failure_exits_non_zero_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "crossings.rst"
+    status = crossings_table.main(
+        ["crossings_table.py", "--config", str(CONFIG), "--benches", " ".join(BENCHES),
+         "--command", "make crossings", "--commit", "abc1234", "--out", str(out),
+         str(tmp_path / "nowhere")])
+    assert status == 1 and not out.exists()
+    assert "crossings_table: missing run folder" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Crossings configuration and make target
+# ------------------------------------------------------------------------------
+
+def test_configuration_holds_the_four_pairs():
+    with open(ROOT / "review" / "crossings.toml", "rb") as handle:
+        own = tomllib.load(handle)["corner"]
+    pairs = {(corner["process"], corner["res"], corner["cap"]) for corner in own}
+    assert pairs == {("ss", "low", "low"), ("ss", "high", "high"),
+                     ("ff", "low", "low"), ("ff", "high", "high")}
+    names = [corner["name"] for corner in own]
+    assert "ff_rchigh_hot_lowvdd" not in names and "ff_hot_lowvdd" not in names
+
+    corners, rows, benches = crossings_table.read_config(ROOT / "review" / "crossings.toml")
+    signoff, _, _ = crossings_table.read_config(ROOT / "signoff" / "puktunedfilter.toml")
+    assert not set(names) & set(signoff)
+
+    makefile = (ROOT / "Makefile").read_text()
+    assert re.search(r"^CROSSINGS_CORNERS +\?= (.*)$", makefile, re.M)[1].split() == names
+    assert re.search(r"^CROSSINGS_SUPPLIES +\?= (.*)$", makefile, re.M)[1].split() == \
+        ["1.62", "1.98"]
+    assert re.search(r"^CROSSINGS_TEMPERATURES +\?= (.*)$", makefile, re.M)[1].split() == \
+        ["-20", "85"]
+    listed = re.search(r"^CROSSINGS_BENCHES +\?= (.*)$", makefile, re.M)[1].split()
+    assert {"pd", "wakeup", "headroom", "erramp_cm"} <= set(listed)
+    crossings_table.bench_figures(rows, listed, benches)
