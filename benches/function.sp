@@ -15,12 +15,13 @@ function  whole filter and trim register from power-up, 1 MHz against 50 MHz
 * everything starts from zero with the supply
 .param vcm_start = 0 refp_start = 0 refn_start = 0 ref_delay = 1n ref_rise = 1u
 
-* Equal tones once the loop has settled. In a 22.5 us run vctl came within
-* 0.1% of its value at 20 us by 6.0 us at ff_hot and by 3.1 us at the other
-* corners, so the tones start at 8 us. vctl_settle_us and vctl_drift_pct show
-* it on every run, with the last code written at 4.1 us.
-.param tone_amp  = 0.1 tone_freq  = 1Meg  tone_delay  = 8u
-.param tone2_amp = 0.1 tone2_freq = 50Meg tone2_delay = 8u
+* Powered down once the last code is latched, for half a microsecond, and
+* released while the register is read back. vctl then starts again from zero,
+* which took 4.4 us at tt (pd_wakeup), so the tones start at 10 us.
+* vctl_settle_us and vctl_drift_pct show the loop settled on every run.
+.param pd_assert = 4.2u pd_release = 4.7u
+.param tone_amp  = 0.1 tone_freq  = 1Meg  tone_delay  = 10u
+.param tone2_amp = 0.1 tone2_freq = 50Meg tone2_delay = 10u
 
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd puktunedfilter
@@ -123,10 +124,11 @@ xdrive4 trim4   vss     vss     vdd     vdd     t4      sky130_fd_sc_hd__buf_2
 .csparam t_refused    = {t_word - tbit}
 .csparam t_read       = {t_read}
 .csparam tbit         = {tbit}
+.csparam t_release    = {pd_release}
 
 .control
 option num_threads=1
-save v(outp) v(outn) v(vctl) v(sigp) v(sign) v(t0) v(t1) v(t2) v(t3) v(t4) v(sdo)
+save v(outp) v(outn) v(vctl) v(sigp) v(sign) v(t0) v(t1) v(t2) v(t3) v(t4) v(sdo) v(vcm) v(pd)
 tran 0.5n $&window_stop 0 uic
 let vctl_last = v(vctl)[length(v(vctl)) - 1]
 set vctl_final = $&vctl_last
@@ -207,6 +209,31 @@ let vctl_settle_us = vecmax(unsettled)*1e6
 let vctl_drift_pct = 100*(vctl_last - vctl_tone)/vctl_tone
 echo "vctl_settle_us = $&vctl_settle_us"
 echo "vctl_drift_pct = $&vctl_drift_pct"
+
+* ------------------------------------------------------------------------------
+* Return from power-down
+* ------------------------------------------------------------------------------
+
+* vctl within 0.5% of its value at the tone start, and the output common mode
+* within 10 mV of vcm, from the release of pd
+meas tran pd_high find v(pd) at=$&t_release
+let cm_error = (v(outp) + v(outn))/2 - v(vcm)
+let away = (abs(v(vctl) - vctl_tone) gt 0.005*vctl_tone)*(time lt tone_start)
+let late = time*(time ge t_release)*(away gt 0)
+let wakeup_us = (vecmax(late) - t_release)*1e6
+let away_cm = (abs(cm_error) gt 0.01)*(time lt tone_start)
+let late_cm = time*(time ge t_release)*(away_cm gt 0)
+let wakeup_cm_us = (vecmax(late_cm) - t_release)*1e6
+meas tran outp_tone find v(outp) at=$&tone_start
+meas tran outn_tone find v(outn) at=$&tone_start
+meas tran vcm_tone find v(vcm) at=$&tone_start
+let cm_error_mv = 1e3*((outp_tone + outn_tone)/2 - vcm_tone)
+echo "wakeup_us = $&wakeup_us"
+echo "wakeup_cm_us = $&wakeup_cm_us"
+echo "cm_error_mv = $&cm_error_mv"
+if pd_high lt 0.9*vdd_level
+  echo "Error: pd reads $&pd_high V at its release, so the filter was never powered down"
+end
 
 * ------------------------------------------------------------------------------
 * Rejection

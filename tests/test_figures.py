@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from puktunedfilter.__main__ import band_noise, harmonic_levels, rank_margins
-from puktunedfilter.filterbench import Conditions, response_figures
+from puktunedfilter.filterbench import Conditions, rejection_db, response_figures
 from puktunedfilter.netlist import read_subcircuits, transistors
 from puktunedfilter.ngspice import SimulationError
 
@@ -172,3 +172,16 @@ def test_device_that_is_off_is_not_judged():
 def test_no_conducting_device_fails():
     with pytest.raises(SimulationError, match="no transistor"):
         rank_margins([("m1", 0.3, 0.1, 0.0, "a")])
+
+
+def test_rejection_of_known_gains():
+    assert rejection_db(0.01) == pytest.approx(40.0, abs=1e-9)
+    assert rejection_db(0.02) == pytest.approx(33.979, abs=1e-3)
+    assert rejection_db(1.0) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("gain", [0.0, -0.01, float("nan"), float("inf")])
+def test_rejection_of_no_gain_fails(gain):
+    with pytest.raises(SimulationError):
+        rejection_db(gain)
+

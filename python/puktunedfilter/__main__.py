@@ -52,7 +52,10 @@ def write_plot_record(bench, result, name, columns, rows):
 def run_trim():
     bench, result = _trimmed_bench()
     figures = response_figures(*bench.response())
-    figures.update(code=result.code, measurements=result.measurements)
+    offset = bench.output_offset()
+    figures.update(code=result.code, measurements=result.measurements,
+                   offset_mv=abs(offset) * 1e3, offset_signed_mv=offset * 1e3,
+                   psrr_db=bench.supply_rejection())
     return figures
 
 

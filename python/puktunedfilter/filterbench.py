@@ -25,6 +25,7 @@ VCM = 1.0
 TRIM_TEMP = 27.0
 TONE_HZ = 10e6
 RESET_CODE = 13
+REJECTION_HZ = 1e6
 
 # The DC equations have a second solution, with vctl far above its tuned value
 # and every common mode high. A transient started from that whole state returns
@@ -182,6 +183,30 @@ class FilterBench:
         self.apply(code=result.code)
         return result
 
+    def output_offset(self):
+        """Differential output at the operating point, in volts."""
+        self.check_operating_point(VCM)
+        self.session.command("let offset = v(outp) - v(outn)")
+        return self.session.value("offset").real
+
+    def supply_rejection(self, frequency=REJECTION_HZ):
+        """vdd to the differential output at one frequency, in dB of rejection."""
+        drive = {"vsupply": 1.0, "vsigp": 0.0, "vsign": 0.0}
+        held = {}
+        for name in drive:
+            self.session.command("let magnitude = @%s[acmag]" % name)
+            held[name] = self.session.value("magnitude").real
+        try:
+            for name, magnitude in drive.items():
+                self.session.command("alter @%s[acmag] = %g" % (name, magnitude))
+            self.session.run("ac lin 1 %.6g %.6g" % (frequency, frequency))
+            self.session.command("let supply_gain = abs(v(outp) - v(outn))")
+            gain = self.session.value("supply_gain").real
+        finally:
+            for name, magnitude in held.items():
+                self.session.command("alter @%s[acmag] = %.9g" % (name, magnitude))
+        return rejection_db(gain)
+
     def response(self, start=1e5, stop=2e8, points_per_decade=200):
         self.session.run("ac dec %d %.6g %.6g" % (points_per_decade, start, stop))
         frequency = self.session.vector("frequency").real
@@ -214,6 +239,14 @@ def response_figures(frequency, transfer):
     f90 = _crossing(frequency, phase + 90.0)
     q = np.interp(np.log(f90), np.log(frequency), magnitude) / passband
     return {"f3db_mhz": f3db / 1e6, "f90_mhz": f90 / 1e6, "gain_db": gain_db, "q": q}
+
+
+def rejection_db(gain):
+    """Rejection in dB of a path with this magnitude of gain."""
+    gain = float(gain)
+    if not np.isfinite(gain) or gain <= 0:
+        raise SimulationError("the supply-to-output gain %r is not a positive number" % gain)
+    return -20 * np.log10(gain)
 
 
 def _crossing(frequency, signal):
