@@ -24,6 +24,9 @@ save v(vctl) v(outp) v(outn) v(vcm)
 
 * Awake once vctl stays within 0.5% of its value at the end and the output
 * common mode within 10 mV of vcm. Each run ends 25 us after the release.
+* settle_us takes the output common mode against its own value at the end
+* instead, so it shows the return apart from the common mode's static error
+* (cm_error_mv).
 
 * from power-up in power-down
 tran 10n 35u 0 uic
@@ -33,6 +36,10 @@ let away = (abs(v(vctl) - vctl_end) gt 0.005*vctl_end) + (abs(cm) gt 0.01)
 let late = time*(time ge 10u)*(away gt 0)
 let from_power_up = vecmax(late) - 10u
 let cm_end_power_up = cm[length(cm) - 1]
+let away = (abs(v(vctl) - vctl_end) gt 0.005*vctl_end) + (abs(cm - cm_end_power_up) gt 0.01)
+let late = time*(time ge 10u)*(away gt 0)
+let settle_power_up = vecmax(late) - 10u
+set settle_power_up = $&settle_power_up
 set from_power_up = $&from_power_up
 set cm_end_power_up = $&cm_end_power_up
 set vctl_power_up = $&vctl_end
@@ -49,6 +56,9 @@ let away = (abs(v(vctl) - vctl_end) gt 0.005*vctl_end) + (abs(cm) gt 0.01)
 let late = time*(time ge 13u)*(away gt 0)
 let from_running = vecmax(late) - 13u
 let cm_end_running = cm[length(cm) - 1]
+let away = (abs(v(vctl) - vctl_end) gt 0.005*vctl_end) + (abs(cm - cm_end_running) gt 0.01)
+let late = time*(time ge 13u)*(away gt 0)
+let settle_running = vecmax(late) - 13u
 
 * the figures of the first run, carried as variables into this run's plot
 let from_power_up = $from_power_up
@@ -58,11 +68,14 @@ let wakeup_us = 1e6*((from_power_up gt from_running)*from_power_up + (from_power
 let from_power_up_us = 1e6*from_power_up
 let from_running_us = 1e6*from_running
 let vctl_shift_pct = 100*(vctl_end - vctl_power_up)/vctl_power_up
+let settle_power_up = $settle_power_up
+let settle_us = 1e6*((settle_power_up gt settle_running)*settle_power_up + (settle_power_up le settle_running)*settle_running)
 let cm_error_mv = 1e3*((abs(cm_end_power_up) gt abs(cm_end_running))*abs(cm_end_power_up) + (abs(cm_end_power_up) le abs(cm_end_running))*abs(cm_end_running))
 echo "wakeup_us = $&wakeup_us"
 echo "from_power_up_us = $&from_power_up_us"
 echo "from_running_us = $&from_running_us"
 echo "vctl_shift_pct = $&vctl_shift_pct"
 echo "cm_error_mv = $&cm_error_mv"
+echo "settle_us = $&settle_us"
 .endc
 .end
