@@ -20,7 +20,7 @@ import pathlib
 import re
 import sys
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_hot_lowvdd")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_hot_lowvdd", "ff_rchigh_hot_lowvdd")
 
 # row, unit, digits, source and trim state, limit, parameter; columns two spaces apart
 ROWS = tuple(
@@ -44,8 +44,20 @@ trim_span_up                    %      1  sch                         at least 2
 extraction_shift                %      1  ext and sch, before trim    reported     Untrimmed cutoff, extracted against schematic
 model_cutoff                    %      2  model and ext, before trim  at most 3    Model cutoff against transistors, codes 0, 13, 31
 model_hd3                       dBc    1  model, model's trim         at most -36  Model HD3, 2 MHz, 300 mVpp, 64 cycles or more
+model_wake                      %      3  model, model's trim         at most 0.1  Model cutoff after a power-down against before
+pd_current                      nA     1  ext, reset code             at most 1000 at tt, 10000  Supply current in power-down
+pd_wakeup                       us     2  ext, reset code             at most 10   Wake-up, vctl within 0.5% and output CM within 10 mV of vcm
 """.strip().splitlines()))
 
+
+# rows judged on the trim bench's mismatch samples: row, unit, digits, limit, parameter
+MISMATCH_CORNERS = ("ss_cold", "ff_hot")
+MISMATCH_ROWS = (
+    ("trim_mismatch_cutoff", "MHz", 2, "9.4 to 10.6", "Cutoff (-3 dB) after trim"),
+    ("trim_mismatch_gain", "dB", 3, "-0.5 to 0.5", "Passband gain at 100 kHz"),
+    ("output_offset", "mV", 2, "at most 10", "Differential output offset, magnitude"),
+    ("supply_rejection", "dB", 1, "at least 40", "Supply rejection, vdd to differential output, 1 MHz"),
+)
 
 CODE_LOG = re.compile(r"^code = (\d+)$", re.MULTILINE)
 FIGURE_LOG = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
@@ -68,8 +80,9 @@ class TableError(RuntimeError):
     pass
 
 
-def read_values(path):
-    """{row: {corner: [value, ...]}} of one run's values.csv, samples left out."""
+def read_values(path, samples=False):
+    """{row: {corner: [value, ...]}} of one run's values.csv, either without
+    the mismatch samples or with the samples alone."""
     if not path.is_file():
         raise TableError("missing %s" % path)
     values = {}
@@ -79,7 +92,7 @@ def read_values(path):
             raise TableError("%s has no row, where and value columns" % path)
         for record in reader:
             where = record["where"].split()
-            if not where or "sample" in where:
+            if not where or ("sample" in where) != samples:
                 continue
             try:
                 value = float(record["value"])
@@ -165,6 +178,14 @@ def characteristics(values, codes):
     return header, lines
 
 
+def mismatch(values):
+    header = ["Parameter", "Unit"] + list(MISMATCH_CORNERS) + ["Limit"]
+    lines = [[name, unit] + [cell(values.get(row, {}).get(corner), digits)
+                             for corner in MISMATCH_CORNERS] + [limit]
+             for row, unit, digits, limit, name in MISMATCH_ROWS]
+    return header, lines
+
+
 def run_times(times):
     header = ["Bench", "Runs", "Least (s)", "Most (s)", "Sum (s)"]
     lines = [[bench, str(len(seconds)), "%.0f" % min(seconds), "%.0f" % max(seconds),
@@ -193,6 +214,7 @@ def main(argv):
         tables = {
             "characteristics.rst": characteristics(read_values(folder / "spec" / "values.csv"),
                                                    trim_codes(folder)),
+            "mismatch.rst": mismatch(read_values(folder / "spec" / "values.csv", samples=True)),
             "bench_times.rst": run_times(bench_times(folder / "spec")),
             "flow.rst": logic_figures(folder),
         }

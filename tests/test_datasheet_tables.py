@@ -106,3 +106,18 @@ def test_flow_log_without_a_figure_fails(tmp_path):
     _logic_logs(folder, FLOW_LOG.replace("antenna_violations = 0\n", ""))
     with pytest.raises(datasheet_tables.TableError, match="antenna_violations"):
         datasheet_tables.logic_figures(folder)
+
+
+def test_mismatch_table_reads_the_samples_alone(tmp_path):
+    folder = _run_folder(tmp_path, "\n".join((
+        "supply_rejection,ff_hot temp=-20 vdd=1.62,65.4,dB,schematic",
+        "supply_rejection,ff_hot temp=-20 vdd=1.62 sample 2,33.8,dB,schematic",
+        "supply_rejection,ff_hot temp=85 vdd=1.98 sample 1,36.9,dB,schematic",
+        "output_offset,ss_cold temp=27 vdd=1.8 sample 3,8.72,mV,schematic",
+        "output_offset,ss_cold temp=27 vdd=1.8 sample 1,5.02,mV,schematic", "")))
+    header, lines = datasheet_tables.mismatch(
+        datasheet_tables.read_values(folder / "spec" / "values.csv", samples=True))
+    rows = {line[0]: dict(zip(header, line)) for line in lines}
+    rejection = rows["Supply rejection, vdd to differential output, 1 MHz"]
+    assert (rejection["ff_hot"], rejection["ss_cold"]) == ("33.8 to 36.9", "--")
+    assert rows["Differential output offset, magnitude"]["ss_cold"] == "5.02 to 8.72"
