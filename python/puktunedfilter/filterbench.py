@@ -207,7 +207,7 @@ class FilterBench:
                 self.session.command("alter @%s[acmag] = %.9g" % (name, magnitude))
         return rejection_db(gain)
 
-    def response(self, start=1e5, stop=2e8, points_per_decade=200):
+    def response(self, start=1e5, stop=5e8, points_per_decade=200):
         self.session.run("ac dec %d %.6g %.6g" % (points_per_decade, start, stop))
         frequency = self.session.vector("frequency").real
         output = self.session.vector("v(outp)") - self.session.vector("v(outn)")
@@ -216,7 +216,7 @@ class FilterBench:
 
 
 def response_figures(frequency, transfer):
-    """-3 dB and -90 degree frequencies, 100 kHz gain and Q from a sweep."""
+    """Cutoff, gain and Q from a sweep, and the shape against the ideal Butterworth."""
     frequency = np.asarray(frequency, dtype=float)
     transfer = np.asarray(transfer, dtype=complex)
     if frequency.size < 10 or np.any(np.diff(frequency) <= 0):
@@ -238,7 +238,36 @@ def response_figures(frequency, transfer):
                               % (phase[0], frequency[0]))
     f90 = _crossing(frequency, phase + 90.0)
     q = np.interp(np.log(f90), np.log(frequency), magnitude) / passband
-    return {"f3db_mhz": f3db / 1e6, "f90_mhz": f90 / 1e6, "gain_db": gain_db, "q": q}
+    figures = {"f3db_mhz": f3db / 1e6, "f90_mhz": f90 / 1e6, "gain_db": gain_db, "q": q}
+    figures.update(butterworth_figures(frequency, magnitude / passband, f3db))
+    return figures
+
+
+# shape points, in multiples of the measured cutoff
+BUTTERWORTH_POINTS = (("half", 0.5), ("2fc", 2.0), ("4fc", 4.0), ("10fc", 10.0))
+STOPBAND_RATIO = 10.0
+
+
+def butterworth_figures(frequency, relative, f3db):
+    """Level against the second-order Butterworth at the same cutoff, in dB.
+
+    Positive where the filter attenuates less than the ideal. The sweep must
+    reach the last point, because a level read beyond it would be a guess.
+    """
+    last = max(ratio for _, ratio in BUTTERWORTH_POINTS) * f3db
+    if frequency[-1] < last * (1 - 1e-9):
+        raise SimulationError("the sweep stops at %.4g Hz, short of 10 fc (%.4g Hz)"
+                              % (frequency[-1], last))
+    level_db = 20 * np.log10(relative)
+
+    def level(ratio):
+        return float(np.interp(np.log(ratio * f3db), np.log(frequency), level_db))
+
+    figures = {}
+    for name, ratio in BUTTERWORTH_POINTS:
+        figures["ideal_%s_db" % name] = level(ratio) + 10 * np.log10(1 + ratio ** 4)
+    figures["atten_10fc_db"] = -level(STOPBAND_RATIO)
+    return figures
 
 
 def rejection_db(gain):
