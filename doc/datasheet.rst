@@ -64,6 +64,7 @@ refp, refn   input      vcm + 100 mV and vcm - 100 mV
 ibias        input      10 uA into the macro
 t0 to t4     input      trim code from the trim register, reset code 13
 vctl         output     tuning control voltage, for observation
+pd           input      power-down, CMOS level on vdd and vss, high for power-down
 rst_n        input      trim register reset, asynchronous, active low
 sclk         input      serial clock, rising edge active, 20 MHz or less
 sdi          input      serial data, most significant bit first
@@ -74,12 +75,17 @@ sdo          output     read-back data, most significant bit first
 4. Electrical characteristics
 =============================
 
+4.1 Characteristics
+-------------------
+
 The table below gives each figure at the five corners of the
-specification and at the project's own corner ff_hot_lowvdd, from the
+specification and at the project's own corners ff_hot_lowvdd and
+ff_rchigh_hot_lowvdd, from the
 sign-off run named in its first line. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C),
-ff_hot (1.98 V, 85 C) and ff_hot_lowvdd (ff devices, 1.62 V, 85 C), with
-res and cap moving with the process (high at ss, low at ff). The source
+ff_hot (1.98 V, 85 C), ff_hot_lowvdd (ff devices, 1.62 V, 85 C) with res
+and cap moving with the process (high at ss, low at ff), and
+ff_rchigh_hot_lowvdd (ff devices, 1.62 V, 85 C, res and cap high). The source
 column says whether a figure comes from the extracted core (ext), the
 schematic (sch) or the model, and whether it is taken before or after
 trim. A dash marks a corner at which the specification does not set the
@@ -101,6 +107,59 @@ core after trim, from ngspice's .noise, is plotted below (noise bench,
 the table.
 
 .. image:: noise.png
+
+4.2 Response against the ideal
+------------------------------
+
+The trimmed response departs from the ideal second-order Butterworth
+(|H|^2 = 1/(1 + (f/fc)^4), fc the measured -3 dB frequency). The table
+gives the departure in dB at fc/2, 2 fc, 4 fc and 10 fc at each corner,
+positive where the filter attenuates less than the ideal, and the
+attenuation itself at 10 fc, from the trim bench on the extracted core after
+trim, at each corner's own supply and temperature, in the sign-off run named
+in its first line.
+
+.. include:: generated/ideal.rst
+
+RESPONSE_CAUSE
+
+4.3 Offset and supply rejection
+-------------------------------
+
+The differential output offset and the supply rejection (vdd to the
+differential output at 1 MHz) are set by mismatch, so they are given over
+the trim bench's mismatch samples, with the ranges of the cutoff and the
+gain on the same samples, at ss_cold and ff_hot and every supply and
+temperature point, from the sign-off run named in the table's first line.
+The rejection does not meet its 40 dB on these samples; design review
+section 7.2 gives the path.
+
+.. include:: generated/mismatch.rst
+
+4.4 Power-down
+--------------
+
+With pd high every bias line is pulled to the rail that turns its devices
+off, vctl is held at vss and the error amplifier's drive is turned off, and
+the reference current on ibias is taken to vss. The references and ibias
+may stay applied, since a chip shares them between channels. The outputs
+and node 1 are then high impedance: no switch is placed in the core, so the
+outputs float at whatever the ADC and leakage leave. The trim code is held
+by the trim register, which is on the logic supply.
+
+On release vctl starts from zero and the loop brings it back, as at
+power-up. The wake-up time is from pd falling to vctl within 0.5% of its
+final value with the output common mode within 10 mV of vcm. The output
+common mode settles 10 mV to 20 mV above vcm at the ss corners with or
+without a power-down (design review, section 7.1), so the wake-up row is
+not met there. Section 4.1 gives the row's figure and the supply current
+in power-down at each corner. The table below gives the return against the
+common mode's own settled value, the settled common-mode error, and the
+wake-up of the function bench (whole circuit with the register, powered
+down for 0.5 us once the code is latched), from the run named in its first
+line, on the extracted core.
+
+.. include:: generated/wakeup.rst
 
 5. Trim procedure and register
 ==============================

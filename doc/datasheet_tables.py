@@ -59,6 +59,21 @@ MISMATCH_ROWS = (
     ("supply_rejection", "dB", 1, "at least 40", "Supply rejection, vdd to differential output, 1 MHz"),
 )
 
+# figures read from each corner's own run log: bench, log, figure, unit, digits, what
+IDEAL_FIGURES = (
+    ("trim", "command.log", "ideal_half_db", "dB", 2, "Departure from the ideal at fc/2"),
+    ("trim", "command.log", "ideal_2fc_db", "dB", 2, "Departure from the ideal at 2 fc"),
+    ("trim", "command.log", "ideal_4fc_db", "dB", 2, "Departure from the ideal at 4 fc"),
+    ("trim", "command.log", "ideal_10fc_db", "dB", 2, "Departure from the ideal at 10 fc"),
+    ("trim", "command.log", "atten_10fc_db", "dB", 1, "Attenuation at 10 fc"),
+)
+WAKEUP_FIGURES = (
+    ("wakeup", "run.log", "settle_us", "us", 2,
+     "Wake-up, output common mode within 10 mV of its settled value"),
+    ("wakeup", "run.log", "cm_error_mv", "mV", 1, "Settled output common mode against vcm, magnitude"),
+    ("function", "run.log", "wakeup_us", "us", 2, "Wake-up in the function bench, vctl within 0.5%"),
+)
+
 CODE_LOG = re.compile(r"^code = (\d+)$", re.MULTILINE)
 FIGURE_LOG = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
@@ -159,6 +174,30 @@ def logic_figures(folder):
     return ["Figure", "Unit", "Value", "Bench"], lines
 
 
+def corner_figures(folder, figures):
+    """Rows of figures from each corner's own run log; a corner never run gives a dash."""
+    header = ["Figure", "Unit"] + list(CORNERS)
+    lines = []
+    for bench, log_name, name, unit, digits, what in figures:
+        cells = []
+        for corner in CORNERS:
+            log = folder / "spec" / bench / corner / log_name
+            if not log.is_file():
+                cells.append("--")
+                continue
+            found = [value for key, value in FIGURE_LOG.findall(log.read_text()) if key == name]
+            if len(found) != 1:
+                raise TableError("%s gives %s %d times" % (log, name, len(found)))
+            try:
+                cells.append("%.*f" % (digits, float(found[0])))
+            except ValueError:
+                raise TableError("%s: %s is not a number: %r" % (log, name, found[0]))
+        if all(text == "--" for text in cells):
+            raise TableError("no corner's %s log gives %s" % (bench, name))
+        lines.append([what, unit] + cells)
+    return header, lines
+
+
 def cell(values, digits):
     if not values:
         return "--"
@@ -215,6 +254,8 @@ def main(argv):
             "characteristics.rst": characteristics(read_values(folder / "spec" / "values.csv"),
                                                    trim_codes(folder)),
             "mismatch.rst": mismatch(read_values(folder / "spec" / "values.csv", samples=True)),
+            "ideal.rst": corner_figures(folder, IDEAL_FIGURES),
+            "wakeup.rst": corner_figures(folder, WAKEUP_FIGURES),
             "bench_times.rst": run_times(bench_times(folder / "spec")),
             "flow.rst": logic_figures(folder),
         }

@@ -643,40 +643,37 @@ erramp_cm, headroom, hd3, trim, divider, pd and wakeup at each pair, at
 1.62 V and 1.98 V and at -20 C and 85 C, given with --at, so 16 points a
 bench, with one run folder a point under build/crossings. It then writes the
 crossings record below from the run folders. Typical devices and typical
-passives lie between the pairs and are not run. The whole grid has not been
-run yet, and is expected to take about 20 minutes on eight cores (JOBS=8).
+passives lie between the pairs and are not run. The whole grid took 46
+minutes with JOBS=8 on this 8-core machine, with other runs sharing it.
 
 The earlier run held the ff devices at 1.98 V only. That left out ff devices
-with res and cap high at 1.62 V and 85 C, where row headroom_margin reads
+with res and cap high at 1.62 V and 85 C, where row headroom_margin read
 38.9 mV against 50 mV (``make crossings CROSSINGS_BENCHES='rtrim headroom'
-CROSSINGS_CORNERS=ff_rchigh CROSSINGS_SUPPLIES=1.62`` on the design of
-commit 6c563e0, which reads 84.6 mV at -20 C).
+CROSSINGS_CORNERS=ff_rchigh CROSSINGS_SUPPLIES=1.62`` at commit 6c563e0,
+which reads 84.6 mV at -20 C). The vbpc diode was mended (section 7.3) and
+the point became the sign-off corner ff_rchigh_hot_lowvdd.
 
-The record below is still that of the earlier run, made with ``make
-crossings JOBS=8`` on the final design of this review (extracted core,
-ota_master, k = 0.256, vbpc diode of 6.2 um) and recorded at commit a699433.
-That run had six corners, each at its own supply and temperature: the
-locked ss_cold, ff_hot_lowvdd (ff devices, res and cap low, 1.62 V, 85 C),
-which is now a corner of the sign-off configuration itself (see below),
-ss_rclow_cold and ss_rclow_hot (ss devices, res and cap low, 1.62 V, -20 C
-and 85 C), and ff_rchigh_cold and ff_rchigh_hot (ff devices, res and cap
-high, 1.98 V, -20 C and 85 C). Figures are after trim for trim, hd3,
-headroom and divider, and trim_mismatch_cutoff gives the least and most of
-CI's three mismatch samples at the corner. The record is to be made again
-with ``make crossings`` over the whole grid once the circuits are final. The
-findings below are those of the earlier run.
+The record below was made with ``make crossings JOBS=8`` on the design of
+commit db56bae (extracted core, ota_master, k = 0.256, vbpc diode of
+7.0 um, power-down switches in the bias and the error amplifier), with the
+record's own files the only local changes. Figures are after trim for trim,
+hd3, headroom and divider, and each row that has mismatch samples gives
+the least and most of CI's three samples at the point.
 
 .. include:: generated/crossings.rst
 
-Every block works at every crossing, and every row, the project's own
-included, holds there, but one stretch row: cutoff_after_trim_stretch
-(9.7 MHz to 10.3 MHz, which gates nothing) reads 9.575 MHz at ss_rclow_cold.
-There the code is 6, near the fast end of the range, where one step is 3.4%
-of G, and the -90 deg point sits at 9.709 MHz at -20 C against 9.935 MHz at
-85 C with the same code (ss_rclow_hot), so the cold drift and the code step
-add up; Q of 0.699 takes another 1.4%. The row cutoff_after_trim (9.4 MHz)
-holds there.
-This is listed in signoff/pending (crossing_cutoff_stretch) with its figure.
+Every block works at every point, and every row holds there but two.
+pd_wakeup reads its window's end (25 us) wherever the output common mode
+settles more than 10 mV from vcm: at every ss point at -20 C and at 1.62 V,
+and at ff with res and cap high at 1.98 V and 85 C (section 7.1).
+supply_rejection reads 33.9 dB to 38.8 dB on the samples (section 7.2).
+Both stay in signoff/pending. The stretch row cutoff_after_trim_stretch,
+which read 9.575 MHz at ss, res and cap low, 1.62 V and -20 C in the
+earlier run (commit a699433), is met at every point now (9.901 MHz there,
+10.194 MHz worst, at ff, res and cap low, 1.98 V, 85 C); the earlier miss
+came from the code step at code 6 and the cold drift, and the pending row
+that listed it is removed. headroom_margin reads 53.0 mV at its worst
+point, ff with res and cap high at 1.62 V and 85 C.
 
 The first run on the final design, with the vbpc diode of the bias still at
 5.5 um, found row headroom_margin at 43.9 mV at ff_hot_lowvdd: the
@@ -900,3 +897,234 @@ severity, fix and the bench or test that covers it.
        drift over the window on every run.
      - Function bench figures vctl_settle_us and vctl_drift_pct at every
        corner, and the bench times of the datasheet (section 8).
+
+7. Findings on power-down, the 5 MHz mode and the drawn macro
+=============================================================
+
+The plan for power-down, a 5 MHz cutoff from the same trim and the drawn
+macro was read once more before any of it was built, for faults at limits,
+errors and mode changes, and against its budgets. Four findings (F1 to F4)
+came from that reading. Building power-down then showed four more (P1 to
+P4), and the review repairs of the same round add H1 and the records. The
+table gives each with its failing case, severity, fix and the run or test
+that covers it. F1 to F4 concern the 5 MHz mode and the drawn master, which
+are built in later changes, and are marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Halving the cutoff by doubling k R runs the slaves at half gm, where
+       the doublet leaves its third-order null and the filter lands near
+       -36 dBc.
+     - Blocks bw5_hd3
+     - The master, k, R and the loop stay as signed off. The slaves' gm/C
+       halves by capacitor banks or by switching off half of each slave's
+       units.
+     - Row bw5_hd3 at every corner, with the 5 MHz mode (later change).
+   * - F2
+     - A second trimmed resistor in the master's path lowers the master
+       pole to about 7 MHz to 11 MHz and the loop margin to 35 deg to 40
+       deg.
+     - Blocks the loop in the 5 MHz mode
+     - The master's path does not change with the mode.
+     - Rows tuning_loop_pm and bw5_tuning_loop_pm at codes 0, 13 and 31
+       (later change).
+   * - F3
+     - Twice the master drive moves its large-signal Gm 3.6% to 6.4% above
+       the slaves', so the 5 MHz cutoff reads about 4.64 MHz at tt, -20 C,
+       1.62 V.
+     - Blocks bw5_cutoff_after_trim
+     - As F1.
+     - Row bw5_cutoff_after_trim at every corner, supply and temperature
+       and on the mismatch samples (later change).
+   * - F4
+     - Magic extracts a p-diffusion divider leg as the three-pin
+       res_generic_pd, which the schematic's two-pin rpdiff does not match.
+     - Blocks LVS of the drawn master
+     - One device name that both the schematic and the extraction use and
+       that ngspice solves, or another material pair.
+     - LVS of the master's own configuration and a row on k there (later
+       change, with the drawn macro).
+   * - P1
+     - A bias line pulled to its off rail by a switch while the device that
+       feeds it still conducts draws current from vdd through the switch,
+       for example the error amplifier's drive into the switch that holds
+       vctl at zero.
+     - Blocks pd_current
+     - Every line goes to the rail that turns its devices off, and the gate
+       of each device that would feed a held line is pulled too (the drive's
+       gate to vdd, ncg to vdd, the ibias mirror to vss, which takes the
+       reference current to vss). No switch enters the drawn core.
+     - Rows pd_current_tt and pd_current (bench pd, a transient from
+       power-up in power-down and one from running, the last 10 us of each
+       averaged) at every corner.
+   * - P2
+     - On release vctl starts from zero and the Miller capacitor, held
+       across the supply, must recharge before vctl moves.
+     - Wake-up time
+     - None needed: vctl is back within 0.5% 3.2 us to 4.8 us after the
+       release, of which about 2 us is the recharge.
+     - Row pd_wakeup and the bench's settle_us, and the function bench's
+       wakeup_us at every corner.
+   * - P3
+     - The output common mode of the core sits up to 19.5 mV above vcm at
+       ss_cold and 10.3 mV at ss_hot once settled, with or without a
+       power-down, so the wake-up criterion (within 10 mV of vcm) is never
+       met there.
+     - pd_wakeup missed at the ss corners
+     - Not mended. It is the core's common-mode amplifier's static error,
+       which three changes of the bias did not bring within 10 mV at every
+       corner (table in section 7.1). It stays in signoff/pending.
+     - Row pd_wakeup (bench wakeup, cm_error_mv and settle_us), and the
+       crossings record.
+   * - P4
+     - The differential output offset and the supply rejection had no
+       figure, although an integrator needs both. On CI's mismatch samples
+       the rejection at 1 MHz reads 33.8 dB to 38.8 dB against 40 dB.
+     - supply_rejection missed
+     - Rows output_offset and supply_rejection on the trim bench's mismatch
+       samples, from one operating point and one ac analysis in the trim
+       run. The rejection is not mended (section 7.2) and stays in
+       signoff/pending.
+     - Rows output_offset and supply_rejection (bench trim, ss_cold and
+       ff_hot, three samples, every supply and temperature).
+   * - H1
+     - The crossings were run at 1.98 V with ff devices for every bench,
+       but the headroom bench's worst supply is 1.62 V. With ff devices,
+       res and cap high, 1.62 V and 85 C the trim lands on code 20 and
+       headroom_margin read 38.6 mV (p-cascodes of the core, vcm 1.05 V,
+       output at its peak).
+     - Serious
+     - The vbpc diode of the bias widened from 6.2 um to 7.0 um (section
+       7.3), and the crossing became the sign-off corner
+       ff_rchigh_hot_lowvdd. Every bench now runs at all 16 crossings of
+       process, passives, supply and temperature (section 5.4).
+     - Row headroom_margin at ff_rchigh_hot_lowvdd in CI, and make
+       crossings.
+   * - RC1
+     - The design review held about 1,500 lines, most of them sample and
+       crossing records pasted from their generators.
+     - Records
+     - The records are written into doc/generated/ by their committed
+       generators (doc/mismatch_table.py, doc/crossings_table.py) and
+       included here.
+     - make mismatch and make crossings, and their tests.
+
+7.1 Output common mode
+----------------------
+
+The table gives the settled output common mode against vcm, from an
+operating point of the whole filter at the reset code (or the trimmed code
+where the headroom run gave it), on the extracted core, with the bias as
+built and with three changes of the bias. The runs were made with a scratch
+script around the filter bench, with each run folder's netlist and the bias
+swapped in; they are not make targets.
+
+=========================================  ==========  =========  ======  ===============  ===============  ==============
+Bias                                       ss_cold     ss_hot     tt      ff_hot_lowvdd    ff_hot (1.98 V)  ff, res and cap
+                                                                                                            high, 85 C, 1.98 V
+=========================================  ==========  =========  ======  ===============  ===============  ==============
+As built                                   +19.5 mV    +10.3 mV   +7.4    -2.0             -5.3             -10.8
+Sink replica under a cascode at vbnc       +14.7       +6.9       +3.8    -5.2             -8.0             -13.9
+Tail replica under an input-device copy    +18.3       +7.5       +2.4    -4.6             -14.4            -19.7
+at vcm, so it sees the tails' Vds
+Both                                       +13.6       +4.1       -1.2    -7.8             -16.9            -22.7 (1.62 V)
+=========================================  ==========  =========  ======  ===============  ===============  ==============
+
+The spread over the corners stays 30 mV to 40 mV in every case, so no
+change of the bias puts every corner within 10 mV of vcm. On the schematic
+core the same points read +8.4 mV at ss_cold, +0.9 mV at tt and -12.2 mV at
+ff with res and cap high, 85 C and 1.98 V, so the extraction adds about
++7 mV to +11 mV. The error is the static offset of each transconductor's
+common-mode amplifier: its mirror (xcmmir, l = 0.5 um) sees vdd less the
+cmfb line, which grows with the supply, and the current that its sinks must
+take is the difference of the top sources, the tails and the fixed sinks
+(9, 5 and 2 units), so a 1% error in the top sources moves the common mode
+by about 3 mV. A mend lies in the core's common-mode amplifier, which is
+drawn, and is left to a later change of the core. Row pd_wakeup stays in
+signoff/pending with its figures. The wake-up itself is short: the wakeup
+bench's settle_us, which takes the common mode against its own settled
+value, reads 5.7 us at ss_cold and 4.2 us at tt (``signoff sim
+signoff/puktunedfilter.toml wakeup --corner ss_cold,tt``).
+
+One further observation is left open. A run of the wakeup deck at ss_cold
+in plain ngspice, outside signoff and without its start-up file, settled
+the output common mode at +156 mV after the release, against +19.5 mV in
+the same deck under signoff. It was not reproduced under signoff at any
+corner or crossing.
+
+7.2 Supply rejection
+--------------------
+
+Row supply_rejection reads vdd to the differential output at 1 MHz on the
+mismatch samples. On the nominal netlist it is 65 dB (ff_hot, -20 C,
+1.62 V); on CI's samples 33.8 dB to 38.8 dB. An ac split on sample 2 at
+that point, with each block given its own supply source, showed the output
+common mode following the supply with a gain of +4.5 dB at 1 MHz, where the
+common-mode loops have little gain left, and vctl moving by 0.42 of the
+supply through the error amplifier's pfet output stage and its Miller
+capacitor. Mismatch then turns the common mode into a differential output.
+Three mends in the bias were tried on that sample, each by a capacitor on
+the lines (scratch deck, ``ac lin 1 1e6 1e6``):
+
+==========================================  ===========================
+Change                                      vdd to differential output
+==========================================  ===========================
+None                                        -36.9 dB
+vbp and vbpc to vdd, 10 pF each             -34.3 dB and -36.7 dB
+vbnc, vbns and vbcm to vss, 10 pF each      -36.2 dB, -37.2 dB, -36.9 dB
+vctl to vss, 30 pF                          -31.6 dB
+All bias lines                              -33.7 dB
+All bias lines and vctl                     -28.4 dB
+==========================================  ===========================
+
+None reaches 40 dB, and holding vbp to vdd makes it worse, because the top
+sources then no longer follow the tails that vctl moves. The path is the
+common-mode loop's gain at 1 MHz and the error amplifier's output stage.
+Both are left to the changes that draw the error amplifier and revisit the
+core, and the row stays in signoff/pending with its figure.
+
+7.3 Headroom crossing
+---------------------
+
+The p-cascodes' margin at ff, res and cap high, 1.62 V and 85 C was 38.9 mV
+while the top sources kept 108.6 mV there, and at ss, 85 C the top sources
+kept 64.6 mV and the p-cascodes 73.5 mV. The split between the two is set
+by the vbpc diode (xpcdio, pfet_01v8_lvt, l = 1 um) against the p-cascodes
+(pfet_01v8_lvt, l = 0.35 um), whose thresholds move apart by about 44 mV
+from ss to ff. Four bias changes that track the cascode's threshold were
+tried first, each with the headroom bench at eight points at 1.62 V (ss and
+ff with res and cap high and low at -20 C and 85 C, and tt), from a scratch
+copy of the bench that prints every device:
+
+==================================================  =======================  =======================================
+vbpc bias                                           Least top-source margin  Least p-cascode margin
+==================================================  =======================  =======================================
+Diode l = 1 um, 6.2 um (as built)                   64.6 mV (ss, 85 C)       38.9 mV (ff, res and cap high, 85 C)
+Diode l = 0.35 um, 2.2 um and 0.7 um                -38.8 mV / 104.5 mV      above 100 mV / -32.3 mV (ss, 85 C)
+Three stacked l = 0.35 um devices, 6.2 um to 3.0 um 10.7 mV (ss, -20 C)      6.6 mV to 42.0 mV (ss, 85 C)
+Top-source copy in triode under a cascode copy      36.6 mV (ss, -20 C)      55.2 mV (ff, res and cap high, 85 C)
+(l = 0.35 um, 1.5 um)
+The same with the cascode copy at l = 0.5 um        74.5 mV                  17.9 mV
+Diode l = 1 um, 7.1 um                              51.4 mV (ss, 85 C)       54.8 mV (ff, res and cap high, 85 C)
+Diode l = 1 um, 7.4 um                              46.6 mV (ss, 85 C)       60.0 mV
+==================================================  =======================  =======================================
+
+The short diodes and the copy of the top source halve the process spread
+but give the margin a temperature slope, because their part of the split
+scales with the overdrives, which are least at -20 C; the long diode's part
+is a threshold difference, flat over temperature but not over process. No
+tracking bias kept both ends above 50 mV, so the diode stays long and is
+widened to 7.0 um, where the crossings run reads 53.1 mV on the top sources
+at ss, res and cap high, 1.62 V, 85 C and 53.0 mV on the p-cascodes at ff,
+res and cap high, 1.62 V, 85 C. This takes 11.5 mV from the top sources at
+ss, 85 C (64.6 mV before), so the mend is a re-centring of the split and
+not a removal of its process spread; the row holds at every point. The
+crossings record (section 5.4) gives every point on the final bias.

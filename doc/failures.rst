@@ -245,6 +245,37 @@ table gives the cause found and the change that removed it.
        configuration (ff_hot_lowvdd). A trial at 7 um gave the cascodes 71
        mV there but left the top sources 53 mV at ss_hot.
 
+   * - Row headroom_margin read 38.6 mV at ff devices with res and cap
+       high, 1.62 V and 85 C, a crossing that the earlier crossings run,
+       made at 1.98 V for ff devices, had not reached
+     - The trim lands on code 20 there, and the vbpc diode (l = 1 um) does
+       not follow the p-cascodes' threshold (l = 0.35 um) from ss to ff, so
+       the top sources kept 108.6 mV while the p-cascodes had 38.9 mV.
+     - Four tracking biases lost more at -20 C than they won (design
+       review, section 7.3). The diode went from 6.2 um to 7.0 um, and the
+       crossing became the sign-off corner ff_rchigh_hot_lowvdd.
+   * - Row pd_wakeup read its window's end (25 us) at ss_cold and ss_hot
+     - The output common mode settles 19.5 mV and 10.3 mV above vcm there,
+       outside the row's 10 mV, with or without a power-down. It is the
+       static offset of the core's common-mode amplifiers.
+     - Not mended. A sink replica, a tail replica and both, in the bias,
+       left a 30 mV to 40 mV spread over the corners (design review,
+       section 7.1). Listed in signoff/pending.
+   * - Row supply_rejection read 33.8 dB to 38.8 dB on the mismatch samples
+       against 40 dB
+     - The output common mode follows the supply at 1 MHz, where the
+       common-mode loops have little gain, vctl moves with the error
+       amplifier's pfet output stage, and mismatch turns both into a
+       differential output.
+     - Not mended. Capacitors on the bias lines and on vctl did not help
+       (design review, section 7.2). Listed in signoff/pending.
+   * - The function bench's tones started with vctl 12% from its final
+       value after the added power-down pulse
+     - vctl restarts from zero at the release (4.7 us), and needs 3.2 us
+       to 4.8 us, so 8 us was too early.
+     - Tones from 10 us; vctl_settle_us and vctl_drift_pct show the loop
+       settled on every run.
+
 2. Benches and tools
 ====================
 
@@ -344,6 +375,24 @@ table gives the cause found and the change that removed it.
      - Its only whole word was the reset code 13.
      - The bench writes code 12 first, checks it after the partial word,
        then writes 13.
+
+   * - Rows pd_current_tt and pd_current were not judged: signoff took
+       0.008 uA for a figure missing its unit's prefix
+     - A leakage of a few nA printed in uA against a 10 uA limit looks
+       like a unit slip to signoff's check.
+     - The bench prints current_na, and the rows are 1000 nA and 10000 nA.
+   * - The power-down decks' measures gave no value
+     - ngspice's define does not take a vector expression such as
+       i(vmacro) as an argument, and vectors made with let in one tran
+       plot are not seen after reset and a second tran.
+     - Plain let expressions, and the first run's figures carried to the
+       second plot as variables (set, then $name).
+   * - A trim run at tt with signoff sim and no --samples ran every
+       mismatch sample at every supply and temperature point, on all
+       cores
+     - The rows that have samples run them unless --samples 0 is given.
+     - Trial runs name one point with --at and give --samples 0, or 2
+       with -j 2.
 
 3. Model
 ========

@@ -27,7 +27,7 @@ xpdio    pdx     vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=18    l=1
 * ------------------------------------------------------------------------------
 
 xpctail  vbpc    vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
-xpcdio   vbpc    vbpc    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=7.0   l=1    nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58      $ weak diode, sets top Vds; 7.0 um shares the headroom of top source and p-cascode (top sources 52.9 mV at ss, 85 C; p-cascodes 52.9 mV at ff, 85 C, res and cap high; both at 1.62 V)
+xpcdio   vbpc    vbpc    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=7.0   l=1    nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58      $ weak diode, sets top Vds; 7.0 um shares the headroom of top source and p-cascode (top sources 53.1 mV at ss, 85 C; p-cascodes 53.0 mV at ff, 85 C, res and cap high; both at 1.62 V, make crossings)
 
 xnctail  ncg     vctl    vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16      $ one tail unit
 xncpd    ncg     ncg     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=20    l=1    nf=2  ad=2.9    as=5.8    pd=21.16  ps=42.32

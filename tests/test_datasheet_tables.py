@@ -121,3 +121,30 @@ def test_mismatch_table_reads_the_samples_alone(tmp_path):
     rejection = rows["Supply rejection, vdd to differential output, 1 MHz"]
     assert (rejection["ff_hot"], rejection["ss_cold"]) == ("33.8 to 36.9", "--")
     assert rows["Differential output offset, magnitude"]["ss_cold"] == "5.02 to 8.72"
+
+
+def _corner_log(folder, bench, corner, name, text):
+    log = folder / "spec" / bench / corner / name
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(text)
+
+
+def test_corner_figures_from_each_corner_log(tmp_path):
+    _corner_log(tmp_path, "wakeup", "tt", "run.log", "settle_us = 4.2356\ncm_error_mv = 7.397\n")
+    _corner_log(tmp_path, "wakeup", "ss_cold", "run.log", "settle_us = 5.7363\ncm_error_mv = 19.475\n")
+    header, lines = datasheet_tables.corner_figures(tmp_path, datasheet_tables.WAKEUP_FIGURES[:2])
+    rows = {line[0]: dict(zip(header, line)) for line in lines}
+    settle = rows["Wake-up, output common mode within 10 mV of its settled value"]
+    assert (settle["tt"], settle["ss_cold"], settle["ff_hot"]) == ("4.24", "5.74", "--")
+
+
+def test_corner_figure_given_twice_fails(tmp_path):
+    _corner_log(tmp_path, "wakeup", "tt", "run.log", "settle_us = 4.2\nsettle_us = 4.3\n")
+    with pytest.raises(datasheet_tables.TableError, match="2 times"):
+        datasheet_tables.corner_figures(tmp_path, datasheet_tables.WAKEUP_FIGURES[:1])
+
+
+def test_corner_figure_missing_everywhere_fails(tmp_path):
+    _corner_log(tmp_path, "wakeup", "tt", "run.log", "cm_error_mv = 7.4\n")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.corner_figures(tmp_path, datasheet_tables.WAKEUP_FIGURES[:1])
