@@ -497,30 +497,37 @@ mismatch record at the end of this section from its run folders. The search
 runs at 27 C and 1.8 V, as production does, and the figures are read at
 -20 C and 1.62 V, after trim.
 
-The record and the figures below are those of the earlier run, recorded at
-commit a699433 on the final design of this review: the extracted core (C1 of
-6 MIM units, C2 of 15 MIM units with three gate-oxide capacitors a side), the
-master with its stacked top sources (ota_master), its divider at k = 0.256
-and the bias's vbpc diode at 6.2 um. The power-down pin has since been added
-to the bias, the error amplifier and the top cell, so the record is to be
-made again with ``make mismatch`` on the present design.
+The record below was made at commit c9a2e74 on the present design: the
+extracted core (C1 of 6 MIM units, C2 of 15 MIM units with three gate-oxide
+capacitors a side), the master with its stacked top sources (ota_master),
+its divider at k = 0.256, the bias's vbpc diode at 7.0 um and the
+power-down switches in the bias and the error amplifier.
 
-All 60 samples meet every row: 9.579 MHz to 10.207 MHz at ss_cold and 9.453
-MHz to 10.112 MHz at ff_hot, gain -0.26 dB to +0.10 dB, five measurements
-each. The codes spread over 17 to 22 at ss_cold (sigma 1.55, nominal code
-20) and 4 to 8 at ff_hot (sigma 1.14, nominal code 7). The cutoff error is
--1.69% mean and 1.60% sigma at ss_cold and -1.94% and 1.75% at ff_hot. The
-mean is the cold, low-supply drift of the trimmed cutoff; the spread is the
-code step (up to half of 3.4% of G at the fast end) and the slaves' Q
-(sigma 0.0081 and 0.0088, about 1.2%), which moves the -3 dB point against
-the -90 deg point that the trim sets. Read as Gaussian, three sigma reaches
--6.5% at ss_cold and -7.2% at ff_hot against the row's -6%, so the 60 met
-samples do not yet show the cutoff held at three sigma. The next cut is the
-slaves' Q, that is the doublet's matching, which the next larger unit would
-halve at four times the doublet area in the drawn core. This stays in
-signoff/pending (cutoff_mismatch_3sigma).
+All 60 samples meet the cutoff, gain and measurement rows: 9.452 MHz to
+10.091 MHz at ss_cold and 9.443 MHz to 10.136 MHz at ff_hot, gain -0.25 dB
+to +0.08 dB, five measurements each. The cutoff error is -1.98% mean and
+1.61% sigma at ss_cold and -1.94% and 1.92% at ff_hot. The mean is the
+cold, low-supply drift of the trimmed cutoff; the spread is the code step
+(up to half of 3.4% of G at the fast end) and the slaves' Q (sigma 0.0076
+and 0.0081, about 1.1%), which moves the -3 dB point against the -90 deg
+point that the trim sets. Read as Gaussian, three sigma reaches -6.8% at
+ss_cold and -7.7% at ff_hot against the row's -6%, so the 60 met samples do
+not show the cutoff held at three sigma. The next cut is the slaves' Q,
+that is the doublet's matching, which the next larger unit would halve at
+four times the doublet area in the drawn core. This stays in
+signoff/pending (cutoff_mismatch_3sigma). The same draw reads the new rows
+too: the output offset is 0.10 mV to 12.04 mV, with 4 of the 60 samples
+above row output_offset's 10 mV (CI's three samples read at most 8.97 mV),
+and the supply rejection 28.0 dB to 60.5 dB, with 22 of 60 below 40 dB.
+The offset at three sigma is listed in signoff/pending
+(output_offset_3sigma); its sources were not split in this change.
 
-A fresh draw on the same design (seed 41, eight samples a corner,
+The earlier record at commit a699433 (vbpc diode at 6.2 um, no power-down
+switches) read 9.579 MHz to 10.207 MHz at ss_cold and 9.453 MHz to 10.112
+MHz at ff_hot, -1.69% mean and 1.60% sigma at ss_cold and -1.94% and 1.75%
+at ff_hot, so -6.5% and -7.2% at three sigma.
+
+A fresh draw on the design of commit a699433 (seed 41, eight samples a corner,
 ``signoff sim signoff/puktunedfilter.toml trim --corner ss_cold,ff_hot --at
 vdd=1.62 --at temp=-20 --samples 8 --seed 41 -j 8``) met 16 of 16 points:
 9.598 MHz to 9.914 MHz at ss_cold and 9.510 MHz to 10.068 MHz at ff_hot, Q
@@ -666,7 +673,7 @@ Every block works at every point, and every row holds there but two.
 pd_wakeup reads its window's end (25 us) wherever the output common mode
 settles more than 10 mV from vcm: at every ss point at -20 C and at 1.62 V,
 and at ff with res and cap high at 1.98 V and 85 C (section 7.1).
-supply_rejection reads 33.9 dB to 38.8 dB on the samples (section 7.2).
+supply_rejection reads 33.9 dB least on the samples (section 7.2).
 Both stay in signoff/pending. The stretch row cutoff_after_trim_stretch,
 which read 9.575 MHz at ss, res and cap low, 1.62 V and -20 C in the
 earlier run (commit a699433), is met at every point now (9.901 MHz there,
@@ -987,7 +994,7 @@ are built in later changes, and are marked so.
    * - P4
      - The differential output offset and the supply rejection had no
        figure, although an integrator needs both. On CI's mismatch samples
-       the rejection at 1 MHz reads 33.8 dB to 38.8 dB against 40 dB.
+       the rejection at 1 MHz reads 33.9 dB to 41.1 dB against 40 dB.
      - supply_rejection missed
      - Rows output_offset and supply_rejection on the trim bench's mismatch
        samples, from one operating point and one ac analysis in the trim
@@ -1065,7 +1072,7 @@ corner or crossing.
 
 Row supply_rejection reads vdd to the differential output at 1 MHz on the
 mismatch samples. On the nominal netlist it is 65 dB (ff_hot, -20 C,
-1.62 V); on CI's samples 33.8 dB to 38.8 dB. An ac split on sample 2 at
+1.62 V); on CI's samples 33.9 dB to 41.1 dB, and 28.0 dB least in make mismatch. An ac split on sample 2 at
 that point, with each block given its own supply source, showed the output
 common mode following the supply with a gain of +4.5 dB at 1 MHz, where the
 common-mode loops have little gain left, and vctl moving by 0.42 of the
@@ -1128,3 +1135,62 @@ res and cap high, 1.62 V, 85 C. This takes 11.5 mV from the top sources at
 ss, 85 C (64.6 mV before), so the mend is a re-centring of the split and
 not a removal of its process spread; the row holds at every point. The
 crossings record (section 5.4) gives every point on the final bias.
+
+7.4 Response against the ideal
+------------------------------
+
+The trimmed response departs from the ideal second-order Butterworth by
+-0.26 dB, +1.34 dB, +2.21 dB and +3.78 dB at fc/2, 2 fc, 4 fc and 10 fc at
+tt (positive where it attenuates less; fc the measured -3 dB frequency;
+ss_cold and ff_hot within 0.2 dB of these). The cause was split from the
+full 3 x 3 differential admittance of the extracted core (input, node 1
+and output ports, the others held) from 100 kHz to 1 GHz, which with the
+500 ohm source and the 1 pF ADC load reproduces the response bench within
+0.01 dB, by removing one term at a time. Scratch decks with ideal current
+injections at tt agreed within 0.03 dB.
+
+Each transconductor behaves as Y21 = gm - j w Cf, with Cf = 0.27 pF a side
+against gm = 347 uS at tt, a right-half-plane zero near 207 MHz. Most of Cf
+is the doublet's gate-drain transcapacitance (the channel charge of the
+2.5 um devices, whose fT is about 100 MHz); overlap and wiring add little,
+and no folding pole shows below 1 GHz. The zeros of ota1 and ota3 lift the
+stopband and lag the phase, so the -90 deg point that the trim centres sits
+below f0 and the q figure read there (0.70) overstates the pole Q, which
+is 0.64. The table gives the change in the departure when one term is
+removed (tt, dB at fc/2, 2 fc, 4 fc, 10 fc).
+
+=====================================  ==============================
+Term removed                           Change
+=====================================  ==============================
+ota1's excess phase                    0, -0.03, -0.20, -1.03
+ota3's excess phase                    -0.07, +0.39, +0.43, -0.32
+ota4's excess phase                    -0.07, +0.40, +0.60, +0.62
+Every transconductor's excess phase    Q = 0.600 of C1/C2 alone
+1 kohm source (to 0 ohm)               +0.10 at 10 fc only
+CMFB sense resistors                   +0.02, -0.11, -0.15, -0.16
+=====================================  ==============================
+
+The trim code itself does not change the shape (codes 9 and 17 at tt
+within 0.05 dB). Two mends were drawn and run, each on the core of commit
+6c563e0 (vbpc diode at 6.2 um):
+
+- MIM pairs of 10 um x 13 um from the inputs of ota1 and ota3 to their
+  outputs, which cancel both feedthroughs, and C1 raised by two half units
+  a side: within 0.62 dB of the ideal at every frequency and corner (40.5
+  dB at 10 fc at tt), DRC, LVS and core_q met, but the added capacitance
+  moved the trim code from 20 to 22 at ss_hot, where headroom_margin fell
+  to 36.2 mV (xbias.xncsrc), and the cmfb bench's copy of the core lacks
+  the pair. Not taken.
+- The pair on ota3 alone, in core_capacitors, with the C2 units shortened
+  to 8.65 um so that the codes stay within one: -0.13, +0.66, +1.13 and
+  +1.56 dB at tt (38.4 dB at 10 fc against 36.2 dB), with signoff/core.toml
+  passing and cutoff_after_trim, trim_mismatch_cutoff (and a fresh draw,
+  seed 23), hd3, output_noise (238.0 uVrms at ss_hot), tuning_loop_pm,
+  cmfb_pm, headroom_margin and the model rows met on the runs made. The
+  function, startup, power, pd, wakeup, divider and extraction benches and
+  the crossings were not run on it, and it was made before the vbpc diode
+  was mended, so it is not in this design. It is kept as
+  review/trials/neutralisation_ota3.patch (and the first mend as
+  neutralisation_ota1_ota3.patch), and listed in signoff/pending.
+
+The datasheet gives the departure at every corner (section 4.2).

@@ -261,7 +261,7 @@ table gives the cause found and the change that removed it.
      - Not mended. A sink replica, a tail replica and both, in the bias,
        left a 30 mV to 40 mV spread over the corners (design review,
        section 7.1). Listed in signoff/pending.
-   * - Row supply_rejection read 33.8 dB to 38.8 dB on the mismatch samples
+   * - Row supply_rejection read 33.9 dB to 41.1 dB on the mismatch samples
        against 40 dB
      - The output common mode follows the supply at 1 MHz, where the
        common-mode loops have little gain, vctl moves with the error

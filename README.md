@@ -35,8 +35,8 @@ trim register is synthesisable SystemVerilog. The table below lists them.
 | spice/ota_master.spice | the master's transconductor: the slaves' cell with each side's top sources stacked on four times the gate area, for the master's offset |
 | spice/master.spice | p-diffusion and res_high_po divider (k = 0.256), ota5 (ota_master), two rtrim |
 | spice/rtrim.spice | res_high_po fixed branch with an always-on dummy switch, five binary branches (-33.6% and +57.8%) |
-| spice/erramp.spice | two-stage Miller op-amp, nfet_01v8_lvt input pair with one tail, each side split 1:3 into the pfet_01v8_lvt mirror |
-| spice/bias.spice | mirrors from ibias, vctl replica for the top sources, cascode, sink and CMFB biases |
+| spice/erramp.spice | two-stage Miller op-amp, nfet_01v8_lvt input pair with one tail, each side split 1:3 into the pfet_01v8_lvt mirror; in power-down its drive is off and vctl held at vss |
+| spice/bias.spice | mirrors from ibias, vctl replica for the top sources, cascode, sink and CMFB biases; the pd inverter and the switches that pull every line to its off rail |
 | spice/puktunedfilter.spice | the top cell |
 | rtl/trim_reg.sv | trim register: three-wire serial load, latch of whole words only, read-back, asynchronous reset to code 13 |
 | model/puktunedfilter.va | Verilog-A model of the filter, fitted at each corner by the model bench |
@@ -55,57 +55,66 @@ The top cell's ports are given below.
 | ibias | input | 10 uA into the macro |
 | t0 to t4 | input | trim code from the trim register, reset code 13 |
 | vctl | output | tuning control voltage, for observation |
+| pd | input | power-down, CMOS level, high for power-down; the outputs are then high impedance |
 | rst_n, sclk, sdi, sle | input | trim register reset and serial port |
 | sdo | output | trim register read-back |
 
 ## 3. Results
 
 All figures below come from one whole run of `.ci/run` in a fresh clone
-with an empty HOME at commit fa125ac (`signoff run` on signoff/core.toml
-and on signoff/puktunedfilter.toml, both SIGNOFF PASS), from ngspice 45,
-and for the trim register from Icarus 13 and OpenROAD. Every bench that
-instantiates the core simulates its capacitance extraction from Magic. The
-cmfb bench opens loops inside the core and so simulates a schematic copy
-with the former estimated wire loads, and the rtrim bench holds no core.
-Note that signoff's own table labels every figure of
-signoff/puktunedfilter.toml "on the schematic", because its other cells
-are schematics; the run's netlists show the extracted core. The table gives
+with an empty HOME at commit c9a2e74, from ngspice 45, and for the trim
+register from Icarus 13 and OpenROAD. `signoff run` gave SIGNOFF PASS on
+signoff/core.toml and SIGNOFF OPEN on signoff/puktunedfilter.toml, whose
+two failing rows, pd_wakeup and supply_rejection, are on the pending list.
+Every bench that instantiates the core simulates its capacitance extraction
+from Magic. The cmfb bench opens loops inside the core and so simulates a
+schematic copy with the former estimated wire loads, and the rtrim bench
+holds no core. Note that signoff's own table labels every figure of
+signoff/puktunedfilter.toml "on the schematic", because its other cells are
+schematics; the run's netlists show the extracted core. The table gives
 each row's worst figure over the corners it is judged at, whether it comes
 from the extracted core (ext) or the schematic (sch), and whether it is
 taken before or after trim. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
 -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V,
 85 C), with res and cap moving with the process, and the project's own
-ff_hot_lowvdd (ff devices, res and cap low, 1.62 V, 85 C), a crossing where
-the transconductors' p-cascodes have their least headroom.
+ff_hot_lowvdd (ff devices, res and cap low, 1.62 V, 85 C) and
+ff_rchigh_hot_lowvdd (ff devices, res and cap high, 1.62 V, 85 C), the
+crossings where the transconductors' p-cascodes have their least headroom.
 
 | Row | Limit | Worst | Where | Netlist | Trim |
 |---|---|---|---|---|---|
-| cutoff_after_trim | 9.4 MHz to 10.6 MHz | 9.78 MHz (range 9.78 to 10.21) | tt, -20 C, 1.62 V | ext | after |
-| cutoff_after_trim_stretch | 9.7 MHz to 10.3 MHz | 9.78 MHz, met | tt, -20 C, 1.62 V | ext | after |
-| passband_gain | -0.5 dB to 0.5 dB | -0.087 dB | ss_hot | ext | after |
-| hd3 | at most -36 dBc | -45.8 dBc | ss_hot | ext | after |
-| hd3_stretch | at most -42 dBc | -45.8 dBc | ss_hot | ext | after |
-| output_noise | at most 250 uVrms | 233.9 uVrms (222.6 at tt) | ss_hot | ext | after |
+| cutoff_after_trim | 9.4 MHz to 10.6 MHz | 9.77 MHz (range 9.77 to 10.19) | tt, -20 C, 1.62 V | ext | after |
+| cutoff_after_trim_stretch | 9.7 MHz to 10.3 MHz | 9.77 MHz, met | tt, -20 C, 1.62 V | ext | after |
+| passband_gain | -0.5 dB to 0.5 dB | -0.095 dB | ss_hot | ext | after |
+| hd3 | at most -36 dBc | -45.7 dBc | ss_hot | ext | after |
+| hd3_stretch | at most -42 dBc | -45.7 dBc | ss_hot | ext | after |
+| output_noise | at most 250 uVrms | 233.2 uVrms (222.3 at tt) | ss_hot | ext | after |
 | tuning_loop_pm | at least 55 deg | 61.6 deg | ff_cold, least over codes 0, 13, 31 | ext | codes fixed |
-| tuning_startup | at most 50 us | 1.64 us | ss_cold | ext | reset code |
-| tuning_startup_from_vdd (own) | at most 50 us | 6.11 us | ff_hot | ext | reset code |
-| tuning_startup_late_references (own) | at most 50 us | 9.31 us | ff_hot | ext | reset code |
-| cmfb_pm | at least 50 deg | 63.9 deg | ff_hot | sch copy | reset code |
-| power | at most 3 mW | 2.21 mW | tt | ext | reset code |
+| tuning_startup | at most 50 us | 1.68 us | ss_cold | ext | reset code |
+| tuning_startup_from_vdd (own) | at most 50 us | 6.09 us | ff_hot | ext | reset code |
+| tuning_startup_late_references (own) | at most 50 us | 9.23 us | ff_hot | ext | reset code |
+| cmfb_pm | at least 50 deg | 63.8 deg | ff_hot | sch copy | reset code |
+| power | at most 3 mW | 2.22 mW | tt | ext | reset code |
 | trim_span_down | at most -25% | -33.6% | ss_cold | sch | not applicable |
 | trim_span_up | at least 25% | +57.8% | ss_cold | sch | not applicable |
-| function_tt | at least 20 dB | 25.7 dB | tt | ext | code 13 written through the trim register, from power-up |
-| function | at least 20 dB | 22.3 dB | ff_hot | ext | code 13 written through the trim register, from power-up |
-| trim_mismatch_cutoff | 9.4 MHz to 10.6 MHz | 9.57 MHz (range 9.57 to 10.02) | ff_hot, -20 C, 1.62 V, sample 1 | ext | after |
-| trim_mismatch_gain | -0.5 dB to 0.5 dB | -0.222 dB | ff_hot, -20 C, 1.62 V, sample 1 | ext | after |
+| function_tt | at least 20 dB | 25.8 dB | tt | ext | code 13 written through the trim register, from power-up, with one power-down |
+| function | at least 20 dB | 22.3 dB | ff_hot | ext | the same |
+| trim_mismatch_cutoff | 9.4 MHz to 10.6 MHz | 10.32 MHz (range 9.72 to 10.32) | ff_hot, 85 C, 1.98 V, sample 2 | ext | after |
+| trim_mismatch_gain | -0.5 dB to 0.5 dB | -0.271 dB | ss_cold, -20 C, 1.62 V, sample 2 | ext | after |
 | trim_measurements | at most 6 | 5 | every sample | ext | search |
-| headroom_margin (own) | at least 50 mV | 58.0 mV | ff_hot_lowvdd | ext | after |
-| divider_spread_cutoff (own) | 9.4 MHz to 10.6 MHz | 10.21 MHz (range 9.80 to 10.21; codes 25, 16, 10, 4) | ff_hot, legs at 1.15 | ext | after |
+| output_offset (own) | at most 10 mV | 8.97 mV | ff_hot, -20 C, 1.98 V, sample 1 | ext | after |
+| supply_rejection (own) | at least 40 dB | 33.9 dB, missed (pending) | ff_hot, 85 C, 1.98 V, sample 1 | ext | after |
+| headroom_margin (own) | at least 50 mV | 53.0 mV | ff_rchigh_hot_lowvdd | ext | after |
+| divider_spread_cutoff (own) | 9.4 MHz to 10.6 MHz | 10.19 MHz (range 9.78 to 10.19) | ff_hot, legs at 1.15 | ext | after |
+| pd_current_tt (own) | at most 1000 nA | 8.2 nA | tt | ext | reset code |
+| pd_current (own) | at most 10000 nA | 932.8 nA | ff_hot | ext | reset code |
+| pd_wakeup (own) | at most 10 us | 25 us (window end), missed (pending); 3.21 us to 4.57 us at tt and the ff corners | ss_cold, ss_hot | ext | reset code |
 | core_area (stretch) | reported | 111,860 um2 (396.9 um x 281.9 um) | bounding box | layout | not applicable |
-| extraction_shift (stretch) | reported | -5.6% to -6.0% | ss_hot (-6.0%) | ext against sch | before, reset code |
-| core_q (own, signoff/core.toml) | 0.67 to 0.75 | 0.691 to 0.702 | ss_cold | ext | vctl held at 0.69 V |
-| model_cutoff | at most 3% | 1.03% (0.29% to 1.03%) | ss_hot, code 31 | model against ext | before, codes 0, 13, 31 |
-| model_hd3 (own) | at most -36 dBc | -46.6 dBc | ss_hot, code 20 | model, 64 cycles | model's code nearest 10 MHz |
+| extraction_shift (stretch) | reported | -5.4% to -6.0% | ss_hot (-6.0%) | ext against sch | before, reset code |
+| core_q (own, signoff/core.toml) | 0.67 to 0.75 | 0.691 to 0.701 | ss_cold | ext | vctl held at 0.69 V |
+| model_cutoff | at most 3% | 1.09% (0.26% to 1.09%) | ss_hot, code 31 | model against ext | before, codes 0, 13, 31 |
+| model_hd3 (own) | at most -36 dBc | -46.4 dBc | ss_hot | model, 64 cycles | model's code nearest 10 MHz |
+| model_wake (own) | at most 0.1% | 0.009% | tt | model | model's code nearest 10 MHz |
 | logic_bench | at most 0 | 0 failed of 322 checks | tt | RTL in Icarus | not applicable |
 | logic_reset | at most 0 | 0 outputs x or z | tt | RTL in Icarus | not applicable |
 | flow_slack | at least 0 ns | 0.207 ns (hold, fast corner) | slow and fast, 5% derate | routed block | not applicable |
@@ -117,15 +126,24 @@ doc/design_review.rst (section 3).
 The plot below shows the response at three corners, on the extracted core, after
 the trim at 27 C and 1.8 V, measured at each corner's own supply and
 temperature. It is made by `make plots` at commit fa125ac (the response
-bench, then doc/plot_response.py).
+bench, then doc/plot_response.py), and was not drawn again for this
+change, in which the bias and the error amplifier gained their power-down
+switches and the vbpc diode went from 6.2 um to 7.0 um. The datasheet's
+table of the response against the ideal (section 4.2) is from the current
+design.
 
 ![Response after trim](doc/response.png)
 
-Every row and part of the specification is built. Two figures of the
-project's own are not met, the three-sigma reading of the cutoff over
-mismatch and the cutoff stretch row at one crossing outside the sign-off
-corners. They are listed with their figures in signoff/pending, which CI
-prints.
+The trimmed response departs from the ideal Butterworth by +3.5 dB to
++4.0 dB at ten times the cutoff (36.0 dB to 36.5 dB of attenuation there),
+from the feedthrough zeros of two transconductors (doc/design_review.rst,
+section 7.4). Four figures of the project's own are not met: the
+three-sigma reading of the cutoff and of the output offset over mismatch
+(make mismatch), the wake-up row, which waits for the output common mode
+to come within 10 mV of vcm where it settles 10 mV to 19 mV away at the ss
+corners, and the supply rejection on the mismatch samples. A neutralising
+capacitor pair for the stopband is drawn and run but not yet in the design.
+Each is listed with its figures in signoff/pending, which CI prints.
 
 ## 4. Datasheet
 
