@@ -178,12 +178,16 @@ review runs of its section 5. `.ci/run` installs make and patch where they
 are missing, checks that the tools it signs off with are on the machine, and
 runs `make test`.
 
-That whole `.ci/run` (commit fa125ac) took 761 s on this 8-core machine with
-nothing else running. The function bench took 156 s to 171 s a corner, down
-from 304 s to 323 s at commit a699433, since its tones now start at 8 us; the
-trim bench's runs took 19 s to 52 s, and the model bench 26 s to 39 s a
-corner. Section 8 of doc/datasheet.rst gives every bench's time in that run,
-from the run folders' file times.
+A whole `.ci/run` in a fresh clone with an empty HOME at commit e3e71d8,
+with nothing else running on this 8-core machine, took 1547 s, against
+761 s at commit fa125ac and the 1500 s that the project aims at for this
+change. The added corner ff_rchigh_hot_lowvdd, the pd and wakeup benches
+(55 s to 81 s a run) and the function bench's power-down and later tones
+(286 s to 333 s a corner, against 156 s to 171 s) make up the difference;
+the trim bench's runs took 24 s to 159 s and the model bench 36 s to 87 s.
+The overrun is listed in signoff/pending (ci_time). Section 8 of
+doc/datasheet.rst gives every bench's time in the run at c9a2e74, which
+shared the machine.
 
 ## 6. Documents
 
