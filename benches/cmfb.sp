@@ -57,8 +57,9 @@ xota2   n1n     n1p     n1p     n1n     vcm vctl vbp vbpc vbnc vbcm vbns cms1 cm
 xota4   outn    outp    n1p     n1n     vcm vctl vbp vbpc vbnc vbcm vbns cms1 cmi1 vdd vss ota
 xota3   n1p     n1n     outp    outn    vcm vctl vbp vbpc vbnc vbcm vbns cms3 cmi3 vdd vss ota
 
-* C1 and C2
+* C1 and C2, and their banks
 xcaps   n1p n1n outp outn vss core_capacitors
+xbanks  n1p n1n outp outn bw5 vdd vss core_banks
 
 * The core's wire loads as estimated before its layout. This deck opens loops
 * inside the core, so it simulates a schematic copy and not the extracted core.

@@ -7,6 +7,7 @@ core_ac  the biquad core alone at a set control voltage
 .include spice/bias.spice
 .include spice/core.spice
 .include spice/core_capacitors.spice
+.include spice/core_banks.spice
 .param vdd = 1.8
 
 * vctl is held where the tuning loop puts it at tt and the reset code, so the
@@ -21,8 +22,11 @@ vctlsrc vctlin  0       dc {vctl_level}
 rvctl   vctlin  vctl    1k
 ibias   vdd     ibias   dc 10u
 
+* 10 MHz mode
+vbw5    bw5     0       dc 0
+
 xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea vss pdb vdd vss bias
-xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss core
+xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss bw5 core
 
 * signal, 1 kohm differential around vcm
 vsigp   sigp    vcmsrc  dc 0 ac 0.5

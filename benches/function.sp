@@ -24,7 +24,7 @@ function  whole filter and trim register from power-up, 1 MHz against 50 MHz
 .param tone2_amp = 0.1 tone2_freq = 50Meg tone2_delay = 10u
 
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd puktunedfilter
+xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd bw5 puktunedfilter
 
 * ------------------------------------------------------------------------------
 * Serial port of the trim register

@@ -17,7 +17,7 @@ vsupply vdd 0 dc {vdd}
 xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea pd pdb vdd vss bias
 xmaster refp refn mp mn vcm vctl vbp vbpc vbnc vbcm vbns t0 t1 t2 t3 t4 vdd vss master
 xerramp mn mp eaout vbea pd pdb vdd vss erramp
-xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss core
+xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss bw5 core
 cwvctl  vctl    vss     150f
 cwvbp   vbp     vss     150f
 cwvbpc  vbpc    vss     150f

@@ -19,7 +19,7 @@ vsupply vdd     0       dc {vdd} pwl(0 0 1u {vdd})
 
 * the macro's own supply current, apart from the bench's ibias source
 vmacro  vdd     vddm    dc 0
-xdut vddm vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd puktunedfilter
+xdut vddm vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd bw5 puktunedfilter
 
 .control
 option num_threads=1

@@ -16,7 +16,7 @@ pd_wakeup  return from power-down, from power-up and from running
 .param pd_level = 1 pd_assert = 5u pd_release = 10u
 
 vsupply vdd     0       dc {vdd} pwl(0 0 1u {vdd})
-xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd puktunedfilter
+xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd bw5 puktunedfilter
 
 .control
 option num_threads=1

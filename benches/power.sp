@@ -13,7 +13,7 @@ power  supply power of the whole filter, from a transient
 .param vcm_start = 0 refp_start = 0 refn_start = 0 ref_delay = 1n ref_rise = 1u
 
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd puktunedfilter
+xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd bw5 puktunedfilter
 
 .control
 option num_threads=1

@@ -14,7 +14,7 @@ startup  tuning loop start-up from both rails and late references
 .param vctl_start = 0
 
 vsupply vdd 0 dc {vdd}
-xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd puktunedfilter
+xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd bw5 puktunedfilter
 
 * held during the operating point, released at time zero
 .ic v(vctl) = {vctl_start*vdd}

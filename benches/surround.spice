@@ -52,6 +52,13 @@ vpd     pdsrc   0       dc {pd_level*vdd}
 +     {pd_release} {vdd} {pd_release + pd_edge} 0)
 rpd     pdsrc   pd      10k
 
+* Cutoff mode through 10 kohm: bw5_level up to bw5_toggle, the other level
+* after it. The defaults hold the 10 MHz mode.
+.param bw5_level = 0  bw5_toggle = 1  bw5_edge = 2n
+vbw5    bw5src  0       dc {bw5_level*vdd}
++ pwl(0 {bw5_level*vdd} {bw5_toggle} {bw5_level*vdd} {bw5_toggle + bw5_edge} {(1 - bw5_level)*vdd})
+rbw5    bw5src  bw5     10k
+
 * ADC sampling capacitance
 cadcp   outp    vss     1p
 cadcn   outn    vss     1p

@@ -2,7 +2,7 @@
 * core.spice  Gm-C biquad, four transconductors on MIM arrays
 * ------------------------------------------------------------------------------
 
-.subckt core inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss
+.subckt core inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss bw5
 
 * ------------------------------------------------------------------------------
 * Transconductors
@@ -21,5 +21,8 @@ xota3   n1p     n1n     outp    outn    vcm vctl vbp vbpc vbnc vbcm vbns cms3 cm
 * ------------------------------------------------------------------------------
 
 xcaps   n1p n1n outp outn vss core_capacitors
+
+* both doubled while bw5 is high, for the 5 MHz cutoff
+xbanks  n1p n1n outp outn bw5 vdd vss core_banks
 
 .ends core

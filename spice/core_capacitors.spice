@@ -1,30 +1,32 @@
 * ------------------------------------------------------------------------------
-* core_capacitors.spice  C1 and C2 arrays of 0.2 pF MIM units
+* core_capacitors.spice  fixed C1 and C2, MIM units and gate oxide
 * ------------------------------------------------------------------------------
 
-* C1 6 units a side. C2 15 units a side and three gate-oxide capacitors of
-* about 1.1 pF. Q = sqrt(C1/C2) counts the ADC's 1 pF in C2 and the
+* C1 6 units a side. C2 15 units a side and two gate-oxide capacitors of
+* about 0.8 pF. Q = sqrt(C1/C2) counts the ADC's 1 pF in C2 and the
 * transconductors' own loading. The gate capacitance of the input doublets is
 * near half of C1 and does not follow the MIM corner, so with MIM alone in C2
 * Q ran 4% higher at ff than at ss. The gate-oxide share of C2 matches that
 * of C1 and takes the MIM corner out of Q. C1 is set on the extracted core,
-* whose wiring adds capacitance to node 1.
+* whose wiring adds capacitance to node 1. Both are smaller than the 10 MHz
+* mode needs by the off banks' residual (core_banks.spice): C1 units 8.4 um
+* long, and two gate-oxide capacitors 10.4 um long.
 
 .subckt core_capacitors n1p n1n outp outn vss
 
 * C1
-xc1p00 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p01 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p02 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p03 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p04 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1p05 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n00 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n01 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n02 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n03 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n04 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n05 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p00 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
+xc1p01 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
+xc1p02 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
+xc1p03 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
+xc1p04 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
+xc1p05 n1p   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
+xc1n00 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
+xc1n01 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
+xc1n02 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
+xc1n03 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
+xc1n04 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
+xc1n05 n1n   vss sky130_fd_pr__cap_mim_m3_1 w=10 l=8.4
 
 * C2
 xc2p00 outp  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -59,12 +61,10 @@ xc2n13 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2n14 outn  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * gate-oxide share of C2, strongly inverted at the output common mode
-xmosp1  vss   outp  vss vss sky130_fd_pr__nfet_01v8 w=10 l=12.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmosp2  vss   outp  vss vss sky130_fd_pr__nfet_01v8 w=10 l=12.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmosp3  vss   outp  vss vss sky130_fd_pr__nfet_01v8 w=10 l=12.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmosn1  vss   outn  vss vss sky130_fd_pr__nfet_01v8 w=10 l=12.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmosn2  vss   outn  vss vss sky130_fd_pr__nfet_01v8 w=10 l=12.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmosn3  vss   outn  vss vss sky130_fd_pr__nfet_01v8 w=10 l=12.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmosp1  vss   outp  vss vss sky130_fd_pr__nfet_01v8 w=10 l=10.4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmosp2  vss   outp  vss vss sky130_fd_pr__nfet_01v8 w=10 l=10.4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmosn1  vss   outn  vss vss sky130_fd_pr__nfet_01v8 w=10 l=10.4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmosn2  vss   outn  vss vss sky130_fd_pr__nfet_01v8 w=10 l=10.4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends core_capacitors
 

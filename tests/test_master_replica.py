@@ -92,7 +92,7 @@ def test_stacks_carry_the_slaves_current(drain, gate):
 def test_headroom_leaves_out_only_the_stacks_source_side_devices():
     """The headroom bench skips the stacks' source-side devices, which work in
     triode by design, and must find exactly those two in the whole filter."""
-    cells = ("puktunedfilter", "master", "core", "core_capacitors", "ota", "ota_master",
+    cells = ("puktunedfilter", "master", "core", "core_capacitors", "core_banks", "ota", "ota_master",
              "rtrim", "erramp", "bias")
     subcircuits = read_subcircuits([ROOT / "spice" / ("%s.spice" % cell) for cell in cells])
     every = transistors(subcircuits, "puktunedfilter", "xdut", skip=HEADROOM_SKIP)

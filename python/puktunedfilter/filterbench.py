@@ -55,7 +55,7 @@ DECK = """* puktunedfilter whole-filter bench
 .include {root}/benches/fixture.spice
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 vsupply vdd 0 dc {vdd}
-xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd puktunedfilter
+xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd bw5 puktunedfilter
 .nodeset v(vctl)=0.74 v(xdut.vbns)=0.93 v(xdut.mp)={vcm} v(xdut.mn)={vcm}
 + v(outp)={vcm} v(outn)={vcm} v(xdut.xcore.n1p)={vcm} v(xdut.xcore.n1n)={vcm}
 .end
