@@ -47,6 +47,16 @@ model_hd3                       dBc    1  model, model's trim         at most -3
 model_wake                      %      3  model, model's trim         at most 0.1  Model cutoff after a power-down against before
 pd_current                      nA     1  ext, reset code             at most 1000 at tt, 10000  Supply current in power-down
 pd_wakeup                       us     2  ext, reset code             at most 10   Wake-up, vctl within 0.5% and output CM within 10 mV of vcm
+bw5_cutoff_after_trim           MHz    2  ext, after trim             4.7 to 5.3   5 MHz mode: cutoff (-3 dB), -20 C to 85 C, 1.62 V to 1.98 V
+bw5_passband_gain               dB     3  ext, after trim             -0.5 to 0.5  5 MHz mode: passband gain at 100 kHz
+bw5_hd3                         dBc    1  ext, after trim             at most -36  5 MHz mode: HD3, 1 MHz, 300 mVpp differential output
+bw5_output_noise                uVrms  1  ext, after trim             at most 250  5 MHz mode: output noise, 10 kHz to 20 MHz
+bw5_tuning_loop_pm              deg    1  ext, codes fixed            at least 55  5 MHz mode: tuning loop phase margin, codes 0, 13, 31
+bw5_cmfb_pm                     deg    1  sch copy, reset code        at least 50  5 MHz mode: CMFB phase margin
+bw5_power                       mW     2  ext, reset code             at most 3    5 MHz mode: power
+bw5_pd_wakeup                   us     2  ext, reset code             at most 10   5 MHz mode: wake-up, as pd_wakeup
+mode_switch                     us     2  ext, reset code             at most 10   Mode change, output CM within 10 mV and at the new cutoff
+bw5_model_cutoff                %      2  model and ext, before trim  at most 3    5 MHz mode: model cutoff against transistors, codes 0, 13, 31
 """.strip().splitlines()))
 
 
@@ -55,6 +65,7 @@ MISMATCH_CORNERS = ("ss_cold", "ff_hot")
 MISMATCH_ROWS = (
     ("trim_mismatch_cutoff", "MHz", 2, "9.4 to 10.6", "Cutoff (-3 dB) after trim"),
     ("trim_mismatch_gain", "dB", 3, "-0.5 to 0.5", "Passband gain at 100 kHz"),
+    ("bw5_trim_mismatch_cutoff", "MHz", 2, "4.7 to 5.3", "5 MHz mode: cutoff (-3 dB) after trim"),
     ("output_offset", "mV", 2, "at most 10", "Differential output offset, magnitude"),
     ("supply_rejection", "dB", 1, "at least 40", "Supply rejection, vdd to differential output, 1 MHz"),
 )

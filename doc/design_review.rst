@@ -1194,3 +1194,73 @@ within 0.05 dB). Two mends were drawn and run, each on the core of commit
   neutralisation_ota1_ota3.patch), and listed in signoff/pending.
 
 The datasheet gives the departure at every corner (section 4.2).
+
+8. The 5 MHz mode
+=================
+
+8.1 Budget of the 5 MHz cutoff
+------------------------------
+
+The 5 MHz mode holds the code that the trim finds in the 10 MHz mode, so
+its cutoff carries the 10 MHz mode's own error after trim and adds the
+error of the ratio between the two modes. Near Q = 0.707 the -3 dB
+frequency goes as 1/C2 and hardly moves with C1, because a change of C1
+moves w0 and Q in opposite ways (1 pF added to node 1 at tt moved f3db by
++0.6% and f90 by -11%). The ratio is therefore set by the C2 bank. Node
+capacitances on the extracted core of commit 7669a50 at tt, from the shift
+of f90 with 1 pF added to node 1 and 2 pF added to each output, are 3.69 pF
+(C1) and 8.13 pF (C2) a side, of which the MIM units are about 34% and
+38%. The rest is gate oxide (the doublets, and the three gate-oxide
+capacitors of C2), the ADC's 1 pF, junctions and wiring, none of which
+follows the MIM corner (cap_mim_m3_1 is 1.78 to 2.23 fF/um^2). Gate oxide
+itself stays within 1.4% over process, supply and temperature
+(nfet_01v8, 10 um x 12.5 um, 0.932 pF to 0.959 pF at gate 0.95 V to
+1.05 V, tt, ss, ff, -20 C to 85 C).
+
+The budget was written before the circuit, with the three ways the plan
+allows. The two capacitor banks were simulated as schematic devices on the
+extracted core of commit 7669a50 (scratch runs of the trim bench's search
+and response, 7 fF assumed for each floating bottom plate), at tt, and at
+ss_cold and ff_hot at -20 C and 85 C. The half-units way was estimated by
+hand. Figures are the error of the 5 MHz cutoff against half the 10 MHz
+cutoff at the same point, except the first line.
+
+========================================  ==================  ======================  ====================
+Term                                      MIM bank            Bank that copies C2     Half the units
+========================================  ==================  ======================  ====================
+10 MHz mode after trim (carried over)     -2.3% to +1.9%      -2.3% to +1.9%          -2.3% to +1.9%
+Process and passive corners               -2.4% to +6.5%      -1.2% to -0.4%          unit matching only
+Supply and temperature (at ss and ff)     0.5%                0.1%                   about 0.1%
+ADC load 10% off its 1 pF                 0.6%                0.6%                   0.6%
+Off state's residual over corners         included above      included above          gate capacitance of
+                                                                                      the off half, about
+                                                                                      16% of C1, to replace
+Mismatch, 3 sigma (10 MHz mode, carried)  -6.8% and -7.7%     -6.8% and -7.7%         larger (half units)
+Worst without mismatch                    -5.8% to +9.5%      -4.2% to +2.2%          about 3%
+Cost                                      72 MIM units        72 MIM units, 14 gate   every slave cell
+                                                              oxide capacitors        redrawn, node-1
+                                                                                      replacement switched
+========================================  ==================  ======================  ====================
+
+A bank of MIM alone (39 units a side on C2) moves the ratio by the MIM
+corner against the rest of C2: 0.4876 at ss_cold and 0.5324 at ff_hot.
+The bank that copies C2 holds MIM equal to the fixed C2's MIM (15 units a
+side) and gate oxide for all the rest, including the ADC's 1 pF, since
+gate oxide has no corner here: 0.4941 to 0.4974 over the same points. Its
+gate-oxide part cannot float when off, so its channel side is held at vdd,
+where the oxide is in deep depletion and still puts 18% of its capacitance
+on the output (0.172 pF of 0.945 pF at tt). That residual, the MIM bottom
+plates and the switch junctions are paid for in the fixed C2 (two
+gate-oxide capacitors of 10.4 um instead of three of 12.5 um) and C1 (units
+8.4 um long), so that the 10 MHz mode keeps its codes (13 at tt, 20 at
+ss_cold, 6 at ff_hot, against 13, 20 and 7), which matters because a
+moved code costs headroom in the bias at ss_hot (section 7.4). The C1 bank
+is MIM alone: its ratio error moves Q of the 5 MHz mode by about 2% over
+the MIM corner (0.686 to 0.714) and the cutoff by less than 0.3%.
+
+Halving the units keeps the ratio by unit matching, but every slave cell
+and its drawing change, and the off half's gate capacitance on node 1 must
+be replaced in that mode by a switched capacitor, which brings back the
+make-up question on C1. The bank that copies C2 was chosen. Its residual
+in the 10 MHz mode and the make-up of the drawn core are checked again on
+the extraction (section 8.2).

@@ -21,12 +21,14 @@ from .phase import RecordError, coherent_spectrum
 from .trim import TrimError
 
 HD3_TONE_HZ = 2e6
+BW5_HD3_TONE_HZ = 1e6
 HD3_OUTPUT_PEAK = 0.15
 HD3_PEAK_RANGE_MV = (20.0, 400.0)
 HD3_SETTLE_CYCLES = 3
 HD3_RECORD_CYCLES = 4
 HD3_POINTS = 512
 HD3_PASSES = 3
+HD3_LEVEL_TOLERANCE = 0.005
 
 NOISE_START_HZ = 1e4
 NOISE_STOP_HZ = 20e6
@@ -56,6 +58,11 @@ def run_trim():
     figures.update(code=result.code, measurements=result.measurements,
                    offset_mv=abs(offset) * 1e3, offset_signed_mv=offset * 1e3,
                    psrr_db=bench.supply_rejection())
+
+    # the 5 MHz mode on the code just found
+    bench.mode(True)
+    slow = response_figures(*bench.response())
+    figures.update(("bw5_" + name, slow[name]) for name in ("f3db_mhz", "f90_mhz", "gain_db", "q"))
     return figures
 
 
@@ -82,35 +89,59 @@ def hd3_output_peak(environ=None):
     return value / 1e3
 
 
+def tone_hd3(bench, amplitude, frequency, target, settle_cycles):
+    """HD3 at the target output peak.
+
+    Each further pass scales the source by the output's error, until the
+    output is within HD3_LEVEL_TOLERANCE of the target or HD3_PASSES have
+    run; HD3 goes as the square of the level, so 0.5% is 0.09 dB of it.
+    """
+    for _ in range(HD3_PASSES):
+        bench.tone(amplitude, frequency)
+        time, _, output = bench.transient(frequency, settle_cycles, HD3_RECORD_CYCLES,
+                                          HD3_POINTS)
+        fundamental, third = harmonic_levels(time, output, frequency, HD3_RECORD_CYCLES)
+        amplitude *= target / fundamental
+        if abs(fundamental / target - 1) <= HD3_LEVEL_TOLERANCE:
+            break
+    else:
+        raise SimulationError("hd3: the output peak is %.2f mV after %d passes, against %.2f mV"
+                              % (fundamental * 1e3, HD3_PASSES, target * 1e3))
+    return 20 * np.log10(third / fundamental), fundamental, amplitude
+
+
 def run_hd3():
     # read the level first, so a bad one fails before the trim search
     target = hd3_output_peak()
     bench, result = _trimmed_bench()
-    # the passband gain is near 1, and later passes scale the source for the
-    # target level at the output
-    amplitude = target
-    for _ in range(HD3_PASSES):
-        bench.tone(amplitude, HD3_TONE_HZ)
-        time, _, output = bench.transient(HD3_TONE_HZ, HD3_SETTLE_CYCLES, HD3_RECORD_CYCLES,
-                                          HD3_POINTS)
-        fundamental, third = harmonic_levels(time, output, HD3_TONE_HZ, HD3_RECORD_CYCLES)
-        amplitude *= target / fundamental
-    return {"hd3_dbc": 20 * np.log10(third / fundamental),
-            "output_peak_mv": fundamental * 1e3, "code": result.code}
+    # the passband gain is near 1, so the first pass starts at the target
+    hd3, fundamental, amplitude = tone_hd3(bench, target, HD3_TONE_HZ, target,
+                                           HD3_SETTLE_CYCLES)
+
+    # A fifth of the cutoff in the 5 MHz mode sits where 2 MHz sits in the
+    # 10 MHz mode, so the source level found there starts the search. Its
+    # settling takes the same time, which is fewer cycles of 1 MHz.
+    bench.mode(True)
+    cycles = int(np.ceil(HD3_SETTLE_CYCLES * BW5_HD3_TONE_HZ / HD3_TONE_HZ))
+    slow_hd3, slow_fundamental, _ = tone_hd3(bench, amplitude, BW5_HD3_TONE_HZ, target, cycles)
+    return {"hd3_dbc": hd3, "output_peak_mv": fundamental * 1e3,
+            "bw5_hd3_dbc": slow_hd3, "bw5_output_peak_mv": slow_fundamental * 1e3,
+            "code": result.code}
 
 
 def run_noise():
     bench, result = _trimmed_bench()
-    session = bench.session
-    # the sweep runs past 20 MHz because a decade grid does not land on it
-    session.run("noise v(outp,outn) vsigp dec 50 %g %g" % (NOISE_START_HZ, 1.25 * NOISE_STOP_HZ))
-    session.command("setplot previous")
-    frequency = session.vector("frequency").real
-    density = session.vector("onoise_spectrum").real
+    frequency, density = output_noise(bench.session)
     total = band_noise(frequency, density, NOISE_START_HZ, NOISE_STOP_HZ)
     write_plot_record(bench, result, "noise.csv", ("frequency_hz", "density_nv_rthz"),
                       zip(frequency, density * 1e9))
-    return {"vn_uvrms": total * 1e6, "code": result.code}
+
+    bench.mode(True)
+    frequency, density = output_noise(bench.session)
+    slow = band_noise(frequency, density, NOISE_START_HZ, NOISE_STOP_HZ)
+    write_plot_record(bench, result, "noise_bw5.csv", ("frequency_hz", "density_nv_rthz"),
+                      zip(frequency, density * 1e9))
+    return {"vn_uvrms": total * 1e6, "bw5_vn_uvrms": slow * 1e6, "code": result.code}
 
 
 # Device noise vectors are named onoise.m.PATH for transistors and onoise_r.PATH
@@ -304,6 +335,15 @@ def run_response():
                       ("frequency_hz", "magnitude_db", "phase_deg"),
                       zip(frequency, 20 * np.log10(np.abs(transfer)), phase))
     figures = response_figures(frequency, transfer)
+
+    bench.mode(True)
+    frequency, transfer = bench.response(1e5, 1e9, 50)
+    phase = np.degrees(np.unwrap(np.angle(transfer)))
+    write_plot_record(bench, result, "response_bw5.csv",
+                      ("frequency_hz", "magnitude_db", "phase_deg"),
+                      zip(frequency, 20 * np.log10(np.abs(transfer)), phase))
+    slow = response_figures(frequency, transfer)
+    figures.update(("bw5_" + name, value) for name, value in slow.items())
     figures.update(code=result.code)
     return figures
 

@@ -6,7 +6,8 @@
 The trim code is searched at 27 C and 1.8 V for the session's process and
 mismatch sample, then held while supply and temperature move to the point
 under test. The cutoff, gain and Q come from a small-signal sweep around the
-settled operating point, and the trim decisions from a 10 MHz tone.
+settled operating point, and the trim decisions from a 10 MHz tone. The
+code found in the 10 MHz mode is held for the 5 MHz mode too.
 """
 
 import os
@@ -103,6 +104,7 @@ class FilterBench:
             self.scale_divider(conditions.pdiff)
         self.vdd = TRIM_VDD
         self.code = RESET_CODE
+        self.bw5 = False
         self.apply(TRIM_VDD, TRIM_TEMP, RESET_CODE)
 
     # --------------------------------------------------------------------------
@@ -122,7 +124,19 @@ class FilterBench:
         for bit in range(BITS):
             level = self.vdd if (self.code >> bit) & 1 else 0.0
             self.session.alter("vt%d" % bit, level)
+        self._drive_mode()
         self.check_operating_point(VCM)
+
+    def mode(self, bw5):
+        """Cutoff mode, held at its level for operating points and transients alike."""
+        self.bw5 = bool(bw5)
+        self._drive_mode()
+        self.check_operating_point(VCM)
+
+    def _drive_mode(self):
+        level = self.vdd if self.bw5 else 0.0
+        self.session.alter("vbw5", level)
+        self.session.command("alter @vbw5[pwl] = [ 0 %.6g 1 %.6g ]" % (level, level))
 
     def check_operating_point(self, vcm):
         """Fail on the solver's untuned solution rather than measure it."""
