@@ -65,6 +65,7 @@ ibias        input      10 uA into the macro
 t0 to t4     input      trim code from the trim register, reset code 13
 vctl         output     tuning control voltage, for observation
 pd           input      power-down, CMOS level on vdd and vss, high for power-down
+bw5          input      cutoff mode, CMOS level on vdd and vss, high for 5 MHz
 rst_n        input      trim register reset, asynchronous, active low
 sclk         input      serial clock, rising edge active, 20 MHz or less
 sdi          input      serial data, most significant bit first
@@ -166,6 +167,30 @@ down for 0.5 us once the code is latched), from the run named in its first
 line, on the extracted core.
 
 .. include:: generated/wakeup.rst
+
+4.5 The 5 MHz mode
+-----------------
+
+With bw5 high the cutoff is 5 MHz. The master, its reference resistors and
+the tuning loop do not change with the mode, so gm stays where the loop
+holds it, and switched banks double both node capacitances of the core.
+The C2 bank holds MIM units equal to the fixed C2's MIM and gate-oxide
+capacitors for all the rest of C2 (the gate oxide of the doublets and of
+the fixed C2, the ADC's 1 pF, junctions and wiring), which have no corner,
+so the ratio of the two cutoffs does not follow the MIM corner. The C1
+bank is MIM alone, which moves Q of the 5 MHz mode by about 2% at the MIM
+corners and the cutoff by less than 0.3%. Each bank is tied to vss at its
+own end by an nfet switch. In the 10 MHz mode the MIM banks' bottom plates
+float and the gate-oxide bank's channel side is held at vdd, and their
+residual capacitance is included in the fixed C1 and C2.
+
+The code that the production trim finds in the 10 MHz mode at 27 C and
+1.8 V holds the 5 MHz cutoff too, so the trim procedure is unchanged and
+runs once. Section 4.1 gives the 5 MHz rows at each corner (marked "5 MHz
+mode"), read with that code. The mode may be changed while the filter runs
+(row mode_switch) and holds through a power-down. The ADC's own
+capacitance enters both modes alike: 10% off its 1 pF moves the 5 MHz
+cutoff by 0.6% against the 10 MHz one.
 
 5. Trim procedure and register
 ==============================

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # plot_response.py  datasheet plot of the trimmed response
 # ------------------------------------------------------------------------------
-"""Writes doc/response.png from the records of the response bench (make plots)."""
+"""Writes doc/response.png, both cutoff modes, from the response bench's records (make plots)."""
 
 import sys
 
@@ -15,15 +15,22 @@ from records import bench_record, label, plots_folder, read_record, save  # noqa
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
+# record, line style and mode
+MODES = (("response.csv", "-", "10 MHz"), ("response_bw5.csv", "--", "5 MHz, bw5 high"))
+
 
 def main(folder):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for corner in CORNERS:
-        title, data = read_record(bench_record(folder / corner, "response", corner,
-                                               "response.csv"), 3)
-        magnitude.semilogx(data[:, 0], data[:, 1], label=label(title))
-        phase.semilogx(data[:, 0], data[:, 2])
+    for index, corner in enumerate(CORNERS):
+        colour = "C%d" % index
+        for record, style, mode in MODES:
+            title, data = read_record(bench_record(folder / corner, "response", corner,
+                                                   record), 3)
+            magnitude.semilogx(data[:, 0], data[:, 1], style, color=colour,
+                               label="%s, %s" % (label(title), mode))
+            phase.semilogx(data[:, 0], data[:, 2], style, color=colour)
     magnitude.axhline(-3, color="grey", linewidth=0.5)
+    magnitude.axvline(5e6, color="grey", linewidth=0.5)
     magnitude.axvline(10e6, color="grey", linewidth=0.5)
     phase.axhline(-90, color="grey", linewidth=0.5)
     magnitude.set_ylim(-60, 5)

@@ -31,7 +31,8 @@ trim register is synthesisable SystemVerilog. The table below lists them.
 |---|---|
 | spice/ota.spice | folded-cascode transconductor, 1:8/8:1 nfet_01v8_lvt doublet input (12/2.5 units), tails gated by vctl, 1 Mohm resistive-sense CMFB with a 0.3 pF tap capacitor |
 | spice/core.spice | the biquad: ota1 to ota4 and the capacitor array |
-| spice/core_capacitors.spice | C1 (6) and C2 (15) units of 0.2 pF cap_mim_m3_1 per side, and three nfet_01v8 gate-oxide capacitors (10/12.5) on each output |
+| spice/core_capacitors.spice | C1 (6 units of 10/8.4) and C2 (15 units of 10/10) cap_mim_m3_1 per side, and two nfet_01v8 gate-oxide capacitors (10/10.4) on each output |
+| spice/core_banks.spice | banks for the 5 MHz mode, switched at their vss end: C1 21 MIM units, C2 15 MIM units and seven gate-oxide capacitors (10/10.6) per side, and the bw5 buffer |
 | spice/ota_master.spice | the master's transconductor: the slaves' cell with each side's top sources stacked on four times the gate area, for the master's offset |
 | spice/master.spice | p-diffusion and res_high_po divider (k = 0.256), ota5 (ota_master), two rtrim |
 | spice/rtrim.spice | res_high_po fixed branch with an always-on dummy switch, five binary branches (-33.6% and +57.8%) |
@@ -56,6 +57,7 @@ The top cell's ports are given below.
 | t0 to t4 | input | trim code from the trim register, reset code 13 |
 | vctl | output | tuning control voltage, for observation |
 | pd | input | power-down, CMOS level, high for power-down; the outputs are then high impedance |
+| bw5 | input | cutoff mode, CMOS level, high for 5 MHz; the same trim code holds both modes |
 | rst_n, sclk, sdi, sle | input | trim register reset and serial port |
 | sdo | output | trim register read-back |
 
