@@ -282,7 +282,9 @@ pole, a feedthrough capacitance from input to output and odd-order terms.
 A transconductor's current into its positive output is gm x - cf d(vin)/dt,
 where x is vin (1 + a3 vin^2 + a5 vin^4) through the pole. The core's nodes
 carry C1 and C2 as the filter sees them, the drawn core's parasitics
-included, and the ADC's 1 pF is the testbench's. The master holds
+included, and the ADC's 1 pF is the testbench's. With bw5 high each node
+also carries its bank, a capacitance in series with the switch's
+resistance, whose conductance follows bw5 smoothly. The master holds
 gm = 1/(k R(code)) through the error amplifier's gain, offset and pole,
 and the trim pins set R through smooth functions of their voltages. The
 parameters and the block simulations that give them are listed below.
@@ -299,13 +301,15 @@ k and divider load       the master cell at code 13
 R against code           rtrim, operating point at all 32 codes, fitted within 0.2%
 Error amplifier          erramp under its real load: balance input, slope and -3 dB pole
 C1, C2, input load       extracted core, node admittances at 10 MHz with the other nodes held
+Banks of the 5 MHz mode  the same at 5 MHz with bw5 high, and the change from bw5 low
 Fitted control voltages  master cell with held outputs, balance at codes 0, 13 and 31
 =======================  ==================================================================
 
 The model's cutoff is held against the transistors' own untrimmed cutoff
 at codes 0, 13 and 31, simulated by the same bench on the extracted core at
 the corner's supply and temperature (rows model_cutoff and model_hd3 of
-section 4). The model then runs the whole 32-code table and a record of 64
+section 4). Row bw5_model_cutoff holds the same comparison in the 5 MHz
+mode. The model then runs the whole 32-code table and a record of 64
 cycles of a 2 MHz tone at 300 mVpp differential output, at the code whose
 model cutoff is nearest 10 MHz. The first plot below gives the model's
 untrimmed cutoff at every code with the transistors' points, and the second
@@ -353,7 +357,8 @@ power          supply current over a transient                              ext,
 rtrim          master resistance at codes 0, 13 and 31                      sch
 extraction     untrimmed cutoff, extracted core against schematic           ext and sch, before trim
 model          block simulations, model fit, model runs, transistor         model and ext, untrimmed
-               cutoff at codes 0, 13 and 31, a power-down in the model
+               cutoff at codes 0, 13 and 31 in both modes, a power-down
+               in the model
 pd             supply current with pd high, from power-up and from          ext, reset code
                running, last 10 us of a transient
 wakeup         release of pd after power-up in power-down and after a       ext, reset code

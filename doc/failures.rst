@@ -442,6 +442,23 @@ gives the cause and the change that removed it.
        lays the core out again (build = "make layout"). In a scratch copy
        the core passed LVS, and the model bench at tt read -32.7 dBc
        against -36 dBc, with the model 0.94% from the transistors.
+   * - The model bench stopped on its core deck once bw5 was added to the
+       core and the top cell
+     - The deck still instantiated the core with its former ports, so the
+       node-1 ports that the bench appends fell one place short.
+     - The core deck and the model deck name bw5, and tests/test_model.py
+       holds each deck's ports against the cell's and the Verilog-A
+       module's.
+   * - With the banks as plain capacitances, the model's 5 MHz cutoff read
+       up to 1.43% above the transistors' (ff_hot_lowvdd, code 31 on the
+       schematic), more at higher codes
+     - Each bank reaches vss through its switches (19 ohm to 45 ohm for the
+       C1 bank and 10 ohm to 21 ohm for the C2 banks over the corners),
+       whose loss grows with frequency and lowers the cutoff.
+     - Each bank is a capacitance in series with a resistance, fitted from
+       the change of the node admittance at 5 MHz between the modes. The
+       error fell to 0.67% at most (ff_hot_lowvdd, code 31), the same as
+       the 10 MHz mode's there.
 
 4. Trim register and flow
 =========================

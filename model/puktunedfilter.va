@@ -16,13 +16,16 @@
 // through those three points, held half their span beyond the outer ones.
 
 module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
-                      t0, t1, t2, t3, t4, vctl, pd);
-    inout vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias, t0, t1, t2, t3, t4, vctl, pd;
-    electrical vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias, t0, t1, t2, t3, t4, vctl, pd;
+                      t0, t1, t2, t3, t4, vctl, pd, bw5);
+    inout vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias, t0, t1, t2, t3, t4, vctl, pd, bw5;
+    electrical vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias, t0, t1, t2, t3, t4, vctl, pd, bw5;
 
     // node 1, the master outputs, and the pole state of each transconductor
     electrical n1p, n1n, mp, mn;
     electrical state1, state2, state3, state4, state5;
+
+    // bottom plates of the C1 and C2 banks
+    electrical b1p, b1n, b2p, b2n;
 
     // --------------------------------------------------------------------------
     // Parameters
@@ -90,6 +93,16 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
     parameter real cin_mid  = 0.66e-12;
     parameter real cin_high = 0.66e-12;
 
+    // the same in the 5 MHz mode, with the banks on, and each bank's series resistance
+    parameter real c1_bw5_low  = 6.6e-12;
+    parameter real c1_bw5_mid  = 6.6e-12;
+    parameter real c1_bw5_high = 6.6e-12;
+    parameter real c2_bw5_low  = 14.4e-12;
+    parameter real c2_bw5_mid  = 14.4e-12;
+    parameter real c2_bw5_high = 14.4e-12;
+    parameter real r1_bw5      = 40 from (0:inf);
+    parameter real r2_bw5      = 20 from (0:inf);
+
     // divider and trimmed reference resistor
     parameter real k          = 0.256 from (0:1);
     parameter real rdiv       = 37e3  from (0:inf);
@@ -117,6 +130,10 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
     parameter real pd_width = 0.05  from (0:inf);
     parameter real pd_leak  = 1e-9  from (0:inf);
     parameter real pd_fall  = 20e-9 from (0:inf);
+
+    // mode pin threshold width, and the leak of the banks' plates while off
+    parameter real bw5_width = 0.05 from (0:inf);
+    parameter real bank_leak = 1e-9 from (0:inf);
 
     // --------------------------------------------------------------------------
     // Functions
@@ -161,17 +178,18 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
     // Equations
     // --------------------------------------------------------------------------
 
-    real supply, vc, vq, span, gm, go, tau, feed, a3, a5, c1, c2, cin;
+    real supply, vc, vq, span, gm, go, tau, feed, a3, a5, c1, c2, cin, bank1, bank2;
     real mgm, mgo, mtau, mfeed, ma3, mcout, vdrive, gtrim;
     real vin1, vin2, vin3, vin4;
     real line, target, cea;
-    real asleep, awake;
+    real asleep, awake, slow;
 
     analog begin
         supply = V(vdd, vss);
         vc     = V(vctl, vss);
         asleep = logic_level(V(pd, vss), supply, pd_width);
         awake  = 1.0 - asleep;
+        slow   = logic_level(V(bw5, vss), supply, bw5_width);
 
         // The quadratics are read at vq, which stops half a span beyond the
         // outer points. Power-down takes vctl to zero, far outside them, where
@@ -200,6 +218,12 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
         c1  = quadratic(vq, vctl_low, vctl_mid, vctl_high, c1_low, c1_mid, c1_high);
         c2  = quadratic(vq, vctl_low, vctl_mid, vctl_high, c2_low, c2_mid, c2_high);
         cin = quadratic(vq, vctl_low, vctl_mid, vctl_high, cin_low, cin_mid, cin_high);
+
+        // what the banks add in the 5 MHz mode
+        bank1 = quadratic(vq, vctl_low, vctl_mid, vctl_high,
+                          c1_bw5_low, c1_bw5_mid, c1_bw5_high) - c1;
+        bank2 = quadratic(vq, vctl_low, vctl_mid, vctl_high,
+                          c2_bw5_low, c2_bw5_mid, c2_bw5_high) - c2;
 
         // ----------------------------------------------------------------------
         // Biquad
@@ -249,6 +273,24 @@ module puktunedfilter(vdd, vss, inp, inn, outp, outn, vcm, refp, refn, ibias,
         I(n1n, vcm)  <+ asleep * pd_leak * V(n1n, vcm);
         I(outp, vcm) <+ asleep * pd_leak * V(outp, vcm);
         I(outn, vcm) <+ asleep * pd_leak * V(outn, vcm);
+
+        // ----------------------------------------------------------------------
+        // Banks
+        // ----------------------------------------------------------------------
+
+        // Each bank is its capacitance in series with its switch, whose
+        // conductance follows bw5. Off, the plate floats with bank_leak to vss,
+        // where it rests, so the bank joins its node without a step. The series
+        // resistance stays in because its loss, which grows with frequency,
+        // lowers the 5 MHz cutoff by up to 0.8% at code 31.
+        I(n1p, b1p)  <+ ddt(bank1 * V(n1p, b1p));
+        I(n1n, b1n)  <+ ddt(bank1 * V(n1n, b1n));
+        I(outp, b2p) <+ ddt(bank2 * V(outp, b2p));
+        I(outn, b2n) <+ ddt(bank2 * V(outn, b2n));
+        I(b1p, vss)  <+ (slow / r1_bw5 + bank_leak) * V(b1p, vss);
+        I(b1n, vss)  <+ (slow / r1_bw5 + bank_leak) * V(b1n, vss);
+        I(b2p, vss)  <+ (slow / r2_bw5 + bank_leak) * V(b2p, vss);
+        I(b2n, vss)  <+ (slow / r2_bw5 + bank_leak) * V(b2n, vss);
 
         // ----------------------------------------------------------------------
         // Master

@@ -2,17 +2,21 @@
 # test_model.py  fits and records of the Verilog-A model bench
 # ------------------------------------------------------------------------------
 import pathlib
+import re
 
 import numpy as np
 import pytest
 
-from puktunedfilter.model import (ModelError, burst_phase, coherent_spectrum,
-                                  conductances_agree, core_with_node1, cutoff_errors,
-                                  cutoff_shift, drive_a3, fit_pole, fit_shape,
+from puktunedfilter.model import (CORE, MODEL_DECK, ModelError, bank_switched, burst_phase,
+                                  coherent_spectrum, conductances_agree, core_with_node1,
+                                  cutoff_errors, cutoff_shift, drive_a3, fit_pole, fit_shape,
                                   fit_transconductance, fit_trim, harmonic, load_osdi,
-                                  node_capacitance, phase_slope, read_record, settling_time,
-                                  single_pole, solve, transconductance, write_card, write_record)
+                                  mode_cutoffs, node_capacitance, phase_slope, read_record,
+                                  series_rc, settling_time, single_pole, solve, transconductance,
+                                  write_card, write_record)
+from puktunedfilter.netlist import logical_lines
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 GM = ("vctl_v", "gm_s")
 TRIM = ("code", "low_s", "high_s")
@@ -195,9 +199,10 @@ def test_core_conductance_against_the_transconductors():
 
 def test_core_gets_node1_ports():
     text = core_with_node1((CASES / "model_core.spice").read_text())
-    assert ".SUBCKT core inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss n1p n1n" \
-        in text
+    assert (".SUBCKT core inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss bw5 "
+            "n1p n1n\n") in text
     assert ".subckt core_capacitors n1p n1n outp outn vss\n" in text
+    assert ".subckt core_banks n1p n1n outp outn bw5 vdd vss\n" in text
 
 
 def test_core_without_node1_fails():
@@ -208,6 +213,97 @@ def test_core_without_node1_fails():
 def test_netlist_without_core_fails():
     with pytest.raises(ModelError, match="0 times"):
         core_with_node1((CASES / "netlist_two_levels.spice").read_text())
+
+
+# ------------------------------------------------------------------------------
+# Ports of the decks
+# ------------------------------------------------------------------------------
+
+def subcircuit_ports(path, name):
+    for line in logical_lines(path.read_text()):
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise AssertionError("%s holds no subcircuit %s" % (path, name))
+
+
+def instance_ports(deck, name):
+    for line in logical_lines(deck):
+        words = line.lower().split()
+        if words[0] == name:
+            return words[1:-1]
+    raise AssertionError("the deck has no %s" % name)
+
+
+def test_core_deck_has_the_cell_ports_and_node1():
+    ports = subcircuit_ports(ROOT / "spice/core.spice", "core")
+    assert "bw5" in ports
+    assert instance_ports(CORE, "xcore") == ports + ["n1p", "n1n"]
+
+
+def test_model_deck_has_the_top_cell_ports():
+    ports = subcircuit_ports(ROOT / "spice/puktunedfilter.spice", "puktunedfilter")
+    assert ports[-2:] == ["pd", "bw5"]
+    assert instance_ports(MODEL_DECK, "ndut") == ports
+
+
+def test_verilog_a_module_has_the_top_cell_ports():
+    source = (ROOT / "model/puktunedfilter.va").read_text()
+    header = re.search(r"^module\s+puktunedfilter\s*\(([^)]*)\)", source, re.MULTILINE)
+    ports = [port.strip() for port in header.group(1).split(",")]
+    assert ports == subcircuit_ports(ROOT / "spice/puktunedfilter.spice", "puktunedfilter")
+
+
+# ------------------------------------------------------------------------------
+# 5 MHz mode
+# ------------------------------------------------------------------------------
+
+def test_series_rc_is_recovered():
+    frequency = 5e6
+    omega = 2 * np.pi * frequency
+    admittance = 1j * omega * 3.76e-12 / (1 + 1j * omega * 40.6 * 3.76e-12)
+    resistance, capacitance = series_rc(admittance, frequency, "node 1")
+    assert resistance == pytest.approx(40.6, rel=1e-9)
+    assert capacitance == pytest.approx(3.76e-12, rel=1e-9)
+
+
+def test_series_rc_of_a_bank_that_is_not_a_capacitance_fails():
+    with pytest.raises(ModelError, match="not a capacitance"):
+        series_rc(1e-6 - 1e-9j, 5e6, "the output")
+
+
+def test_series_rc_with_a_negative_resistance_fails():
+    omega = 2 * np.pi * 5e6
+    admittance = 1 / (-5.0 + 1 / (1j * omega * 7.3e-12))
+    with pytest.raises(ModelError, match="not positive"):
+        series_rc(admittance, 5e6, "the output")
+
+
+def test_banks_that_double_the_node_pass():
+    bank_switched(2.70e-12, 7.01e-12, "c1", 0.705)
+    bank_switched(6.45e-12, 14.1e-12, "c2", 0.705)
+
+
+@pytest.mark.parametrize("slow", [6.50e-12, 2.0e-12, float("nan")])
+def test_bank_that_never_switched_fails(slow):
+    with pytest.raises(ModelError, match="c2 at vctl 0.7050 V"):
+        bank_switched(6.45e-12, slow, "c2", 0.705)
+
+
+def test_cutoffs_of_both_modes_are_read():
+    figures = {"f3db_code00_mhz": 6.80, "f3db_code13_mhz": 10.87, "f3db_code31_mhz": 16.37,
+               "bw5_f3db_code00_mhz": 3.28, "bw5_f3db_code13_mhz": 5.23,
+               "bw5_f3db_code31_mhz": 7.84}
+    normal, slow = mode_cutoffs(figures)
+    assert normal == {0: 6.80, 13: 10.87, 31: 16.37}
+    assert slow == {0: 3.28, 13: 5.23, 31: 7.84}
+
+
+def test_missing_cutoff_of_the_5mhz_mode_fails():
+    figures = {"f3db_code00_mhz": 6.80, "f3db_code13_mhz": 10.87, "f3db_code31_mhz": 16.37,
+               "bw5_f3db_code00_mhz": 3.28, "bw5_f3db_code31_mhz": 7.84}
+    with pytest.raises(ModelError, match="bw5_f3db_code13_mhz"):
+        mode_cutoffs(figures)
 
 
 # ------------------------------------------------------------------------------

@@ -5,10 +5,10 @@
 
 The blocks are simulated on transistors at the corner, the model's card is
 fitted to them and written to $SIGNOFF_DIR, and the model then runs the trim
-table, a long HD3 record and a power-down pulse. The transistors' own
-untrimmed cutoff at codes 0, 13 and 31 is simulated in a child process,
-because libngspice holds one session a process, and the model is judged
-against it.
+table, the 5 MHz mode at codes 0, 13 and 31, a long HD3 record and a
+power-down pulse. The transistors' own untrimmed cutoff at codes 0, 13 and
+31 in both modes is simulated in a child process, because libngspice holds
+one session a process, and the model is judged against it.
 """
 
 import os
@@ -51,10 +51,20 @@ POLE_FIT_LIMIT = 0.02
 SHAPE_SPAN = 0.2
 SHAPE_STEP = 5e-3
 
-# node capacitances are read where the filter works
+# node capacitances are read where the filter works, in each mode
 NODE_HZ = 10e6
+BW5_NODE_HZ = 5e6
 
 TRIM_FIT_LIMIT = 0.002
+
+# Cutoffs are read from 50 points a decade. Interpolated on a log axis, that
+# finds the -3 dB point of a second-order section within 0.03% (Q 0.67 to
+# 0.75), and each transistor sweep takes about a third of the time that 200
+# points take.
+CUTOFF_POINTS_PER_DECADE = 50
+
+# The banks at least double C1 and C2. A bank that never switched reads near 1.
+BANK_RATIO = 1.5
 
 # The transconductors' output conductance, measured on the cell, and the
 # core's own at its nodes may differ by the extraction, never by this factor.
@@ -310,6 +320,26 @@ def conductances_agree(core, transconductors, node, vctl):
                          "%.3g S" % (node, vctl, core, transconductors))
 
 
+def bank_switched(normal, slow, node, vctl):
+    """The 5 MHz mode's node capacitance against the 10 MHz mode's."""
+    if not normal > 0 or not slow >= BANK_RATIO * normal:
+        raise ModelError("%s at vctl %.4f V: %.3g F in the 5 MHz mode against %.3g F, less "
+                         "than %g times" % (node, vctl, slow, normal, BANK_RATIO))
+
+
+def series_rc(admittance, frequency, node):
+    """Resistance and capacitance of a series RC with this admittance."""
+    admittance = complex(admittance)
+    if not admittance.imag > 0:
+        raise ModelError("the bank at %s is not a capacitance: %.4g%+.4gj S"
+                         % (node, admittance.real, admittance.imag))
+    impedance = 1 / admittance
+    if not impedance.real > 0:
+        raise ModelError("the bank at %s has a series resistance of %.3g ohm, not positive"
+                         % (node, impedance.real))
+    return impedance.real, -1 / (2 * np.pi * frequency * impedance.imag)
+
+
 def cutoff_errors(model, transistors):
     """{code: signed error in %} and the largest magnitude."""
     if sorted(model) != sorted(transistors) or not model:
@@ -487,10 +517,20 @@ vport1p n1p     vcm     dc 0 ac 0
 vport1n n1n     vcm     dc 0 ac 0
 vportop outp    vcm     dc 0 ac 0
 vporton outn    vcm     dc 0 ac 0
-xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss n1p n1n core
+vbw5    bw5     0       dc 0
+xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss bw5 n1p n1n core
 """
 CORE_PORTS = {"input": ("vportip", "vportin"), "node1": ("vport1p", "vport1n"),
               "output": ("vportop", "vporton")}
+
+# the banks load node 1 and the output alone
+BW5_PORTS = ("node1", "output")
+
+POINTS_COLUMNS = ("vctl_v", "go_s", "gm10_real_s", "gm10_imag_s", "gm5_real_s", "gm5_imag_s",
+                  "cout_f")
+CORE_COLUMNS = ("vctl_v", "input_real_s", "input_imag_s", "node1_real_s", "node1_imag_s",
+                "output_real_s", "output_imag_s")
+BW5_COLUMNS = ("vctl_v", "node1_real_s", "node1_imag_s", "output_real_s", "output_imag_s")
 
 
 def core_with_node1(text):
@@ -620,6 +660,8 @@ class Characterisation:
 
             session.run("ac lin 1 %g %g" % (NODE_HZ, NODE_HZ))
             gm = complex(self.difference("vsensep", "vsensen")[0])
+            session.run("ac lin 1 %g %g" % (BW5_NODE_HZ, BW5_NODE_HZ))
+            gm5 = complex(self.difference("vsensep", "vsensen")[0])
 
             # output admittance, the input held
             session.command("alter vdrive ac = 0")
@@ -628,7 +670,8 @@ class Characterisation:
             output = -complex(self.difference("vsensep", "vsensen")[0])
             session.command("alter vhold ac = 0")
             session.command("alter vdrive ac = 0.5")
-            points_rows.append((vctl, go, gm.real, gm.imag, output.imag / (2 * np.pi * NODE_HZ)))
+            points_rows.append((vctl, go, gm.real, gm.imag, gm5.real, gm5.imag,
+                                output.imag / (2 * np.pi * NODE_HZ)))
 
             session.run("ac dec 20 %g %g" % (POLE_FIT_START / 10, POLE_FIT_STOP * 10))
             gm = self.difference("vsensep", "vsensen")
@@ -641,10 +684,9 @@ class Characterisation:
                         zip(session.vector("v-sweep").real,
                             self.difference("vsensep", "vsensen").real)]
             session.alter("vdrive", 0.0)
-        write_record(self.folder / ("%s_points.csv" % cell),
-                     ("vctl_v", "go_s", "gm10_real_s", "gm10_imag_s", "cout_f"), points_rows,
-                     "transistors: %s output conductance, and gm and output capacitance at "
-                     "%g Hz" % (cell, NODE_HZ))
+        write_record(self.folder / ("%s_points.csv" % cell), POINTS_COLUMNS, points_rows,
+                     "transistors: %s output conductance, gm at %g Hz and %g Hz, and output "
+                     "capacitance at %g Hz" % (cell, NODE_HZ, BW5_NODE_HZ, NODE_HZ))
         write_record(self.folder / ("%s_ac.csv" % cell),
                      ("vctl_v", "frequency_hz", "real_s", "imag_s"), ac_rows,
                      "transistors: %s short-circuit gm" % cell)
@@ -677,7 +719,7 @@ class Characterisation:
                      [(vin, vout, gain)], "transistors: error amplifier operating point")
 
     def core(self, points):
-        """Admittances of the core's input, node 1 and output, the others held."""
+        """Admittances of the core's ports, the others held, in both modes."""
         try:
             text = pathlib.Path(self.conditions.netlist).read_text()
         except OSError as error:
@@ -686,26 +728,40 @@ class Characterisation:
         netlist.write_text(core_with_node1(text))
         self.load("core", CORE, netlist=netlist)
         session = self.session
-        rows = []
+
+        def admittance(port, frequency):
+            plus, minus = CORE_PORTS[port]
+            for other in CORE_PORTS.values():
+                for source in other:
+                    session.command("alter %s ac = 0" % source)
+            session.command("alter %s ac = 0.5" % plus)
+            session.command("alter %s ac = -0.5" % minus)
+            session.run("ac lin 1 %g %g" % (frequency, frequency))
+            # current into the core is the sources' current reversed
+            value = -complex(self.difference(plus, minus)[0])
+            return [value.real, value.imag]
+
+        rows, bw5_rows = [], []
         for vctl in points:
             session.alter("vctlset", vctl)
-            row = [vctl]
-            for port, (plus, minus) in CORE_PORTS.items():
-                for other in CORE_PORTS.values():
-                    for source in other:
-                        session.command("alter %s ac = 0" % source)
-                session.command("alter %s ac = 0.5" % plus)
-                session.command("alter %s ac = -0.5" % minus)
-                session.run("ac lin 1 %g %g" % (NODE_HZ, NODE_HZ))
-                # current into the core is the sources' current reversed
-                admittance = -complex(self.difference(plus, minus)[0])
-                row += [admittance.real, admittance.imag]
-            rows.append(row)
-        write_record(self.folder / "core.csv",
-                     ("vctl_v", "input_real_s", "input_imag_s", "node1_real_s", "node1_imag_s",
-                      "output_real_s", "output_imag_s"), rows,
-                     "netlist core (extracted where drawn): admittance at %g Hz of each port "
-                     "with the others held" % NODE_HZ)
+            rows.append([vctl] + sum((admittance(port, NODE_HZ) for port in CORE_PORTS), []))
+            session.alter("vbw5", self.conditions.vdd)
+            bw5_rows.append([vctl] + sum((admittance(port, BW5_NODE_HZ) for port in BW5_PORTS),
+                                         []))
+            session.alter("vbw5", 0.0)
+
+        # banks off at the same frequency, for the banks' own admittance
+        session.alter("vctlset", points[1])
+        off_rows = [[points[1]] + sum((admittance(port, BW5_NODE_HZ) for port in BW5_PORTS), [])]
+        write_record(self.folder / "core.csv", CORE_COLUMNS, rows,
+                     "netlist core (extracted where drawn), 10 MHz mode: admittance at %g Hz "
+                     "of each port with the others held" % NODE_HZ)
+        write_record(self.folder / "core_bw5.csv", BW5_COLUMNS, bw5_rows,
+                     "netlist core (extracted where drawn), 5 MHz mode: admittance at %g Hz "
+                     "of node 1 and the output with the others held" % BW5_NODE_HZ)
+        write_record(self.folder / "core_bw5_off.csv", BW5_COLUMNS, off_rows,
+                     "netlist core (extracted where drawn), 10 MHz mode: admittance at %g Hz "
+                     "of node 1 and the output with the others held" % BW5_NODE_HZ)
 
 
 def characterise(session, conditions):
@@ -739,15 +795,14 @@ def fit(folder, points):
     parameters["trim_fixed"] = fixed
     parameters.update(("trim_bit%d" % bit, weight) for bit, weight in enumerate(bits))
 
-    gm10 = {}
+    gm10, gm5 = {}, {}
     for cell, prefix in (("ota", ""), ("ota_master", "m")):
         columns = ("vctl_v", "gm_s") + (("gm_drive_s",) if prefix else ())
         sweep = read_record(folder / ("%s_gm.csv" % cell), columns)
         curve = fit_transconductance(sweep["vctl_v"], sweep["gm_s"], points[0], points[-1])
         parameters.update((prefix + "gm_" + name, value) for name, value in curve.items())
 
-        table = read_record(folder / ("%s_points.csv" % cell),
-                            ("vctl_v", "go_s", "gm10_real_s", "gm10_imag_s", "cout_f"))
+        table = read_record(folder / ("%s_points.csv" % cell), POINTS_COLUMNS)
         ac = read_record(folder / ("%s_ac.csv" % cell),
                          ("vctl_v", "frequency_hz", "real_s", "imag_s"))
         dc = read_record(folder / ("%s_dc.csv" % cell), ("vctl_v", "vin_v", "current_a"))
@@ -758,6 +813,7 @@ def fit(folder, points):
                 parameters["mcout_%s" % name] = table["cout_f"][row]
             else:
                 gm10[name] = complex(table["gm10_real_s"][row], table["gm10_imag_s"][row])
+                gm5[name] = complex(table["gm5_real_s"][row], table["gm5_imag_s"][row])
             at = np.isclose(ac["vctl_v"], vctl, rtol=0, atol=1e-9)
             pole, feed = fit_pole(ac["frequency_hz"][at],
                                   ac["real_s"][at] + 1j * ac["imag_s"][at])
@@ -779,9 +835,9 @@ def fit(folder, points):
     parameters.update(ea_vin=amplifier["vin_v"][0], ea_vout=amplifier["vout_v"][0],
                       ea_gain=amplifier["gain"][0], ea_pole=pole)
 
-    core = read_record(folder / "core.csv",
-                       ("vctl_v", "input_real_s", "input_imag_s", "node1_real_s",
-                        "node1_imag_s", "output_real_s", "output_imag_s"))
+    core = read_record(folder / "core.csv", CORE_COLUMNS)
+    slow = read_record(folder / "core_bw5.csv", BW5_COLUMNS)
+    off = read_record(folder / "core_bw5_off.csv", BW5_COLUMNS)
     for name, vctl in zip(names, points):
         row = _row(core, vctl, "core")
         node1 = complex(core["node1_real_s"][row], core["node1_imag_s"][row])
@@ -800,6 +856,25 @@ def fit(folder, points):
         go = parameters["go_%s" % name]
         conductances_agree((node1 - gm10[name]).real, 3 * go, "node 1", vctl)
         conductances_agree(output.real, go, "the output node", vctl)
+
+        # 5 MHz mode
+        row = _row(slow, vctl, "core_bw5")
+        node1 = complex(slow["node1_real_s"][row], slow["node1_imag_s"][row])
+        output = complex(slow["output_real_s"][row], slow["output_imag_s"][row])
+        parameters["c1_bw5_%s" % name] = node_capacitance(node1, gm5[name], BW5_NODE_HZ)
+        parameters["c2_bw5_%s" % name] = node_capacitance(output, 0, BW5_NODE_HZ)
+        # The banks' switches add a loss that rises with frequency, so these
+        # conductances are not held against go.
+        for key in ("c1", "c2"):
+            bank_switched(parameters["%s_%s" % (key, name)],
+                          parameters["%s_bw5_%s" % (key, name)], key, vctl)
+
+    # series resistance of each bank, from the change of admittance with the mode
+    row, on = _row(off, points[1], "core_bw5_off"), _row(slow, points[1], "core_bw5")
+    for key, port in (("r1_bw5", "node1"), ("r2_bw5", "output")):
+        change = complex(slow[port + "_real_s"][on] - off[port + "_real_s"][row],
+                         slow[port + "_imag_s"][on] - off[port + "_imag_s"][row])
+        parameters[key], _ = series_rc(change, BW5_NODE_HZ, port)
     return parameters
 
 
@@ -816,13 +891,16 @@ def _row(record, vctl, name):
 
 CARD_NAME = "filter_model"
 
+# figure names of the 10 MHz and 5 MHz modes
+MODE_PREFIXES = ("", "bw5_")
+
 MODEL_DECK = """* puktunedfilter Verilog-A model in the whole-filter fixture
 .param vdd = {vdd}
 .include {root}/benches/fixture.spice
 .include {card}
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 vsupply vdd     0       dc {vdd}
-ndut    vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd {name}
+ndut    vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd bw5 {name}
 .nodeset v(vctl)={vctl}
 .end
 """
@@ -881,12 +959,26 @@ class ModelBench(FilterBench):
         return control
 
 
-def trim_table(bench):
+def set_mode(session, slow, vdd):
+    """Drive bw5 high for the 5 MHz mode or low for the 10 MHz mode.
+
+    The source's dc value serves op and ac alone. Its pwl holds bw5 low
+    through every transient, whatever is set here.
+    """
+    session.alter("vbw5", vdd if slow else 0.0)
+
+
+def cutoff_mhz(bench):
+    frequency, transfer = bench.response(points_per_decade=CUTOFF_POINTS_PER_DECADE)
+    return response_figures(frequency, transfer)["f3db_mhz"]
+
+
+def trim_table(bench, codes=CODES):
     cutoff, control = {}, {}
-    for code in CODES:
+    for code in codes:
         bench.apply(code=code)
         control[code] = bench.check_operating_point(VCM)
-        cutoff[code] = response_figures(*bench.response())["f3db_mhz"]
+        cutoff[code] = cutoff_mhz(bench)
     return cutoff, control
 
 
@@ -946,7 +1038,8 @@ def wake_up(bench, frequency=TARGET_HZ):
 
 
 def transistor_cutoffs(conditions):
-    """Untrimmed cutoff on transistors at the reference codes, from a child process."""
+    """Untrimmed cutoff on transistors at the reference codes in both modes, from a
+    child process."""
     folder = conditions.folder / "transistors"
     folder.mkdir(exist_ok=True)
     environ = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT / "python"))
@@ -956,30 +1049,39 @@ def transistor_cutoffs(conditions):
     if child.returncode != 0:
         raise ModelError("the transistors' cutoff failed: %s"
                          % child.stderr.strip().splitlines()[-1:])
-    figures = read_figures(child.stdout)
-    cutoff = {}
-    for code in REFERENCE_CODES:
-        name = "f3db_code%02d_mhz" % code
-        if name not in figures:
-            raise ModelError("the transistors' run printed no %s" % name)
-        cutoff[code] = figures[name]
-    return cutoff
+    return mode_cutoffs(read_figures(child.stdout))
+
+
+def mode_cutoffs(figures):
+    """{code: MHz} of each mode from the figures of the transistors' run."""
+    modes = []
+    for prefix in MODE_PREFIXES:
+        cutoff = {}
+        for code in REFERENCE_CODES:
+            name = "%sf3db_code%02d_mhz" % (prefix, code)
+            if name not in figures:
+                raise ModelError("the transistors' run printed no %s" % name)
+            cutoff[code] = figures[name]
+        modes.append(cutoff)
+    return modes
 
 
 def run_transistors():
     conditions = Conditions()
     bench = FilterBench(conditions)
     figures = {}
-    for code in REFERENCE_CODES:
-        bench.apply(conditions.vdd, conditions.temp, code)
-        figures["f3db_code%02d_mhz" % code] = response_figures(*bench.response())["f3db_mhz"]
+    for prefix, slow in zip(MODE_PREFIXES, (False, True)):
+        set_mode(bench.session, slow, conditions.vdd)
+        for code in REFERENCE_CODES:
+            bench.apply(conditions.vdd, conditions.temp, code)
+            figures["%sf3db_code%02d_mhz" % (prefix, code)] = cutoff_mhz(bench)
     return figures
 
 
 def run_model():
     conditions = Conditions()
     folder = conditions.folder
-    transistors = transistor_cutoffs(conditions)
+    transistors, bw5_transistors = transistor_cutoffs(conditions)
 
     session = Session(folder / "ngspice.log")
     load_osdi(session)
@@ -1013,6 +1115,17 @@ def run_model():
 
     errors, worst = cutoff_errors({code: cutoff[code] for code in REFERENCE_CODES}, transistors)
 
+    # 5 MHz mode at the reference codes
+    set_mode(session, True, bench.vdd)
+    bw5_cutoff, _ = trim_table(bench, REFERENCE_CODES)
+    set_mode(session, False, bench.vdd)
+    bw5_errors, bw5_worst = cutoff_errors(bw5_cutoff, bw5_transistors)
+    write_record(folder / "bw5_cutoff.csv", ("code", "model_mhz", "transistors_mhz"),
+                 [(code, bw5_cutoff[code], bw5_transistors[code]) for code in REFERENCE_CODES],
+                 "5 MHz mode, corner %s, untrimmed: cutoff of the model and of the transistors "
+                 "(netlist core, extracted where drawn) at %.3g V and %.3g C"
+                 % (conditions.corner, conditions.vdd, conditions.temp))
+
     # long HD3 record at the code nearest the target cutoff
     hd3_code = min(CODES, key=lambda code: abs(cutoff[code] - TARGET_HZ / 1e6))
     bench.apply(code=hd3_code)
@@ -1040,11 +1153,13 @@ def run_model():
                  "model, corner %s, code %d: vctl through a power-down pulse from %g s to "
                  "%g s" % (conditions.corner, hd3_code, WAKE_ASSERT, WAKE_RELEASE))
 
-    figures = {"fc_error_pct": worst}
-    for reference in REFERENCE_CODES:
-        figures["fc_error_code%02d_pct" % reference] = errors[reference]
-        figures["fc_model_code%02d_mhz" % reference] = cutoff[reference]
-        figures["fc_transistors_code%02d_mhz" % reference] = transistors[reference]
+    figures = {"fc_error_pct": worst, "bw5_fc_error_pct": bw5_worst}
+    modes = ((errors, cutoff, transistors), (bw5_errors, bw5_cutoff, bw5_transistors))
+    for prefix, (error, model, reference) in zip(MODE_PREFIXES, modes):
+        for code in REFERENCE_CODES:
+            figures["%sfc_error_code%02d_pct" % (prefix, code)] = error[code]
+            figures["%sfc_model_code%02d_mhz" % (prefix, code)] = model[code]
+            figures["%sfc_transistors_code%02d_mhz" % (prefix, code)] = reference[code]
     figures.update(("fc_code%02d_mhz" % code, cutoff[code]) for code in CODES)
     figures.update(hd3_dbc=20 * np.log10(third / fundamental), hd3_code=hd3_code,
                    output_peak_mv=fundamental * 1e3)
@@ -1052,6 +1167,9 @@ def run_model():
                                               parameters["gm_threshold"], parameters["gm_knee"],
                                               parameters["gm_power"]) * 1e6,
                    c1_mid_pf=parameters["c1_mid"] * 1e12, c2_mid_pf=parameters["c2_mid"] * 1e12,
+                   bw5_c1_mid_pf=parameters["c1_bw5_mid"] * 1e12,
+                   bw5_c2_mid_pf=parameters["c2_bw5_mid"] * 1e12,
+                   bw5_r1_ohm=parameters["r1_bw5"], bw5_r2_ohm=parameters["r2_bw5"],
                    k=parameters["k"], ea_gain=parameters["ea_gain"])
     figures.update(wake_shift_pct=abs(shift), wake_shift_signed_pct=shift,
                    wake_phase_before_deg=before, wake_phase_after_deg=after,

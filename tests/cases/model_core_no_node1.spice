@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * model_core_no_node1.spice  core whose node 1 was renamed
 * ------------------------------------------------------------------------------
-.subckt core inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss
+.subckt core inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss bw5
 X0 net_12 inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 X1 net_13 inn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 X2 outp net_12 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
