@@ -275,6 +275,30 @@ table gives the cause found and the change that removed it.
        to 4.8 us, so 8 us was too early.
      - Tones from 10 us; vctl_settle_us and vctl_drift_pct show the loop
        settled on every run.
+   * - A trial row of the bank switches and drivers, drawn as multi-finger
+       devices of l = 0.15 um, left half of every device's gates open and
+       failed Magic's metal1 width and spacing rules
+     - Below the length that fits a row of gate contacts, the kit's
+       generator alternates each finger's contact between the top and the
+       bottom of the device, and the rows join gates over the top contacts
+       only.
+     - The switches and drivers are drawn as single fingers (two of 12 um
+       for each switch, four of 10 um for each driver nfet), which LVS
+       merges into the schematic's devices.
+   * - In the same trial the mode input bw5 was joined to vdd
+     - The vdd strap of a pfet ran at the height of the gate stub of the
+       0.5 um wide buffer nfet beside it.
+     - That nfet ends the row, so no other device's strap passes over it.
+   * - The first drawn banks failed DRC: capm.11 in Magic (MIM 0.74 um from
+       other metal3, at least 1.34 um), capm.2b in KLayout between the banks
+       and the fixed array, and met3.3d beside the middle column
+     - At the fixed array's 12.4 um column pitch each MIM stands 0.74 um
+       from the next column's bottom plate, which in the banks is another
+       net. The banks stood 1.0 um from the fixed array, and the widened
+       plate of the middle column was 0.38 um from its neighbours.
+     - Bank columns at a pitch of 13.1 um, the columns beside the middle
+       one 0.8 um further out, and 1.5 um between each bank and the fixed
+       array.
 
 2. Benches and tools
 ====================

@@ -3,6 +3,13 @@
 # ------------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------------
+# Sizes (um)
+# ------------------------------------------------------------------------------
+
+set c1_unit_length  8.4
+set c2_unit_length  10
+
+# ------------------------------------------------------------------------------
 # Geometry helpers (microns in, internal units of 5 nm out)
 # ------------------------------------------------------------------------------
 
@@ -49,11 +56,21 @@ proc capacitors_unit {name x y length mirrored} {
     }
 }
 
+# Ties a dummy's top plate to its own bottom-plate strip.
+proc capacitors_tie {x y mirrored} {
+    if {$mirrored} {
+        capacitors_paint metal4 [expr {$x - 6.4}] [expr {$y - 1.0}] [expr {$x - 4.8}] [expr {$y + 1.0}]
+    } else {
+        capacitors_paint metal4 [expr {$x + 4.8}] [expr {$y - 1.0}] [expr {$x + 6.4}] [expr {$y + 1.0}]
+    }
+}
+
 # ------------------------------------------------------------------------------
 # The cell
 # ------------------------------------------------------------------------------
 
 proc draw_capacitors {} {
+    global c1_unit_length c2_unit_length
     load core_capacitors -force
     snap internal
 
@@ -108,17 +125,11 @@ proc draw_capacitors {} {
             set name [format "unit_%s%d_%s%d" \
                 [lindex {l c r} [expr {($column > 0) - ($column < 0) + 1}]] [expr {abs($column)}] \
                 [lindex {b m t} [expr {($row > 0) - ($row < 0) + 1}]] [expr {abs($row)}]]
-            capacitors_unit $name $x $y 10 [expr {$column > 0}]
+            set length [expr {$code in {P1 N1} ? $c1_unit_length : $c2_unit_length}]
+            capacitors_unit $name $x $y $length [expr {$column > 0}]
 
             if {$net eq "vss"} {
-                # tie the top plate to the unit's own bottom-plate strip
-                if {$column > 0} {
-                    capacitors_paint metal4 [expr {$x - 6.4}] [expr {$y - 1.0}] \
-                                            [expr {$x - 4.8}] [expr {$y + 1.0}]
-                } else {
-                    capacitors_paint metal4 [expr {$x + 4.8}] [expr {$y - 1.0}] \
-                                            [expr {$x + 6.4}] [expr {$y + 1.0}]
-                }
+                capacitors_tie $x $y [expr {$column > 0}]
             } else {
                 dict lappend units $column $net $y
             }

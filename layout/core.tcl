@@ -26,10 +26,10 @@ proc via3_at {x y} {
     sky130::via3_draw
 }
 
-proc pin_label {name layer x1 y1 x2 y2} {
+proc pin_label {name layer x1 y1 x2 y2 index} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name FreeSans 0.2um 0 0 0 c $layer
-    port make
+    port make $index
 }
 
 proc place {cell instance x y} {
@@ -45,6 +45,7 @@ proc place {cell instance x y} {
 source $root/layout/ota.tcl
 source $root/layout/sense.tcl
 source $root/layout/capacitors.tcl
+source $root/layout/banks.tcl
 
 set ota_cell   [draw_ota]
 set sense_cell [draw_sense]
@@ -95,11 +96,21 @@ set row_width [expr {$x - $gap}]
 # ------------------------------------------------------------------------------
 
 # One metal4 track a net, bottom up. The four cms nets share the lowest track
-# in separate pieces.
+# in separate pieces, and bw5 and its buffered copy bw5d share the top one.
 set track_pitch 1.6
 set track_width 0.6
 set power_width 3.0
-set tracks {cms vcm vctl vbp vbpc vbnc vbcm vbns inp inn n1p n1n outp outn vdd vss}
+set tracks {cms vcm vctl vbp vbpc vbnc vbcm vbns inp inn n1p n1n outp outn vdd vss bw5}
+
+proc track_of {net} {
+    if {[string match cms* $net]} {
+        return cms
+    }
+    if {[string match bw5* $net]} {
+        return bw5
+    }
+    return $net
+}
 
 set y [expr {$row_height + 3.0}]
 set track_y {}
@@ -118,10 +129,26 @@ proc stub_half {net} {
     return [expr {$net in {vdd vss} ? 1.0 : 0.25}]
 }
 
-# true where a stub of the given half width at x keeps clear of every stub
-proc clear_of {stubs x half} {
+# height a stub covers between its cell's edge and its track
+proc stub_span {net edge} {
+    global track_y
+    lassign [dict get $track_y [track_of $net]] centre width
+    return [list [expr {min($edge, $centre - $width / 2.0)}] [expr {max($edge, $centre + $width / 2.0)}]]
+}
+
+# True where a stub of the given half width at x keeps clear of every stub.
+# Given the new stub's span, a stub that ends 0.5 um short of it in height is
+# no obstacle.
+proc clear_of {stubs x half {span {}}} {
     foreach stub $stubs {
-        lassign $stub net stub_x
+        lassign $stub net stub_x edge
+        if {$span ne {}} {
+            lassign $span low high
+            lassign [stub_span $net $edge] stub_low stub_high
+            if {$stub_low > $high + 0.5 || $stub_high < $low - 0.5} {
+                continue
+            }
+        }
         if {abs($x - $stub_x) < $half + [stub_half $net] + 0.5} {
             return 0
         }
@@ -156,78 +183,28 @@ dict for {pin pin_x} [dict get $caps_cell pins] {
 }
 
 # ------------------------------------------------------------------------------
-# Gate-oxide share of C2
+# Banks
 # ------------------------------------------------------------------------------
 
-# One nfet_01v8 of three 10/12.5 fingers a side, gate on the output, source,
-# drain and guard ring on vss, left of the array. Internal units as the
-# generator draws them: finger pitch l + 58, ring bar 114 outside the end
-# columns, gate pads from w/2 + 32 to w/2 + 78.
-proc free_x {stubs from half} {
-    for {set x $from} {$x < $from + 200.0} {set x [expr {$x + 0.25}]} {
-        if {[clear_of $stubs $x $half]} {
-            return $x
-        }
+# The C1 bank fills the space left of the array and the C2 bank the space
+# right of it, each with its own devices below.
+set banks_gap 1.5
+set caps_right [expr {$caps_x + [dict get $caps_cell width]}]
+set bank_cells [draw_banks $stubs $channel_top \
+    [expr {$caps_x - $banks_gap}] [expr {$caps_right + $banks_gap}]]
+load core
+foreach {cell instance} {bank_c1 xbank1 bank_c2 xbank2} {
+    place $cell $instance 0 0
+    foreach {pin pin_x} [dict get $bank_cells $cell pins] {
+        lappend stubs [list $pin $pin_x $channel_top]
     }
-    error "no free place for a stub near $from um"
-}
-
-set finger_w 2000
-set finger_l 2500
-set fingers  3
-set pitch    [expr {$finger_l + 58}]
-set mos_y    [expr {$channel_top + 2.0}]
-foreach {instance net mos_x} {xmosp outp 4.0 xmosn outn 9.0} {
-    box [um $mos_x] [um $mos_y] [um $mos_x] [um $mos_y]
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $instance w 10 l 12.5 nf $fingers guard 1
-    select cell $instance
-    lassign [box values] left bottom right top
-    select clear
-    set cx [expr {($left + $right) / 2}]
-    set cy [expr {($bottom + $top) / 2}]
-    set first [expr {$cx - $fingers * $pitch / 2}]
-    set last  [expr {$cx + $fingers * $pitch / 2}]
-
-    # source and drain columns joined on metal1, and to the ring on li
-    ota_paint metal1 [expr {$first - 23}] [expr {$cy - 100}] [expr {$last + 23}] [expr {$cy + 100}]
-    ota_paint li [expr {$first - 114}] [expr {$cy - 100}] $first [expr {$cy + 100}]
-    ota_paint li $last [expr {$cy - 100}] [expr {$last + 114}] [expr {$cy + 100}]
-
-    # gates joined over the bottom pads
-    set gate_y [expr {$cy - $finger_w / 2 - 55}]
-    ota_paint metal1 [expr {$first + 58 / 2 + 4}] [expr {$gate_y - 23}] \
-                     [expr {$last - 58 / 2 - 4}] [expr {$gate_y + 23}]
-
-    # stubs down to the channel
-    # the gate via sits over a finger, clear of the source and drain columns
-    set gate_x {}
-    for {set finger 0} {$finger < $fingers} {incr finger} {
-        set centre [expr {($first + ($finger + 0.5) * $pitch) / 200.0}]
-        if {[clear_of $stubs $centre 0.25]} {
-            set gate_x $centre
-            break
-        }
-    }
-    if {$gate_x eq {}} {
-        error "no finger of $instance is free for its gate stub"
-    }
-    lappend stubs [list $net $gate_x [expr {$gate_y / 200.0}]]
-    set vss_x [free_x $stubs [expr {$gate_x + 2.0}] 1.0]
-    lappend stubs [list vss $vss_x [expr {$cy / 200.0}]]
-    ota_via1 [um $gate_x] $gate_y
-    ota_via2 [um $gate_x] $gate_y
-    foreach offset {-0.5 0.5} {
-        ota_via1 [um [expr {$vss_x + $offset}]] $cy
-        ota_via2 [um [expr {$vss_x + $offset}]] $cy
-    }
-    set mos_y [expr {$top / 200.0 + 3.0}]
 }
 
 # stubs on metal3 to their tracks, each ending on a via3
 set extent {}
 foreach stub $stubs {
     lassign $stub net stub_x edge
-    set track [expr {[string match cms* $net] ? "cms" : $net}]
+    set track [track_of $net]
     lassign [dict get $track_y $track] centre width
     set half [stub_half $track]
     rect metal3 [expr {$stub_x - $half}] [expr {min($edge, $centre - $width / 2.0)}] \
@@ -239,20 +216,32 @@ foreach stub $stubs {
     dict lappend extent $net $stub_x
 }
 
-# tracks from their first stub to their last; core ports run to the left edge
-set ports {inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss}
+# Tracks from their first stub to their last, and core ports to the left edge.
+# Port numbers follow the schematic's port order, so that the extracted core
+# can stand in for the schematic one by position.
+set ports {inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss bw5}
+set pieces {}
 dict for {net places} $extent {
-    set track [expr {[string match cms* $net] ? "cms" : $net}]
+    set track [track_of $net]
     lassign [dict get $track_y $track] centre width
     set left  [expr {[tcl::mathfunc::min {*}$places] - 1.0}]
     set right [expr {[tcl::mathfunc::max {*}$places] + 1.0}]
     if {$net in $ports} {
         set left -2.0
     }
+    if {[dict exists $pieces $track]} {
+        foreach piece [dict get $pieces $track] {
+            lassign $piece other other_left other_right
+            if {$left < $other_right + 0.3 && $right > $other_left - 0.3} {
+                error "track pieces of $net and $other overlap"
+            }
+        }
+    }
+    dict lappend pieces $track [list $net $left $right]
     rect metal4 $left [expr {$centre - $width / 2.0}] $right [expr {$centre + $width / 2.0}]
     if {$net in $ports} {
         pin_label $net metal4 $left [expr {$centre - $width / 2.0}] [expr {$left + 1.0}] \
-            [expr {$centre + $width / 2.0}]
+            [expr {$centre + $width / 2.0}] [expr {[lsearch $ports $net] + 1}]
     }
 }
 
