@@ -6,10 +6,11 @@
 # Sizes
 # ------------------------------------------------------------------------------
 
-set bank_unit_length    10
+set bank_c1_unit_length 9.0
+set bank_c2_unit_length 10
 set bank_c1_units       21
 set bank_c2_units       15
-set bank_gate_length    10.6
+set bank_gate_length    10.45
 set bank_gate_fingers   7
 set fixed_gate_length   10.4
 set fixed_gate_fingers  2
@@ -54,7 +55,7 @@ proc bank_array_width {} {
 # the rows' left end; the array stands above them. Trunks of the nets in pins
 # run down to the cell's bottom edge, where the core's stubs take them on.
 proc draw_bank {cell settings stubs} {
-    global bank_columns bank_pitch_x bank_pitch_y bank_axis_gap bank_unit_length \
+    global bank_columns bank_pitch_x bank_pitch_y bank_axis_gap \
         bank_bar_depth bank_stack
     dict with settings {}
 
@@ -132,7 +133,7 @@ proc draw_bank {cell settings stubs} {
     # Units
     # ------------------------------------------------------------------
 
-    set half_height  [expr {$bank_unit_length / 2.0 + 0.2}]
+    set half_height  [expr {$unit_length / 2.0 + 0.2}]
     set array_bottom [expr {$base / 200.0 + $bank_stack}]
     set first_y      [expr {$array_bottom + $half_height}]
     set side_columns [lsearch -all $bank_columns P]
@@ -155,7 +156,7 @@ proc draw_bank {cell settings stubs} {
         set mirrored [expr {$column > $middle}]
         for {set row 0} {$row < $row_count} {incr row} {
             set y [expr {$first_y + $row * $bank_pitch_y}]
-            capacitors_unit unit_c${column}_r$row $x $y $bank_unit_length $mirrored
+            capacitors_unit unit_c${column}_r$row $x $y $unit_length $mirrored
             set active [expr {$code ne "D" && $row > 0 && $row < $row_count - 1 &&
                               !($column in $spares && $row == $active_rows)}]
             if {$active} {
@@ -280,7 +281,8 @@ proc draw_bank {cell settings stubs} {
 # ends its row, because the strap of a second ring net would cross its gate
 # stub.
 proc draw_banks {stubs bottom c1_right c2_left} {
-    global bank_c1_units bank_c2_units bank_gate_length bank_gate_fingers \
+    global bank_c1_units bank_c2_units bank_c1_unit_length bank_c2_unit_length \
+        bank_gate_length bank_gate_fingers \
         fixed_gate_length fixed_gate_fingers
 
     # ------------------------------------------------------------------
@@ -303,6 +305,7 @@ proc draw_banks {stubs bottom c1_right c2_left} {
         bottom      $bottom \
         array_left  [expr {$c1_right - [bank_array_width]}] \
         units       $bank_c1_units \
+        unit_length $bank_c1_unit_length \
         top_nets    {P n1p N n1n} \
         bottom_nets {P b1p N b1n} \
         rows        [list $row] \
@@ -338,6 +341,7 @@ proc draw_banks {stubs bottom c1_right c2_left} {
         bottom      $bottom \
         array_left  $c2_left \
         units       $bank_c2_units \
+        unit_length $bank_c2_unit_length \
         top_nets    {P outp N outn} \
         bottom_nets {P b2p N b2n} \
         rows        $rows \

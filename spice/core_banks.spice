@@ -32,48 +32,49 @@ xbufbn  bw5d    bw5b    vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=0.
 * C1 bank, 21 MIM units a side
 * ------------------------------------------------------------------------------
 
-xb1p00  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p01  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p02  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p03  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p04  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p05  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p06  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p07  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p08  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p09  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p10  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p11  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p12  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p13  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p14  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p15  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p16  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p17  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p18  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p19  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1p20  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n00  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n01  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n02  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n03  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n04  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n05  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n06  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n07  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n08  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n09  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n10  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n11  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n12  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n13  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n14  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n15  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n16  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n17  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n18  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n19  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xb1n20  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 9 um units, because the wiring between each bank's plates adds about 0.25 pF
+xb1p00  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p01  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p02  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p03  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p04  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p05  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p06  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p07  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p08  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p09  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p10  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p11  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p12  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p13  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p14  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p15  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p16  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p17  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p18  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p19  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1p20  n1p     b1p     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n00  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n01  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n02  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n03  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n04  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n05  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n06  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n07  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n08  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n09  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n10  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n11  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n12  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n13  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n14  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n15  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n16  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n17  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n18  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n19  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xb1n20  n1n     b1n     sky130_fd_pr__cap_mim_m3_1 w=10 l=9
 
 * about 35 ohm at ss, 1.62 V: 0.4 deg of the bank's phase at 5 MHz
 xs1p    b1p     bw5d    vss     vss     sky130_fd_pr__nfet_01v8     w=24    l=0.15 nf=4  ad=3.48   as=5.22   pd=27.48  ps=41.22
@@ -122,20 +123,20 @@ xs2n    b2n     bw5d    vss     vss     sky130_fd_pr__nfet_01v8     w=24    l=0.
 * ------------------------------------------------------------------------------
 
 * the fixed C2's gate oxide, its ADC and loading, and the residual of this bank
-xg2p1   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2p2   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2p3   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2p4   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2p5   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2p6   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2p7   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2n1   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2n2   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2n3   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2n4   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2n5   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2n6   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xg2n7   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.6 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2p1   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2p2   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2p3   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2p4   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2p5   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2p6   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2p7   g2p     outp    g2p     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2n1   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2n2   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2n3   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2n4   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2n5   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2n6   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xg2n7   g2n     outn    g2n     vss     sky130_fd_pr__nfet_01v8     w=10    l=10.45 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * channel side to vss in the 5 MHz mode, to vdd in the 10 MHz mode; the
 * bank's own channel resistance is about 180 ohm, so 20 ohm here is minor

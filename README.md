@@ -32,7 +32,7 @@ trim register is synthesisable SystemVerilog. The table below lists them.
 | spice/ota.spice | folded-cascode transconductor, 1:8/8:1 nfet_01v8_lvt doublet input (12/2.5 units), tails gated by vctl, 1 Mohm resistive-sense CMFB with a 0.3 pF tap capacitor |
 | spice/core.spice | the biquad: ota1 to ota4 and the capacitor array |
 | spice/core_capacitors.spice | C1 (6 units of 10/8.4) and C2 (15 units of 10/10) cap_mim_m3_1 per side, and two nfet_01v8 gate-oxide capacitors (10/10.4) on each output |
-| spice/core_banks.spice | banks for the 5 MHz mode, switched at their vss end: C1 21 MIM units, C2 15 MIM units and seven gate-oxide capacitors (10/10.6) per side, and the bw5 buffer |
+| spice/core_banks.spice | banks for the 5 MHz mode, switched at their vss end: C1 21 MIM units of 10/9, C2 15 of 10/10 and seven gate-oxide capacitors (10/10.45) per side, and the bw5 buffer |
 | spice/ota_master.spice | the master's transconductor: the slaves' cell with each side's top sources stacked on four times the gate area, for the master's offset |
 | spice/master.spice | p-diffusion and res_high_po divider (k = 0.256), ota5 (ota_master), two rtrim |
 | spice/rtrim.spice | res_high_po fixed branch with an always-on dummy switch, five binary branches (-33.6% and +57.8%) |
