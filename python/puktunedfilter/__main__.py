@@ -129,6 +129,14 @@ def run_hd3():
             "code": result.code}
 
 
+def output_noise(session):
+    """(frequency, density) of the differential output noise."""
+    # the sweep runs past 20 MHz because a decade grid does not land on it
+    session.run("noise v(outp,outn) vsigp dec 50 %g %g" % (NOISE_START_HZ, 1.25 * NOISE_STOP_HZ))
+    session.command("setplot previous")
+    return session.vector("frequency").real, session.vector("onoise_spectrum").real
+
+
 def run_noise():
     bench, result = _trimmed_bench()
     frequency, density = output_noise(bench.session)
