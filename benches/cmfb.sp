@@ -93,7 +93,7 @@ iinj5   0       cms5    dc 0 ac 0
 .control
 option num_threads=1
 save v(vcm) v(vctl) v(n1p) v(n1n) v(outp) v(outn) v(mp) v(mn)
-+ v(cms1) v(cmi1) v(cms3) v(cmi3) v(cms5) v(cmi5) i(vinj1) i(vinj3) i(vinj5)
++ v(cms1) v(cmi1) v(cms3) v(cmi3) v(cms5) v(cmi5) i(vinj1) i(vinj3) i(vinj5) v(vdd) v(bw5)
 
 * ------------------------------------------------------------------------------
 * Operating point
@@ -113,137 +113,156 @@ let master_cm_mv = 50
 let vctl_drift_mv = 5
 set replica = @m.xbias.xtrep.msky130_fd_pr__nfet_01v8[vgs]
 
-op
-let cm_error_node1_mv  = ((v(n1p) + v(n1n))/2 - v(vcm))*1e3
-let cm_error_node2_mv  = ((v(outp) + v(outn))/2 - v(vcm))*1e3
-let cm_error_master_mv = ((v(mp) + v(mn))/2 - v(vcm))*1e3
-let vctl_op = v(vctl)
-echo "vctl_op = $&vctl_op"
-echo "cm_error_node1_mv = $&cm_error_node1_mv"
-echo "cm_error_node2_mv = $&cm_error_node2_mv"
-echo "cm_error_master_mv = $&cm_error_master_mv"
-set vctl_checked = $&vctl_op
-
-set tuned = 1
-if vctl_op lt vctl_low
-  set tuned = 0
-end
-if vctl_op gt vctl_high
-  set tuned = 0
-end
-if abs(cm_error_master_mv) gt master_cm_mv
-  set tuned = 0
-end
-if $tuned eq 0
-  echo "error: operating point off the tuned state, vctl $&vctl_op V, master common mode $&cm_error_master_mv mV from vcm"
-end
-
-* ------------------------------------------------------------------------------
-* Loop gain, one probe at a time
-* ------------------------------------------------------------------------------
-
-set probes  = ( 1 3 5 )
-set names   = ( node1 node2 master )
-set worst   = 1000
-set missing = 0
-set slot    = 0
-if $tuned eq 0
-  set probes = ( 0 )
-end
-
-foreach probe $probes
-  if $probe eq 0
-    break
-  end
-  let count = $slot + 1
-  set slot = $&count
-  set name = $names[$slot]
-
-  foreach other $probes
-    alter vinj$other acmag = 0
-    alter iinj$other acmag = 0
-  end
-
-  alter vinj$probe acmag = 1
-  ac dec 40 10 10G
-  let drift_v = abs($replica - $vctl_checked)*1e3
-  let tv = -v(cms$probe)/v(cmi$probe)
-  set voltage_plot = $curplot
-  alter vinj$probe acmag = 0
-  alter iinj$probe acmag = 1
-  ac dec 40 10 10G
-  let drift_i = abs($replica - $vctl_checked)*1e3
-  let drift = max(drift_i, {$voltage_plot}.drift_v)
-  if drift gt vctl_drift_mv
-    echo "error: $name ac analysis left the checked operating point by $&drift mV on vctl"
-    set tuned = 0
-    break
-  end
-  let ti = (1 + i(vinj$probe))/(-i(vinj$probe))
-  let tv = {$voltage_plot}.tv
-  let loopgain = (tv*ti - 1)/(tv + ti + 2)
-  let gain_db = db(loopgain)
-  let phase_deg = 180/pi*cph(loopgain)
-  let dc_gain_db = gain_db[0]
-  let dc_sign = real(loopgain[0])
-
-  * count falling 0 dB crossings
-  let above = gain_db gt 0
-  let last = length(above) - 1
-  let before = last - 1
-  set last = $&last
-  set before = $&before
-  let early = above[0,$before]
-  let late = above[1,$last]
-  let falls = mean(early*(1 - late))*length(early)
-
-  * Every measure has its own name, because a failed one keeps an old value.
-  * A missing crossing fails them, and the lines below that use them void
-  * the run.
-  meas ac xover_$name when gain_db = 0 fall = 1
-  meas ac phase_$name find phase_deg at = xover_$name
-  let margin = 180 + phase_$name
-  let crossover_mhz = xover_$name/1e6
-
-  * a later crossing can hold the least margin
-  if falls gt 1
-    meas ac xover_last_$name when gain_db = 0 fall = last
-    meas ac phase_last_$name find phase_deg at = xover_last_$name
-    let margin = min(margin, 180 + phase_last_$name)
-  end
-
-  echo "dc_gain_{$name}_db = $&dc_gain_db"
-  if dc_sign lt 0
-    echo "error: $name common-mode loop has positive feedback at dc"
-    let count = $missing + 1
-    set missing = $&count
+* 10 MHz mode, then the 5 MHz mode under bw5_ names
+foreach mode 0 1
+  if $mode eq 1
+    set prefix = bw5_
   else
-    if falls lt 1
-      echo "error: $name common-mode loop gain never crosses 0 dB"
+    set prefix = ""
+  end
+  alterparam bw5_level = $mode
+  reset
+
+  op
+  let cm_error_node1_mv  = ((v(n1p) + v(n1n))/2 - v(vcm))*1e3
+  let cm_error_node2_mv  = ((v(outp) + v(outn))/2 - v(vcm))*1e3
+  let cm_error_master_mv = ((v(mp) + v(mn))/2 - v(vcm))*1e3
+  let vctl_op = v(vctl)
+  echo "{$prefix}vctl_op = $&vctl_op"
+  echo "{$prefix}cm_error_node1_mv = $&cm_error_node1_mv"
+  echo "{$prefix}cm_error_node2_mv = $&cm_error_node2_mv"
+  echo "{$prefix}cm_error_master_mv = $&cm_error_master_mv"
+  set vctl_checked = $&vctl_op
+
+  set tuned = 1
+  if vctl_op lt vctl_low
+    set tuned = 0
+  end
+  if vctl_op gt vctl_high
+    set tuned = 0
+  end
+  if abs(cm_error_master_mv) gt master_cm_mv
+    set tuned = 0
+  end
+  if $tuned eq 0
+    echo "error: {$prefix}operating point off the tuned state, vctl $&vctl_op V, master common mode $&cm_error_master_mv mV from vcm"
+  end
+
+  * A failed operating point ends in a transient one, which takes each
+  * source at time zero, so the mode is checked at the pin.
+  let bw5_pin = v(bw5)
+  if abs(bw5_pin - $mode*v(vdd)) gt 0.1*v(vdd)
+    echo "error: {$prefix}operating point with bw5 at $&bw5_pin V"
+    set tuned = 0
+  end
+
+  * ----------------------------------------------------------------------------
+  * Loop gain, one probe at a time
+  * ----------------------------------------------------------------------------
+
+  set probes  = ( 1 3 5 )
+  set names   = ( node1 node2 master )
+  set worst   = 1000
+  set missing = 0
+  set slot    = 0
+  if $tuned eq 0
+    set probes = ( 0 )
+  end
+
+  foreach probe $probes
+    if $probe eq 0
+      break
+    end
+    let count = $slot + 1
+    set slot = $&count
+    set name = $names[$slot]
+
+    foreach other $probes
+      alter vinj$other acmag = 0
+      alter iinj$other acmag = 0
+    end
+
+    alter vinj$probe acmag = 1
+    ac dec 40 10 10G
+    let drift_v = abs($replica - $vctl_checked)*1e3
+    let tv = -v(cms$probe)/v(cmi$probe)
+    set voltage_plot = $curplot
+    alter vinj$probe acmag = 0
+    alter iinj$probe acmag = 1
+    ac dec 40 10 10G
+    let drift_i = abs($replica - $vctl_checked)*1e3
+    let drift = max(drift_i, {$voltage_plot}.drift_v)
+    if drift gt vctl_drift_mv
+      echo "error: {$prefix}$name ac analysis left the checked operating point by $&drift mV on vctl"
+      set tuned = 0
+      break
+    end
+    let ti = (1 + i(vinj$probe))/(-i(vinj$probe))
+    let tv = {$voltage_plot}.tv
+    let loopgain = (tv*ti - 1)/(tv + ti + 2)
+    let gain_db = db(loopgain)
+    let phase_deg = 180/pi*cph(loopgain)
+    let dc_gain_db = gain_db[0]
+    let dc_sign = real(loopgain[0])
+
+    * count falling 0 dB crossings
+    let above = gain_db gt 0
+    let last = length(above) - 1
+    let before = last - 1
+    set last = $&last
+    set before = $&before
+    let early = above[0,$before]
+    let late = above[1,$last]
+    let falls = mean(early*(1 - late))*length(early)
+
+    * Every measure has its own name, because a failed one keeps an old value.
+    * A missing crossing fails them, and the lines below that use them void
+    * the run.
+    meas ac {$prefix}xover_$name when gain_db = 0 fall = 1
+    meas ac {$prefix}phase_$name find phase_deg at = {$prefix}xover_$name
+    let margin = 180 + {$prefix}phase_$name
+    let crossover_mhz = {$prefix}xover_$name/1e6
+
+    * a later crossing can hold the least margin
+    if falls gt 1
+      meas ac {$prefix}xover_last_$name when gain_db = 0 fall = last
+      meas ac {$prefix}phase_last_$name find phase_deg at = {$prefix}xover_last_$name
+      let margin = min(margin, 180 + {$prefix}phase_last_$name)
+    end
+
+    echo "{$prefix}dc_gain_{$name}_db = $&dc_gain_db"
+    if dc_sign lt 0
+      echo "error: {$prefix}$name common-mode loop has positive feedback at dc"
       let count = $missing + 1
       set missing = $&count
     else
-      echo "pm_{$name}_deg = $&margin"
-      echo "crossover_{$name}_mhz = $&crossover_mhz"
-      echo "crossings_{$name} = $&falls"
-      if margin lt $worst
-        set worst = $&margin
+      if falls lt 1
+        echo "error: {$prefix}$name common-mode loop gain never crosses 0 dB"
+        let count = $missing + 1
+        set missing = $&count
+      else
+        echo "{$prefix}pm_{$name}_deg = $&margin"
+        echo "{$prefix}crossover_{$name}_mhz = $&crossover_mhz"
+        echo "{$prefix}crossings_{$name} = $&falls"
+        if margin lt $worst
+          set worst = $&margin
+        end
       end
     end
   end
-end
 
-* ------------------------------------------------------------------------------
-* Least margin
-* ------------------------------------------------------------------------------
+  * ----------------------------------------------------------------------------
+  * Least margin
+  * ----------------------------------------------------------------------------
 
-if $tuned eq 0
-  echo "error: pm_deg not given, an operating point is off the tuned state"
-else
-  if $missing gt 0
-    echo "error: pm_deg not given, a common-mode loop has no unity crossing"
+  if $tuned eq 0
+    echo "error: {$prefix}pm_deg not given, an operating point is off the tuned state"
   else
-    echo "pm_deg = $worst"
+    if $missing gt 0
+      echo "error: {$prefix}pm_deg not given, a common-mode loop has no unity crossing"
+    else
+      echo "{$prefix}pm_deg = $worst"
+    end
   end
 end
 .endc

@@ -23,6 +23,12 @@ function  whole filter and trim register from power-up, 1 MHz against 50 MHz
 .param tone_amp  = 0.1 tone_freq  = 1Meg  tone_delay  = 10u
 .param tone2_amp = 0.1 tone2_freq = 50Meg tone2_delay = 10u
 
+* In the 5 MHz mode from power-up, and in the 10 MHz mode from 10.5 us, half
+* a microsecond after the tones start. The rejection is taken a microsecond
+* after the mode change, which settles in about 0.2 us on the differential
+* output (mode_switch).
+.param bw5_level = 1 bw5_toggle = 10.5u
+
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd bw5 puktunedfilter
 
@@ -119,8 +125,9 @@ xdrive4 trim4   vss     vss     vdd     vdd     t4      sky130_fd_sc_hd__buf_2
 
 .csparam vdd_level    = {vdd}
 .csparam tone_start   = {tone_delay}
-.csparam window_start = {tone_delay + 0.5u}
-.csparam window_stop  = {tone_delay + 2.5u}
+.csparam window_start = {bw5_toggle + 1u}
+.csparam window_stop  = {bw5_toggle + 3u}
+.csparam t_mode       = {bw5_toggle}
 .csparam t_refused    = {t_word - tbit}
 .csparam t_read       = {t_read}
 .csparam tbit         = {tbit}
@@ -128,7 +135,7 @@ xdrive4 trim4   vss     vss     vdd     vdd     t4      sky130_fd_sc_hd__buf_2
 
 .control
 option num_threads=1
-save v(outp) v(outn) v(vctl) v(sigp) v(sign) v(t0) v(t1) v(t2) v(t3) v(t4) v(sdo) v(vcm) v(pd)
+save v(outp) v(outn) v(vctl) v(sigp) v(sign) v(t0) v(t1) v(t2) v(t3) v(t4) v(sdo) v(vcm) v(pd) v(bw5)
 tran 0.5n $&window_stop 0 uic
 let vctl_last = v(vctl)[length(v(vctl)) - 1]
 set vctl_final = $&vctl_last
@@ -240,7 +247,7 @@ end
 * ------------------------------------------------------------------------------
 
 * two whole cycles of 1 MHz, a hundred of 50 MHz
-linearize v(outp) v(outn)
+linearize v(outp) v(outn) v(vcm) v(bw5)
 let out = v(outp) - v(outn)
 let window = (time ge window_start) and (time lt window_stop)
 let count = mean(window)
@@ -253,5 +260,47 @@ let passband_mv = 1000*a1
 echo "rejection_db = $&rejection"
 echo "passband_mv = $&passband_mv"
 echo "vctl_final = $vctl_final"
+
+* ------------------------------------------------------------------------------
+* Mode change
+* ------------------------------------------------------------------------------
+
+* Both tones repeat every microsecond, so a settled output equals itself a
+* microsecond later. The output is settled once it stays within 1 mV (1% of
+* the passband amplitude) of that and its common mode within 10 mV of vcm.
+* The difference is judged at its earlier sample, which leaves the last
+* microsecond of the run judged by the common mode alone.
+meas tran bw5_before find v(bw5) at=$&tone_start
+meas tran bw5_after find v(bw5) at=$&window_start
+let cm_error = (v(outp) + v(outn))/2 - v(vcm)
+let step = time[1] - time[0]
+let shift = floor(1u/step + 0.5)
+let first = floor(t_mode/step + 0.5)
+let last = length(time) - 1
+let stop = last - shift
+let later_first = first + shift
+set first = $&first
+set stop = $&stop
+set later_first = $&later_first
+set last = $&last
+let now = out[$first,$stop]
+let later = out[$later_first,$last]
+let when = time[$first,$stop]
+let moving = vecmax(when*(abs(later - now) gt 0.001))
+let moving = (moving gt t_mode)*moving + (moving le t_mode)*t_mode
+let mode_settle_out_us = (moving - t_mode)*1e6
+let away_cm = vecmax(time*(time ge t_mode)*(abs(cm_error) gt 0.01))
+let away_cm = (away_cm gt t_mode)*away_cm + (away_cm le t_mode)*t_mode
+let mode_settle_cm_us = (away_cm - t_mode)*1e6
+let mode_settle_us = (mode_settle_out_us gt mode_settle_cm_us)*mode_settle_out_us + (mode_settle_out_us le mode_settle_cm_us)*mode_settle_cm_us
+echo "mode_settle_us = $&mode_settle_us"
+echo "mode_settle_out_us = $&mode_settle_out_us"
+echo "mode_settle_cm_us = $&mode_settle_cm_us"
+if (bw5_before lt 0.9*vdd_level) or (bw5_after gt 0.1*vdd_level)
+  echo "Error: bw5 reads $&bw5_before V before the mode change and $&bw5_after V in the rejection window"
+end
+if moving ge window_start
+  echo "Error: the output was still settling from the mode change at $&mode_settle_out_us us, inside the rejection window"
+end
 .endc
 .end

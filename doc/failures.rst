@@ -275,6 +275,15 @@ table gives the cause found and the change that removed it.
        to 4.8 us, so 8 us was too early.
      - Tones from 10 us; vctl_settle_us and vctl_drift_pct show the loop
        settled on every run.
+   * - Row function read 19.9 dB at ff_hot on the schematic, both before
+       and after the function bench changed mode, against 22.3 dB on the
+       extracted core in CI
+     - The row is taken at the reset code, where ff_hot with res and cap
+       low has the highest untrimmed cutoff, and the schematic core lacks
+       the wiring capacitance that lowers it by 5.4% to 6.0% (row
+       extraction_shift).
+     - Not mended. The row is judged on the extracted core once the core
+       with its banks is drawn again.
 
 2. Benches and tools
 ====================
@@ -393,6 +402,22 @@ table gives the cause found and the change that removed it.
      - The rows that have samples run them unless --samples 0 is given.
      - Trial runs name one point with --at and give --samples 0, or 2
        with -j 2.
+
+   * - The loop and cmfb benches read the same margins in the 5 MHz mode
+       as in the 10 MHz mode at ff_cold and ff_hot
+     - At 1.98 V their operating points fail source stepping and end in a
+       transient operating point, which takes each source at time zero.
+       vbw5's PWL still started low, although alter had set its dc value
+       to vdd, so the banks stayed off.
+     - The mode is set by alterparam bw5_level and reset, so the PWL starts
+       at the mode's level, and both decks check bw5 at the pin after each
+       operating point.
+   * - The first mode_switch deck read a 0.5% phasor error in one cycle of
+       a settled record
+     - A window from t0 to t0 + period held 199 or 201 of the linearized
+       samples, as the comparison fell on either side of an edge, so the
+       demodulation was not coherent.
+     - Window edges fall on the midpoints between samples.
 
 3. Model
 ========

@@ -4,7 +4,8 @@
 """In the function bench the trim register runs in Icarus, and the kit's
 buffers carry its code to the trim pins on the macro's own supply. No ideal
 source of the fixture may reach a trim pin there, and every other bench that
-instantiates the macro must still drive its trim pins."""
+instantiates the macro must still drive its trim pins. Every bench drives the
+mode pin bw5 of each macro, core or bank that it holds."""
 
 import pathlib
 import re
@@ -22,7 +23,7 @@ VVP = "$ROOT/build/cosim/trim_reg.vvp"
 # sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
 BUFFER_PORTS = ["a", "vgnd", "vnb", "vpb", "vpwr", "x"]
 MACRO_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "refp", "refn", "ibias",
-               "t0", "t1", "t2", "t3", "t4", "vctl"]
+               "t0", "t1", "t2", "t3", "t4", "vctl", "pd", "bw5"]
 
 
 def deck_lines(path, seen=None):
@@ -70,6 +71,15 @@ def nodes(line):
 
 def bracketed(line):
     return [group.split() for group in re.findall(r"\[([^\]]*)\]", line)]
+
+
+def subcircuit_ports(cell):
+    """Port names of the subcircuit in spice/CELL.spice."""
+    for line in deck_lines(ROOT / "spice" / ("%s.spice" % cell)):
+        words = line.lower().split()
+        if words[0] == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise AssertionError("spice/%s.spice holds no subcircuit %s" % (cell, cell))
 
 
 def model_card(path, name):
@@ -192,6 +202,22 @@ def test_swapped_bits_are_caught(tmp_path):
     path.write_text(swapped)
     with pytest.raises(AssertionError, match=r"trim\[4\] does not reach t4"):
         assert_bits_reach_their_pins(path)
+
+
+def test_macro_ports_follow_the_top_cell():
+    assert subcircuit_ports("puktunedfilter") == MACRO_PORTS
+
+
+@pytest.mark.parametrize("deck", sorted(path.name for path in (ROOT / "benches").glob("*.sp")))
+def test_benches_drive_the_mode_pin(deck):
+    elements = top_elements(ROOT / "benches" / deck)
+    for user, line in elements.items():
+        cell = line.split()[-1]
+        if cell not in ("puktunedfilter", "core", "core_banks"):
+            continue
+        net = dict(zip(subcircuit_ports(cell), line.split()[1:-1]))["bw5"]
+        driven = [name for name, other in elements.items() if name != user and net in nodes(other)]
+        assert driven, "%s leaves bw5 of %s open" % (deck, user)
 
 
 @pytest.mark.parametrize("deck", sorted(path.name for path in (ROOT / "benches").glob("*.sp")))
