@@ -128,10 +128,19 @@ class FilterBench:
         self.check_operating_point(VCM)
 
     def mode(self, bw5):
-        """Cutoff mode, held at its level for operating points and transients alike."""
+        """Cutoff mode, held at its level for operating points and transients alike.
+
+        A failed operating point silently becomes a transient one, so the pin
+        is read back after it.
+        """
         self.bw5 = bool(bw5)
         self._drive_mode()
         self.check_operating_point(VCM)
+        self.session.command("let mode_pin = v(bw5)")
+        level = self.session.value("mode_pin").real
+        if abs(level - (self.vdd if self.bw5 else 0.0)) > 0.1 * self.vdd:
+            raise SimulationError("bw5 reads %.3f V at the pin in the %s mode"
+                                  % (level, "5 MHz" if self.bw5 else "10 MHz"))
 
     def _drive_mode(self):
         level = self.vdd if self.bw5 else 0.0

@@ -945,6 +945,7 @@ class ModelBench(FilterBench):
         session.load(deck)
         self.vdd = vdd
         self.code = RESET_CODE
+        self.bw5 = False
         self.apply(vdd, code=RESET_CODE)
 
     def check_operating_point(self, vcm):
@@ -957,15 +958,6 @@ class ModelBench(FilterBench):
             raise ModelError("the model's operating point is off: vctl %.3f V, output common "
                              "mode %.3f V" % (control, output_cm))
         return control
-
-
-def set_mode(session, slow, vdd):
-    """Drive bw5 high for the 5 MHz mode or low for the 10 MHz mode.
-
-    The source's dc value serves op and ac alone. Its pwl holds bw5 low
-    through every transient, whatever is set here.
-    """
-    session.alter("vbw5", vdd if slow else 0.0)
 
 
 def cutoff_mhz(bench):
@@ -1071,7 +1063,7 @@ def run_transistors():
     bench = FilterBench(conditions)
     figures = {}
     for prefix, slow in zip(MODE_PREFIXES, (False, True)):
-        set_mode(bench.session, slow, conditions.vdd)
+        bench.mode(slow)
         for code in REFERENCE_CODES:
             bench.apply(conditions.vdd, conditions.temp, code)
             figures["%sf3db_code%02d_mhz" % (prefix, code)] = cutoff_mhz(bench)
@@ -1116,9 +1108,9 @@ def run_model():
     errors, worst = cutoff_errors({code: cutoff[code] for code in REFERENCE_CODES}, transistors)
 
     # 5 MHz mode at the reference codes
-    set_mode(session, True, bench.vdd)
+    bench.mode(True)
     bw5_cutoff, _ = trim_table(bench, REFERENCE_CODES)
-    set_mode(session, False, bench.vdd)
+    bench.mode(False)
     bw5_errors, bw5_worst = cutoff_errors(bw5_cutoff, bw5_transistors)
     write_record(folder / "bw5_cutoff.csv", ("code", "model_mhz", "transistors_mhz"),
                  [(code, bw5_cutoff[code], bw5_transistors[code]) for code in REFERENCE_CODES],
