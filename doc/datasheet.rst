@@ -192,6 +192,16 @@ mode"), read with that code. The mode may be changed while the filter runs
 capacitance enters both modes alike: 10% off its 1 pF moves the 5 MHz
 cutoff by 0.6% against the 10 MHz one.
 
+A mode change switches about 10 pF a side onto or off the outputs, which
+steps the output common mode until the common-mode loops restore it. The
+table below gives the mode change each way while the filter runs at the
+reset code (bench mode_switch, to the output common mode within 10 mV of
+vcm and a 20 mV tone at the new cutoff within 1% of its final phasor), the
+peak of that step, and the change in the function bench, from the run
+named in its first line, on the extracted core.
+
+.. include:: generated/mode.rst
+
 5. Trim procedure and register
 ==============================
 
@@ -261,9 +271,12 @@ benches' figures are in section 8.
 
 The biquad core is drawn in Magic from the kit's device generators
 (layout/core.tcl and the files it sources). Four transconductors with their
-CMFB sense cells stand in a row, and the C1 and C2 array and the gate-oxide
-capacitors lie above a channel of metal4 tracks, one a net. The core
-measures 396.9 um by 281.9 um (111,860 um2). It passes DRC in Magic and in
+CMFB sense cells stand in a row, and the C1 and C2 array lies above a
+channel of metal4 tracks, one a net, with the C1 bank and the mode buffer
+on its left and the C2 banks, their switches and drivers and the fixed
+gate-oxide capacitors on its right. The core measures 396.9 um by 283.5 um
+(112,495 um2, against 111,860 um2 before the banks, which fill the areas
+beside the fixed array). It passes DRC in Magic and in
 the kit's KLayout deck and LVS by netgen (signoff/core.toml), and every
 bench that holds the core simulates its capacitance extraction. The
 extracted core's untrimmed cutoff at the reset code lies 5.6% to 6.0%
@@ -283,6 +296,10 @@ C1 and C2                  one 9 by 9 array of 0.2 pF units in a ring of dummies
                            mirror of the n side, every net's centroid at the array's centre
 Sense resistors            40 series segments of 50 um, the two resistors interleaved a b b a,
                            a dummy segment at each end
+C1 and C2 banks            one array each, columns D P N N D P P N D, so the two sides mirror
+                           each other about the middle column, a ring of dummies, each column
+                           on its own bottom-plate strip
+Gate-oxide bank            one seven-finger device a side beside the fixed C2's two fingers
 =========================  ====================================================================
 
 The master, the bias, the error amplifier and the reference resistors are

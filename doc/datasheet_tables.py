@@ -85,6 +85,17 @@ WAKEUP_FIGURES = (
     ("function", "run.log", "wakeup_us", "us", 2, "Wake-up in the function bench, vctl within 0.5%"),
 )
 
+MODE_FIGURES = (
+    ("mode_switch", "run.log", "switch_down_us", "us", 2, "Mode change from 10 MHz to 5 MHz"),
+    ("mode_switch", "run.log", "switch_up_us", "us", 2, "Mode change from 5 MHz to 10 MHz"),
+    ("mode_switch", "run.log", "cm_peak_down_mv", "mV", 0,
+     "Output common-mode step, 10 MHz to 5 MHz, peak against vcm"),
+    ("mode_switch", "run.log", "cm_peak_up_mv", "mV", 0,
+     "Output common-mode step, 5 MHz to 10 MHz, peak against vcm"),
+    ("function", "run.log", "mode_settle_us", "us", 2,
+     "Mode change in the function bench, 5 MHz to 10 MHz"),
+)
+
 CODE_LOG = re.compile(r"^code = (\d+)$", re.MULTILINE)
 FIGURE_LOG = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
@@ -267,6 +278,7 @@ def main(argv):
             "mismatch.rst": mismatch(read_values(folder / "spec" / "values.csv", samples=True)),
             "ideal.rst": corner_figures(folder, IDEAL_FIGURES),
             "wakeup.rst": corner_figures(folder, WAKEUP_FIGURES),
+            "mode.rst": corner_figures(folder, MODE_FIGURES),
             "bench_times.rst": run_times(bench_times(folder / "spec")),
             "flow.rst": logic_figures(folder),
         }

@@ -915,7 +915,8 @@ came from that reading. Building power-down then showed four more (P1 to
 P4), and the review repairs of the same round add H1 and the records. The
 table gives each with its failing case, severity, fix and the run or test
 that covers it. F1 to F4 concern the 5 MHz mode and the drawn master, which
-are built in later changes, and are marked so.
+are built in later changes, and are marked so. Section 8 covers the 5 MHz
+mode, which is now built.
 
 .. list-table::
    :header-rows: 1
@@ -934,7 +935,9 @@ are built in later changes, and are marked so.
      - The master, k, R and the loop stay as signed off. The slaves' gm/C
        halves by capacitor banks or by switching off half of each slave's
        units.
-     - Row bw5_hd3 at every corner, with the 5 MHz mode (later change).
+     - Row bw5_hd3 at every corner (bench hd3, 1 MHz tone with bw5 high
+       after the 2 MHz tone in the 10 MHz mode). Section 8 gives the way
+       chosen.
    * - F2
      - A second trimmed resistor in the master's path lowers the master
        pole to about 7 MHz to 11 MHz and the loop margin to 35 deg to 40
@@ -942,15 +945,17 @@ are built in later changes, and are marked so.
      - Blocks the loop in the 5 MHz mode
      - The master's path does not change with the mode.
      - Rows tuning_loop_pm and bw5_tuning_loop_pm at codes 0, 13 and 31
-       (later change).
+       (bench loop, both modes in one deck).
    * - F3
      - Twice the master drive moves its large-signal Gm 3.6% to 6.4% above
        the slaves', so the 5 MHz cutoff reads about 4.64 MHz at tt, -20 C,
        1.62 V.
      - Blocks bw5_cutoff_after_trim
      - As F1.
-     - Row bw5_cutoff_after_trim at every corner, supply and temperature
-       and on the mismatch samples (later change).
+     - Rows bw5_cutoff_after_trim (tt, ss_cold and ff_hot at every supply
+       and temperature) and bw5_trim_mismatch_cutoff (CI's mismatch
+       samples), both from the trim bench's one search, and the budget of
+       section 8.1.
    * - F4
      - Magic extracts a p-diffusion divider leg as the three-pin
        res_generic_pd, which the schematic's two-pin rpdiff does not match.

@@ -308,6 +308,23 @@ table gives the cause found and the change that removed it.
        extraction_shift).
      - Not mended. The row is judged on the extracted core once the core
        with its banks is drawn again.
+   * - Trim code moved from 13 to 15 at tt in the first sizing of the
+       banks (scratch runs on the extracted core of commit 7669a50 with the
+       banks as schematic devices)
+     - The off banks leave capacitance on the nodes in the 10 MHz mode:
+       the gate-oxide bank in deep depletion keeps 18% of its oxide
+       capacitance, and the MIM banks' bottom plates and switch junctions
+       add their own, about 4% of each node. A moved code costs headroom in
+       the bias at ss_hot.
+     - The fixed C1 units shortened from 10 um to 8.4 um and the fixed
+       gate oxide from three fingers of 12.5 um to two of 10.4 um a side,
+       so the codes stay 13, 20 and 7.
+   * - Q of the 5 MHz mode read 0.720 at tt and 0.731 at ss_cold on the
+       first drawn banks, against 0.702 and 0.700 in the 10 MHz mode
+     - The wiring between each C1 bank unit's plates adds about 0.25 pF to
+       the bank, so C1 more than doubled with bw5 high.
+     - C1 bank units 9 um long instead of 10 um: Q 0.700 at tt, 0.713 at
+       ss_cold and 0.689 at ff_hot in the 5 MHz mode.
 
 2. Benches and tools
 ====================
@@ -442,6 +459,11 @@ table gives the cause found and the change that removed it.
        samples, as the comparison fell on either side of an edge, so the
        demodulation was not coherent.
      - Window edges fall on the midpoints between samples.
+   * - The noise bench stopped with a NameError after the hd3 bench's level
+       search was rewritten
+     - The rewrite replaced the text from the hd3 helpers up to run_noise
+       and took the noise bench's own helper with it.
+     - The helper is restored; the noise bench runs in both modes.
 
 3. Model
 ========

@@ -15,10 +15,15 @@ from review_tables import RecordError, commit, render, run_line
 
 CUTOFF_MHZ = (9.4, 10.6)
 NOMINAL_MHZ = 10.0
+BW5_CUTOFF_MHZ = (4.7, 5.3)
+BW5_NOMINAL_MHZ = 5.0
 GAIN_DB = 0.5
 MEASUREMENTS = 6
 
 FIGURES = ("f3db_mhz", "gain_db", "q", "code", "measurements")
+
+# the 5 MHz mode, absent from records made before it was built
+BW5_FIGURE = "bw5_f3db_mhz"
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 TRIM_FAILURE = re.compile(r"^trim: phase (\S+) deg at code (\d+) is (still below|already above) ")
@@ -44,6 +49,13 @@ class Sample:
 
     def meets_measurements(self):
         return self.searched and self.figures["measurements"] <= MEASUREMENTS
+
+    @property
+    def slow(self):
+        return self.figures.get(BW5_FIGURE) if self.searched else None
+
+    def meets_bw5_cutoff(self):
+        return self.slow is not None and BW5_CUTOFF_MHZ[0] <= self.slow <= BW5_CUTOFF_MHZ[1]
 
 
 # ------------------------------------------------------------------------------
@@ -73,7 +85,8 @@ def parse_record(text, where):
     if missing:
         raise RecordError("%s: no trim figures and no search failure (missing %s)"
                           % (where, ", ".join(missing)))
-    if not all(np.isfinite(figures[name]) for name in FIGURES):
+    if not all(np.isfinite(figures[name]) for name in FIGURES + (BW5_FIGURE,)
+               if name in figures):
         raise RecordError("%s: a figure is not finite" % where)
     return figures, None
 
@@ -106,13 +119,14 @@ def sample_rows(samples):
     for sample in samples:
         if sample.searched:
             figures = sample.figures
-            rows.append([sample.corner, str(sample.number), "%.3f" % figures["f3db_mhz"],
+            slow = "none" if sample.slow is None else "%.3f" % sample.slow
+            rows.append([sample.corner, str(sample.number), "%.3f" % figures["f3db_mhz"], slow,
                          "%+.3f" % figures["gain_db"], "%.3f" % figures["q"],
                          "%d" % figures["code"], "%d" % figures["measurements"],
                          "yes" if sample.meets_cutoff() and sample.meets_gain()
                          and sample.meets_measurements() else "no"])
         else:
-            rows.append([sample.corner, str(sample.number), "none", "none", "none",
+            rows.append([sample.corner, str(sample.number), "none", "none", "none", "none",
                          sample.failure, "none", "no"])
     return rows
 
@@ -141,6 +155,23 @@ def summary_rows(samples):
     return rows
 
 
+def bw5_rows(samples):
+    """Spread of the 5 MHz cutoff on the code of the 10 MHz search, over the samples that read it."""
+    rows = []
+    for corner in sorted({sample.corner for sample in samples}) + ["all"]:
+        chosen = [sample for sample in samples if corner in ("all", sample.corner)]
+        slow = np.array([sample.slow for sample in chosen if sample.slow is not None])
+        if slow.size:
+            error = (slow / BW5_NOMINAL_MHZ - 1) * 100
+            spread = ["%.3f" % slow.min(), "%.3f" % slow.max(), "%+.2f" % error.mean(),
+                      sigma(error)]
+        else:
+            spread = ["none"] * 4
+        rows.append([corner, "%d" % len(chosen), "%d" % slow.size] + spread
+                    + ["%d" % sum(sample.meets_bw5_cutoff() for sample in chosen)])
+    return rows
+
+
 def record(samples, first_line):
     lines = [
         first_line,
@@ -149,8 +180,8 @@ def record(samples, first_line):
         "whose search ends outside the trim range has no figures.",
         "",
     ]
-    lines += render(["Corner", "Sample", "f3db (MHz)", "Gain (dB)", "Q", "Code",
-                     "Measurements", "Meets all"], sample_rows(samples))
+    lines += render(["Corner", "Sample", "f3db (MHz)", "bw5 f3db (MHz)", "Gain (dB)", "Q",
+                     "Code", "Measurements", "Meets all"], sample_rows(samples))
     lines += [
         "",
         "The cutoff error is taken against %g MHz. Least, most, mean and sigma cover"
@@ -164,6 +195,16 @@ def record(samples, first_line):
     lines += render(["Corner", "Samples", "Searched", "Least f3db (MHz)", "Most f3db (MHz)",
                      "Error mean (%)", "Error sigma (%)", "Gain mean (dB)", "Gain sigma (dB)",
                      "Meet cutoff", "Meet gain", "Meet measurements"], summary_rows(samples))
+    lines += [
+        "",
+        "The 5 MHz mode is read with bw5 high on the code of the same search. Its error",
+        "is taken against %g MHz, and the last column counts the samples within %.1f to"
+        % (BW5_NOMINAL_MHZ, BW5_CUTOFF_MHZ[0]),
+        "%.1f MHz. Meets all, above, covers the 10 MHz rows alone." % BW5_CUTOFF_MHZ[1],
+        "",
+    ]
+    lines += render(["Corner", "Samples", "Read", "Least f3db (MHz)", "Most f3db (MHz)",
+                     "Error mean (%)", "Error sigma (%)", "Meet cutoff"], bw5_rows(samples))
     return "\n".join(lines) + "\n"
 
 

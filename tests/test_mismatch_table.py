@@ -48,10 +48,11 @@ def test_case_samples_and_summary():
     assert [(sample.corner, sample.number) for sample in samples] == [
         ("ff_hot", 70001), ("ff_hot", 70002), ("ss_cold", 70001), ("ss_cold", 70002)]
     assert mismatch_table.sample_rows(samples) == [
-        ["ff_hot", "70001", "none", "none", "none", "code 31, phase -99.45 deg", "none", "no"],
-        ["ff_hot", "70002", "10.350", "-0.610", "0.721", "6", "7", "no"],
-        ["ss_cold", "70001", "9.972", "-0.071", "0.704", "27", "5", "yes"],
-        ["ss_cold", "70002", "9.300", "+0.120", "0.690", "30", "5", "no"],
+        ["ff_hot", "70001", "none", "none", "none", "none", "code 31, phase -99.45 deg", "none",
+         "no"],
+        ["ff_hot", "70002", "10.350", "none", "-0.610", "0.721", "6", "7", "no"],
+        ["ss_cold", "70001", "9.972", "4.985", "-0.071", "0.704", "27", "5", "yes"],
+        ["ss_cold", "70002", "9.300", "4.650", "+0.120", "0.690", "30", "5", "no"],
     ]
     # errors -0.283%, -7.0% and +3.5%; gains -0.070818, +0.12 and -0.61 dB
     assert mismatch_table.summary_rows(samples) == [
@@ -137,3 +138,18 @@ def test_folder_without_samples_fails(tmp_path):
         shutil.rmtree(run)
     with pytest.raises(mismatch_table.RecordError, match="no sample runs"):
         mismatch_table.read_samples(case)
+
+
+def test_bw5_spread_over_the_samples_that_read_it():
+    samples = mismatch_table.read_samples(CASE)
+    # 4.9851 and 4.65 MHz: errors -0.298% and -7.0%
+    assert mismatch_table.bw5_rows(samples) == [
+        ["ff_hot", "2", "0", "none", "none", "none", "none", "0"],
+        ["ss_cold", "2", "2", "4.650", "4.985", "-3.65", "4.74", "1"],
+        ["all", "4", "2", "4.650", "4.985", "-3.65", "4.74", "1"],
+    ]
+
+
+def test_bw5_figure_not_a_number_fails():
+    with pytest.raises(mismatch_table.RecordError, match="not finite"):
+        mismatch_table.parse_record(RECORD + "bw5_f3db_mhz = nan\n", "record")
