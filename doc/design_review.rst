@@ -497,30 +497,42 @@ mismatch record at the end of this section from its run folders. The search
 runs at 27 C and 1.8 V, as production does, and the figures are read at
 -20 C and 1.62 V, after trim.
 
-The record below was made at commit c9a2e74 on the present design: the
-extracted core (C1 of 6 MIM units, C2 of 15 MIM units with three gate-oxide
-capacitors a side), the master with its stacked top sources (ota_master),
-its divider at k = 0.256, the bias's vbpc diode at 7.0 um and the
-power-down switches in the bias and the error amplifier.
+The record below was made at commit 665b46f, whose circuits are those of
+commit a8f95b0 (its local changes were documents): the extracted core with
+the banks of the 5 MHz mode (C1 of 6 MIM units of 8.4 um, C2 of 15 MIM
+units with two gate-oxide capacitors of 10.4 um a side, and the banks of
+section 8), the master with its stacked top sources (ota_master), its
+divider at k = 0.256, the bias's vbpc diode at 7.0 um and the power-down
+switches in the bias and the error amplifier. It is a fresh draw for the
+banks, since no earlier run of seed 7 held them.
 
-All 60 samples meet the cutoff, gain and measurement rows: 9.452 MHz to
-10.091 MHz at ss_cold and 9.443 MHz to 10.136 MHz at ff_hot, gain -0.25 dB
-to +0.08 dB, five measurements each. The cutoff error is -1.98% mean and
-1.61% sigma at ss_cold and -1.94% and 1.92% at ff_hot. The mean is the
+All 60 samples meet the cutoff, gain and measurement rows: 9.458 MHz to
+10.060 MHz at ss_cold and 9.576 MHz to 10.219 MHz at ff_hot, gain -0.20 dB
+to +0.24 dB, five measurements each. The cutoff error is -2.31% mean and
+1.59% sigma at ss_cold and -1.61% and 1.98% at ff_hot. The mean is the
 cold, low-supply drift of the trimmed cutoff; the spread is the code step
-(up to half of 3.4% of G at the fast end) and the slaves' Q (sigma 0.0076
-and 0.0081, about 1.1%), which moves the -3 dB point against the -90 deg
-point that the trim sets. Read as Gaussian, three sigma reaches -6.8% at
-ss_cold and -7.7% at ff_hot against the row's -6%, so the 60 met samples do
+(up to half of 3.4% of G at the fast end) and the slaves' Q (sigma 0.0067
+and 0.0073, about 1%), which moves the -3 dB point against the -90 deg
+point that the trim sets. Read as Gaussian, three sigma reaches -7.1% at
+ss_cold and -7.6% at ff_hot against the row's -6%, so the 60 met samples do
 not show the cutoff held at three sigma. The next cut is the slaves' Q,
 that is the doublet's matching, which the next larger unit would halve at
-four times the doublet area in the drawn core. This stays in
-signoff/pending (cutoff_mismatch_3sigma). The same draw reads the new rows
-too: the output offset is 0.10 mV to 12.04 mV, with 4 of the 60 samples
-above row output_offset's 10 mV (CI's three samples read at most 8.97 mV),
-and the supply rejection 28.0 dB to 60.5 dB, with 22 of 60 below 40 dB.
-The offset at three sigma is listed in signoff/pending
-(output_offset_3sigma); its sources were not split in this change.
+four times the doublet area in the drawn core. The 5 MHz mode, read on the
+same code, meets 4.7 MHz to 5.3 MHz on all 60 samples (4.758 MHz to 5.064
+MHz), with -2.12% mean and 1.42% sigma at ss_cold and -2.22% and 1.85% at
+ff_hot, so -6.4% and -7.8% at three sigma: it carries the 10 MHz mode's
+spread over, as the budget of section 8.1 expects. Both stay in
+signoff/pending (cutoff_mismatch_3sigma). The same draw reads the output
+offset from 0.005 mV to 9.95 mV, none above row output_offset's 10 mV, but
+with a sigma of 4.4 mV and 4.6 mV, so about 14 mV at three sigma
+(output_offset_3sigma in signoff/pending; its sources were not split in
+this change), and the supply rejection from 31.2 dB to 57.2 dB, with 27 of
+60 below 40 dB.
+
+The record before the banks, at commit c9a2e74, read 9.452 MHz to 10.091
+MHz at ss_cold and 9.443 MHz to 10.136 MHz at ff_hot (-1.98% and -1.94%
+mean, 1.61% and 1.92% sigma), the offset up to 12.04 mV with 4 samples
+above 10 mV, and the rejection from 28.0 dB.
 
 The earlier record at commit a699433 (vbpc diode at 6.2 um, no power-down
 switches) read 9.579 MHz to 10.207 MHz at ss_cold and 9.453 MHz to 10.112
@@ -1269,3 +1281,109 @@ be replaced in that mode by a switched capacitor, which brings back the
 make-up question on C1. The bank that copies C2 was chosen. Its residual
 in the 10 MHz mode and the make-up of the drawn core are checked again on
 the extraction (section 8.2).
+
+8.2 On the drawn core
+---------------------
+
+The banks are drawn beside the fixed array (layout/banks.tcl), and
+signoff/core.toml passes DRC, LVS and core_q (0.691 to 0.707). On the
+extraction the wiring between each bank unit's plates adds about 0.25 pF
+to the C1 bank, which raised Q of the 5 MHz mode to 0.720 at tt; the C1
+bank's units were shortened to 9 um, and the C2 gate-oxide bank to 10.45 um
+to centre the ratio. The table gives the trimmed cutoff and Q of both modes
+and their ratio at -20 C, 1.62 V and at 85 C, 1.98 V, from the trim bench
+of the whole CI run at commit a8f95b0, on the extracted core, with the code
+of the 10 MHz search.
+
+=========  ====  ==============================  ==============================  ===============
+Corner     Code  10 MHz mode (MHz), Q            5 MHz mode (MHz), Q             Ratio
+=========  ====  ==============================  ==============================  ===============
+tt         13    9.834, 0.704 / 10.074, 0.701    4.907, 0.702 / 5.034, 0.702     0.4989 / 0.4997
+ss_cold    20    9.885, 0.701 / 10.130, 0.698    4.949, 0.713 / 5.080, 0.713     0.5007 / 0.5015
+ff_hot     7     10.039, 0.707 / 10.285, 0.704   4.986, 0.690 / 5.113, 0.689     0.4967 / 0.4971
+=========  ====  ==============================  ==============================  ===============
+
+The same run reads the 5 MHz cutoff from 4.91 MHz to
+5.11 MHz at tt, ss_cold and ff_hot over supply and temperature, and 4.87
+MHz to 5.09 MHz on its mismatch samples, within the 4.7 MHz to 5.3 MHz of
+the row. The codes are 13, 20 and 7, as before the banks, and
+headroom_margin stays at 53.0 mV. The untrimmed cutoff of the extracted
+core now lies 7.5% to 8.3% below the schematic's (row extraction_shift,
+5.4% to 6.0% before), because the schematic has neither the banks' wiring
+nor their bottom plates' capacitance in the 10 MHz mode. The trim takes it
+up, as the codes show. The fresh draw of make mismatch is given in section
+5.2.
+
+8.3 Findings of the 5 MHz mode
+------------------------------
+
+Building and running the mode showed the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The off banks leave capacitance on the nodes in the 10 MHz mode
+       (the gate-oxide bank keeps 18% of its oxide capacitance in deep
+       depletion; bottom plates and switch junctions add their own), which
+       moved the code at tt from 13 to 15, and a moved code costs headroom
+       in the bias at ss_hot.
+     - Serious
+     - The fixed C1 and C2 pay for the residual (section 8.1), so the codes
+       stay 13, 20 and 7.
+     - Row headroom_margin, the trim bench's code at every corner, and
+       rows cutoff_after_trim and trim_mismatch_cutoff.
+   * - B2
+     - A bank of MIM alone moves the ratio of the two cutoffs with the MIM
+       corner (0.488 at ss_cold to 0.532 at ff_hot).
+     - Blocks bw5_cutoff_after_trim with mismatch
+     - The C2 bank copies the make-up of the fixed C2 (section 8.1).
+     - Rows bw5_cutoff_after_trim and bw5_trim_mismatch_cutoff, and make
+       mismatch.
+   * - B3
+     - A mode change switches about 10 pF a side, which steps the output
+       common mode by 140 mV to 416 mV before the common-mode loops restore
+       it within 0.5 us to 1.5 us. An ADC sampling then would see it.
+     - Note for the integrator
+     - None in the circuit. The datasheet gives the step (section 4.5), and
+       the mode is meant to change between acquisitions.
+     - Bench mode_switch (cm_peak_down_mv, cm_peak_up_mv) at every corner.
+   * - B4
+     - At ss_cold and ss_hot the output common mode settles 19.3 mV and
+       10.1 mV above vcm in either mode, so bw5_pd_wakeup and mode_switch,
+       which wait for it to come within 10 mV, read their windows' ends
+       there. It is the static error of the core's common-mode amplifiers
+       behind P3, whose three recorded attempts are in section 7.1.
+     - bw5_pd_wakeup and mode_switch missed at the ss corners
+     - Not mended in this change; it lies in the core's common-mode
+       amplifier. Both rows stay in signoff/pending.
+     - Rows bw5_pd_wakeup and mode_switch (benches wakeup and mode_switch,
+       with cm_error_mv).
+   * - B5
+     - Setting bw5 by a source's dc value alone left the banks off in the
+       loop and cmfb benches at ff_cold and ff_hot, where the operating
+       point ends in ngspice's transient fallback, which takes each source
+       at time zero.
+     - Bench fault
+     - Every bench sets the mode on the source's waveform too (alterparam
+       and reset in the decks, the PWL in FilterBench.mode), and reads bw5
+       back at the pin after each operating point.
+     - Benches loop, cmfb, wakeup, mode_switch, trim, hd3, noise and model
+       (each fails on a pin at the wrong level), and
+       tests/test_bench_wiring.py.
+   * - B6
+     - The hd3 bench would have doubled its time with a second tone at
+       1 MHz, and CI aims at 30 minutes.
+     - CI time
+     - The level search stops once the output is within 0.5% of its target
+       (0.09 dB of HD3), usually after two passes, and the 1 MHz tone
+       starts from the source level found at 2 MHz and settles for the
+       same time.
+     - tests/test_hd3_level.py, and the hd3 rows in CI (-45.7 dBc at
+       ss_hot, as before).
