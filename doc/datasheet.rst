@@ -279,8 +279,10 @@ gate-oxide capacitors on its right. The core measures 396.9 um by 283.5 um
 beside the fixed array). It passes DRC in Magic and in
 the kit's KLayout deck and LVS by netgen (signoff/core.toml), and every
 bench that holds the core simulates its capacitance extraction. The
-extracted core's untrimmed cutoff at the reset code lies 5.6% to 6.0%
-below the schematic's (table of section 4), which the trim takes up.
+extracted core's untrimmed cutoff at the reset code lies 7.5% to 8.3%
+below the schematic's (table of section 4), which the trim takes up. The
+schematic lacks the wiring and the off banks' bottom-plate capacitance, so
+the figure grew from 5.6% to 6.0% with the banks.
 
 The matching drawn is given below.
 

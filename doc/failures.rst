@@ -306,8 +306,8 @@ table gives the cause found and the change that removed it.
        low has the highest untrimmed cutoff, and the schematic core lacks
        the wiring capacitance that lowers it by 5.4% to 6.0% (row
        extraction_shift).
-     - Not mended. The row is judged on the extracted core once the core
-       with its banks is drawn again.
+     - None needed in the circuit. The row is judged on the extracted core,
+       where the whole CI run at commit a8f95b0 read 22.3 dB at ff_hot.
    * - Trim code moved from 13 to 15 at tt in the first sizing of the
        banks (scratch runs on the extracted core of commit 7669a50 with the
        banks as schematic devices)

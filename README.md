@@ -139,27 +139,25 @@ high, on the code of the 10 MHz search.
 The design-review runs that are not rows are given with their figures in
 doc/design_review.rst (section 3).
 
-The plot below shows the response at three corners, on the extracted core, after
-the trim at 27 C and 1.8 V, measured at each corner's own supply and
-temperature. It is made by `make plots` at commit fa125ac (the response
-bench, then doc/plot_response.py), and was not drawn again for this
-change, in which the bias and the error amplifier gained their power-down
-switches and the vbpc diode went from 6.2 um to 7.0 um. The datasheet's
-table of the response against the ideal (section 4.2) is from the current
-design.
+The plot below shows the response at three corners in both modes, on the
+extracted core, after the trim at 27 C and 1.8 V, measured at each corner's
+own supply and temperature. It is made by `make plots` at commit e521744
+(the response bench, then doc/plot_response.py), whose circuits are those
+of the CI run above.
 
 ![Response after trim](doc/response.png)
 
 The trimmed response departs from the ideal Butterworth by +3.5 dB to
-+4.0 dB at ten times the cutoff (36.0 dB to 36.5 dB of attenuation there),
++3.8 dB at ten times the cutoff (36.2 dB to 36.5 dB of attenuation there),
 from the feedthrough zeros of two transconductors (doc/design_review.rst,
-section 7.4). Four figures of the project's own are not met: the
-three-sigma reading of the cutoff and of the output offset over mismatch
-(make mismatch), the wake-up row, which waits for the output common mode
-to come within 10 mV of vcm where it settles 10 mV to 19 mV away at the ss
-corners, and the supply rejection on the mismatch samples. A neutralising
-capacitor pair for the stopband is drawn and run but not yet in the design.
-Each is listed with its figures in signoff/pending, which CI prints.
+section 7.4). Six figures of the project's own are not met: the
+three-sigma reading of the cutoff (in both modes) and of the output offset
+over mismatch (make mismatch), the two wake-up rows and the mode change,
+which wait for the output common mode to come within 10 mV of vcm where it
+settles 10 mV to 19 mV away at the ss corners, and the supply rejection on
+the mismatch samples. A neutralising capacitor pair for the stopband is
+drawn and run but not yet in the design. Each is listed with its figures
+in signoff/pending, which CI prints.
 
 ## 4. Datasheet
 
@@ -194,16 +192,14 @@ review runs of its section 5. `.ci/run` installs make and patch where they
 are missing, checks that the tools it signs off with are on the machine, and
 runs `make test`.
 
-A whole `.ci/run` in a fresh clone with an empty HOME at commit e3e71d8,
-with nothing else running on this 8-core machine, took 1547 s, against
-761 s at commit fa125ac and the 1500 s that the project aims at for this
-change. The added corner ff_rchigh_hot_lowvdd, the pd and wakeup benches
-(55 s to 81 s a run) and the function bench's power-down and later tones
-(286 s to 333 s a corner, against 156 s to 171 s) make up the difference;
-the trim bench's runs took 24 s to 159 s and the model bench 36 s to 87 s.
-The overrun is listed in signoff/pending (ci_time). Section 8 of
-doc/datasheet.rst gives every bench's time in the run at c9a2e74, which
-shared the machine.
+A whole `.ci/run` in a fresh clone with an empty HOME at commit a8f95b0 on
+this 8-core machine took 1585 s (its first minutes shared the machine with
+one model run), against the 1800 s that the project aims at. The 5 MHz
+mode adds a mode_switch bench (62 s to 78 s a run), a third run of the
+wakeup bench and second runs in the loop, cmfb, power and noise benches,
+while the hd3 bench's level search now stops within 0.5% of its target,
+which took its runs from 176 s to 201 s down to 136 s to 175 s. Section 8
+of doc/datasheet.rst gives every bench's time in that run.
 
 ## 6. Documents
 
