@@ -192,14 +192,17 @@ review runs of its section 5. `.ci/run` installs make and patch where they
 are missing, checks that the tools it signs off with are on the machine, and
 runs `make test`.
 
-A whole `.ci/run` in a fresh clone with an empty HOME at commit a8f95b0 on
-this 8-core machine took 1585 s (its first minutes shared the machine with
-one model run), against the 1800 s that the project aims at. The 5 MHz
-mode adds a mode_switch bench (62 s to 78 s a run), a third run of the
-wakeup bench and second runs in the loop, cmfb, power and noise benches,
-while the hd3 bench's level search now stops within 0.5% of its target,
-which took its runs from 176 s to 201 s down to 136 s to 175 s. Section 8
-of doc/datasheet.rst gives every bench's time in that run.
+A whole `.ci/run` in a fresh clone with an empty HOME at commit 9384cfb,
+with nothing else running on this 8-core machine, exited 0 in 1589 s,
+against the 1800 s that the project aims at. It gave SIGNOFF PASS on
+signoff/core.toml and SIGNOFF OPEN on signoff/puktunedfilter.toml, every
+failing row on the pending list, with the same figures as the run at
+a8f95b0 above, whose circuits it holds. The 5 MHz mode adds a mode_switch
+bench (62 s to 78 s a run), a third run of the wakeup bench and second runs
+in the loop, cmfb, power and noise benches, while the hd3 bench's level
+search now stops within 0.5% of its target, which took its runs from 176 s
+to 201 s down to 136 s to 175 s. Section 8 of doc/datasheet.rst gives every
+bench's time in the run at a8f95b0.
 
 ## 6. Documents
 
