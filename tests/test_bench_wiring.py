@@ -12,7 +12,7 @@ import re
 
 import pytest
 
-from puktunedfilter.netlist import logical_lines
+from puktunedfilter.netlist import deck_lines, logical_lines
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -40,27 +40,6 @@ def elements(path, subcircuit=None):
     if subcircuit is not None and not found:
         raise AssertionError("%s holds no subcircuit %s" % (path, subcircuit))
     return found
-
-
-def netlist_lines(path, seen=None):
-    """Logical lines of a deck up to .control, and of the project files that it includes."""
-    seen = set() if seen is None else seen
-    path = pathlib.Path(path)
-    if path in seen:
-        return []
-    seen.add(path)
-    lines = []
-    for number, line in enumerate(logical_lines(path.read_text())):
-        words = line.split()
-        if words[0].lower() == ".control":
-            break
-        if words[0].lower() == ".include":
-            name = words[1].strip("\"'")
-            if not name.startswith(("/", "$")):
-                lines += netlist_lines(ROOT / name, seen)
-        elif number > 0 or path.suffix != ".sp":
-            lines.append(line)
-    return lines
 
 
 def control_lines(path):
@@ -140,7 +119,7 @@ def check_control(path):
     """Every alter names an element of the deck, every alterparam a parameter that
     the deck's lines use, and a reset falls between an alterparam and the next analysis."""
     path = pathlib.Path(path)
-    netlist = netlist_lines(path)
+    netlist = deck_lines(path, ROOT)
     names = {line.split()[0].lower() for line in netlist if not line.startswith(".")}
     pending = []
     for line in control_lines(path):

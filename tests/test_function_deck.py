@@ -12,6 +12,7 @@ import re
 
 import pytest
 
+from puktunedfilter import netlist
 from puktunedfilter.netlist import logical_lines
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -26,27 +27,8 @@ MACRO_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "refp", "refn"
                "t0", "t1", "t2", "t3", "t4", "vctl", "pd", "bw5"]
 
 
-def deck_lines(path, seen=None):
-    """Logical lines of a deck and of the project files that it includes, up to .control.
-
-    The kit's files, named by whole path or from $PDK_ROOT, are not read."""
-    seen = set() if seen is None else seen
-    path = pathlib.Path(path)
-    if path in seen:
-        return []
-    seen.add(path)
-    lines = []
-    for number, line in enumerate(logical_lines(path.read_text())):
-        words = line.split()
-        if words[0].lower() == ".control":
-            break
-        if words[0].lower() == ".include":
-            name = words[1].strip("\"'")
-            if not name.startswith(("/", "$PDK_ROOT")):
-                lines += deck_lines(ROOT / name, seen)
-        elif number > 0 or path.suffix != ".sp":
-            lines.append(line)
-    return lines
+def deck_lines(path):
+    return netlist.deck_lines(path, ROOT)
 
 
 def top_elements(path):

@@ -334,23 +334,22 @@ def rank_margins(readings):
                   key=lambda item: item[1])
 
 
-def run_response():
-    """The trimmed response at the corner, written for the datasheet plot."""
-    bench, result = _trimmed_bench()
+def response_record(bench, result, name):
+    """The response from 100 kHz to 1 GHz, written as a plot record; its figures."""
     frequency, transfer = bench.response(1e5, 1e9, 50)
     phase = np.degrees(np.unwrap(np.angle(transfer)))
-    write_plot_record(bench, result, "response.csv",
-                      ("frequency_hz", "magnitude_db", "phase_deg"),
+    write_plot_record(bench, result, name, ("frequency_hz", "magnitude_db", "phase_deg"),
                       zip(frequency, 20 * np.log10(np.abs(transfer)), phase))
-    figures = response_figures(frequency, transfer)
+    return response_figures(frequency, transfer)
+
+
+def run_response():
+    """The trimmed response at the corner in both modes, written for the datasheet plot."""
+    bench, result = _trimmed_bench()
+    figures = response_record(bench, result, "response.csv")
 
     bench.mode(True)
-    frequency, transfer = bench.response(1e5, 1e9, 50)
-    phase = np.degrees(np.unwrap(np.angle(transfer)))
-    write_plot_record(bench, result, "response_bw5.csv",
-                      ("frequency_hz", "magnitude_db", "phase_deg"),
-                      zip(frequency, 20 * np.log10(np.abs(transfer)), phase))
-    slow = response_figures(frequency, transfer)
+    slow = response_record(bench, result, "response_bw5.csv")
     figures.update(("bw5_" + name, value) for name, value in slow.items())
     figures.update(code=result.code)
     return figures

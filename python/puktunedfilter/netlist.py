@@ -8,6 +8,7 @@ as m.xA.xNAME.msky130_fd_pr__MODEL, and its operating point is read as
 @m.xA.xNAME.msky130_fd_pr__MODEL[vds].
 """
 
+import pathlib
 import re
 
 from .ngspice import SimulationError
@@ -53,6 +54,30 @@ def logical_lines(text):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line.strip())
+    return lines
+
+
+def deck_lines(path, root, seen=None):
+    """Logical lines of a deck and of the project files that it includes, up to .control.
+
+    Includes are read from root. The kit's files, named by whole path or from
+    $PDK_ROOT, are not read, and a deck's title line is left out."""
+    seen = set() if seen is None else seen
+    path = pathlib.Path(path)
+    if path in seen:
+        return []
+    seen.add(path)
+    lines = []
+    for number, line in enumerate(logical_lines(path.read_text())):
+        words = line.split()
+        if words[0].lower() == ".control":
+            break
+        if words[0].lower() == ".include":
+            name = words[1].strip("\"'")
+            if not name.startswith(("/", "$PDK_ROOT")):
+                lines += deck_lines(pathlib.Path(root) / name, root, seen)
+        elif number > 0 or path.suffix != ".sp":
+            lines.append(line)
     return lines
 
 
