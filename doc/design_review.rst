@@ -1312,7 +1312,8 @@ core now lies 7.5% to 8.3% below the schematic's (row extraction_shift,
 5.4% to 6.0% before), because the schematic has neither the banks' wiring
 nor their bottom plates' capacitance in the 10 MHz mode. The trim takes it
 up, as the codes show. The fresh draw of make mismatch is given in section
-5.2.
+5.2. ``make crossings`` was not run on the banks: the crossings record of
+section 5.4 is from commit c9a2e74, before them, and holds no 5 MHz rows.
 
 8.3 Findings of the 5 MHz mode
 ------------------------------
