@@ -31,18 +31,24 @@ setup:
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 # ------------------------------------------------------------------------------
-# Layout of the core
+# Layouts
 # ------------------------------------------------------------------------------
+
+# one script a drawn cell, each writing build/layout/CELL.gds; the top cell
+# reads the others' GDS, so it comes last
+DRAWN := core
 
 # Magic keeps its prompt open after a script error, so it reads no input and
 # the GDS and the script's closing line are both checked.
 layout:
-	rm -f build/layout/core.gds
 	mkdir -p build/layout
-	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || true
-	@grep -q "^core size:" build/layout/core.log && test -s build/layout/core.gds || \
-	    { tail -n 30 build/layout/core.log; echo "layout: core.tcl did not finish"; exit 1; }
-	@grep "^core size:" build/layout/core.log
+	@for cell in $(DRAWN); do \
+	    rm -f build/layout/$$cell.gds; \
+	    $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	    grep -q "^$$cell size:" build/layout/$$cell.log && test -s build/layout/$$cell.gds || \
+	        { tail -n 30 build/layout/$$cell.log; echo "layout: $$cell.tcl did not finish"; exit 1; }; \
+	    grep "^$$cell size:" build/layout/$$cell.log; \
+	done
 
 # ------------------------------------------------------------------------------
 # Verilog-A model
