@@ -121,14 +121,20 @@ proc ota_device {name device w l nf x y extra} {
 # the row, and every run of fingers on one gate net gets a metal1 bar, a
 # metal2 stub and its own metal2 track above the row. Tracks and ring straps
 # end on a via2 to their net's metal3 trunk. Returns the top of the row.
-proc ota_row {specs base} {
+#
+# The columns of a net in straps take no track below: a metal2 line crosses
+# the diffusion instead, with a via1 on each of its columns, so that the row
+# is no taller. Device cells are named after the caller's prefix, when it
+# has one, in place of the generator's hashed names.
+proc ota_row {specs base {straps {}}} {
     upvar 1 trunk trunk taps taps row_x row_x
+    set prefix [uplevel 1 {expr {[info exists prefix] ? $prefix : ""}}]
 
     # nets on the lower tracks
     set low_nets {}
     foreach spec $specs {
         foreach net [lindex $spec 5] {
-            if {$net ne "ring" && $net ni $low_nets} {lappend low_nets $net}
+            if {$net ne "ring" && $net ni $straps && $net ni $low_nets} {lappend low_nets $net}
         }
     }
     set y [expr {$base + 60 + [llength $low_nets] * 110}]
@@ -140,7 +146,10 @@ proc ota_row {specs base} {
     foreach spec $specs {
         lassign $spec name device w l nf columns gates ring extra gap
         if {$gap ne ""} {incr x [expr {$gap - 300}]}
-        set g [ota_device $name $device $w $l $nf $x $y $extra]
+        set g [ota_device $prefix$name $device $w $l $nf $x $y $extra]
+        if {$prefix ne ""} {
+            cellname rename [instance list celldef $prefix$name] $prefix$name
+        }
         lappend geometry $g
         set x [expr {[lindex [dict get $g bbox] 2] + 300}]
         set top [expr {max($top, [lindex [dict get $g bbox] 3])}]
@@ -165,6 +174,35 @@ proc ota_row {specs base} {
         ota_paint metal2 $left [expr {$ty - 32}] $right [expr {$ty + 32}]
         ota_via2 $tx $ty
         dict lappend taps $net $ty
+        incr index
+    }
+
+    # strapped nets across the diffusion
+    set index 0
+    foreach net $straps {
+        set low  0
+        set high {}
+        foreach spec $specs g $geometry {
+            if {$net ni [lindex $spec 5]} continue
+            set low [expr {max($low, [dict get $g diff_bot])}]
+            set high [expr {$high eq {} ? [dict get $g diff_top] : min($high, [dict get $g diff_top])}]
+        }
+        set sy [expr {$low + 300 + $index * 200}]
+        if {$sy + 132 > $high} {error "ota_row: no room for the strap of $net"}
+        set tx [dict get $trunk $net]
+        set left  [expr {$tx - 37}]
+        set right [expr {$tx + 37}]
+        foreach spec $specs g $geometry {
+            foreach column [lindex $spec 5] cx [dict get $g columns] {
+                if {$column ne $net} continue
+                ota_via1 $cx $sy
+                set left  [expr {min($left, $cx - 32)}]
+                set right [expr {max($right, $cx + 32)}]
+            }
+        }
+        ota_paint metal2 $left [expr {$sy - 32}] $right [expr {$sy + 32}]
+        ota_via2 $tx $sy
+        dict lappend taps $net $sy
         incr index
     }
 
@@ -256,23 +294,44 @@ proc ota_row {specs base} {
 # Transconductor
 # ------------------------------------------------------------------------------
 
+# Slaves' cell: nine top-source units a side, each two drain columns, over
+# two mirrored rows.
 proc draw_ota {} {
-    load ota -force
+    return [ota_draw ota {} 0 {} ota_top_sources]
+}
+
+proc ota_top_sources {y} {
+    upvar 1 trunk trunk taps taps row_x row_x prefix prefix
+    set drains [ota_interleave 9 foldp foldn]
+    foreach row {1 2} {
+        lassign [ota_unit_row $drains vbp] columns gates
+        set y [ota_row [list [list xtop$row sky130_fd_pr__pfet_01v8 4.5 1 [llength $gates] $columns $gates vdd {}]] [expr {$y + 200}]]
+        set drains [lreverse $drains]
+    }
+    return $y
+}
+
+# Body shared by the slaves' cell and the master's. Device cells take the
+# prefix, if any, and every row but the top sources moves right by offset
+# (internal units), so that the top-source rows drawn by top_sources from
+# the left edge can be wider. Extra internal nets get trunks after the
+# slaves' own.
+proc ota_draw {cell prefix offset extra_internal top_sources} {
+    load $cell -force
     snap internal
 
     # unit counts per side
     set tail_units        5
-    set top_units         9
     set sink_fixed_units  2
     set sink_cmfb_units   4
     set cmfb_diode_units  1
 
     # trunks over the rows, ports first, then internal nets
     set ports    {vss vdd inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns cms}
-    set internal {srca srcb foldp foldn sinkp sinkn cmfb cmd1 cmd2 cmsrc}
-    set trunk [dict create vss 200 vdd 900]
+    set internal [concat {srca srcb foldp foldn sinkp sinkn cmfb cmd1 cmd2 cmsrc} $extra_internal]
+    set trunk [dict create vss [expr {$offset + 200}] vdd [expr {$offset + 900}]]
     set width [dict create vss 400 vdd 400]
-    set x 1450
+    set x [expr {$offset + 1450}]
     foreach net [lrange $ports 2 end] {
         dict set trunk $net $x
         dict set width $net 100
@@ -285,7 +344,7 @@ proc draw_ota {} {
         incr x 200
     }
     set taps [dict create]
-    set row_x 380
+    set row_x [expr {$offset + 380}]
 
     # Input doublet and error amplifier pair. Nwell bars split one deep n-well
     # into isolated p-wells, one for each pair, with the bulk on the pair's
@@ -311,7 +370,7 @@ proc draw_ota {} {
         [list xcm     sky130_fd_pr__nfet_01v8_lvt 2   0.5 4 {cmd1 ring cmd2 ring cmd1} {cms vcm vcm cms} cmsrc {} 700]] \
         [expr {$divider_b + 200}]]
     set well_top [expr {$top_c + 206 + 60}]
-    select cell xcm
+    select cell ${prefix}xcm
     set split_x [expr {[lindex [box values] 0] - 350}]
 
     select top cell
@@ -353,13 +412,8 @@ proc draw_ota {} {
         [list xcml2  sky130_fd_pr__pfet_01v8_lvt 2 0.5  1 {cmd2 ring}                           {cmd2}             vdd {}]] \
         [expr {$y + 200}]]
 
-    # top sources, each unit two drain columns, over two mirrored rows
-    set drains [ota_interleave $top_units foldp foldn]
-    foreach row {1 2} {
-        lassign [ota_unit_row $drains vbp] columns gates
-        set y [ota_row [list [list xtop$row sky130_fd_pr__pfet_01v8 4.5 1 [llength $gates] $columns $gates vdd {}]] [expr {$y + 200}]]
-        set drains [lreverse $drains]
-    }
+    # top sources
+    set y [$top_sources $y]
 
     # trunks and pins
     set top [expr {$y + 400}]

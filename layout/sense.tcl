@@ -35,6 +35,14 @@ proc sense_stack {x y} {
     sense_square via2   $x [expr {$y + 0.6}] 0.3
 }
 
+# Generated device, named after the cell's prefix when there is one
+proc sense_device {device name prefix args} {
+    magic::gencell sky130::$device $prefix$name {*}$args
+    if {$prefix ne ""} {
+        cellname rename [instance list celldef $prefix$name] $prefix$name
+    }
+}
+
 # Jumper between adjacent segment heads
 proc sense_bar {x1 x2 y} {
     sense_paint metal1 [expr {$x1 - 0.125}] [expr {$y - 0.2}] [expr {$x2 + 0.125}] [expr {$y + 0.2}]
@@ -54,8 +62,10 @@ proc sense_span {x1 x2 head level outer} {
 # The cell
 # ------------------------------------------------------------------------------
 
-proc draw_sense {} {
-    load ota_sense -force
+# The master's copy is drawn as its own cell, with a prefix on every device
+# cell.
+proc draw_sense {{cell ota_sense} {prefix {}}} {
+    load $cell -force
     snap internal
 
     # clear a copy left on disk by an earlier run
@@ -81,8 +91,8 @@ proc draw_sense {} {
     # so a trial instance is placed first to learn the offset.
     set parameters [list w 0.35 l $length nx $segments guard 1]
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 resistors {*}$parameters
-    select cell resistors
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${prefix}resistors {*}$parameters
+    select cell ${prefix}resistors
     set bounds [box values]
     delete
     set half_width  [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 400.0}]
@@ -93,7 +103,7 @@ proc draw_sense {} {
                [expr {[sense_units [expr {$centre_y - $half_height}]] - [lindex $bounds 1]}] \
                [expr {-[lindex $bounds 0]}] \
                [expr {[sense_units [expr {$centre_y - $half_height}]] - [lindex $bounds 1]}]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 resistors {*}$parameters
+    sense_device sky130_fd_pr__res_high_po_0p35 resistors $prefix {*}$parameters
 
     set position_x {}
     for {set k 0} {$k < $segments} {incr k} {
@@ -170,11 +180,11 @@ proc draw_sense {} {
 
     sense_box [expr {$cap_left - 3.7}] [expr {$cap_y - 3.7}] \
               [expr {$cap_left - 3.7}] [expr {$cap_y - 3.7}]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 bypass_p w 7 l 7
+    sense_device sky130_fd_pr__cap_mim_m3_1 bypass_p $prefix w 7 l 7
     sense_box [expr {$cap_right - 5.16}] [expr {$cap_y - 3.7}] \
               [expr {$cap_right - 5.16}] [expr {$cap_y - 3.7}]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 bypass_n w 7 l 7
-    select cell bypass_n
+    sense_device sky130_fd_pr__cap_mim_m3_1 bypass_n $prefix w 7 l 7
+    select cell ${prefix}bypass_n
     sideways
     select clear
 
@@ -206,8 +216,8 @@ proc draw_sense {} {
     for {set unit 0} {$unit < 3} {incr unit} {
         set y [expr {$tap_first + $unit * $tap_pitch}]
         sense_box [expr {$tap_x - 5.16}] [expr {$y - 3.7}] [expr {$tap_x - 5.16}] [expr {$y - 3.7}]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 tap_$unit w 7 l 7
-        select cell tap_$unit
+        sense_device sky130_fd_pr__cap_mim_m3_1 tap_$unit $prefix w 7 l 7
+        select cell ${prefix}tap_$unit
         sideways
         select clear
         sense_paint metal4 $tap_x [expr {$y - 0.5}] [expr {$middle + 0.4}] [expr {$y + 0.5}]
