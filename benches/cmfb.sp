@@ -38,9 +38,11 @@ cwpdb   pdb     vss     20f
 * The master and the core are copied here because their own cells tie each
 * sense tap to its amplifier input. Keep the copies in step with master.spice
 * and core.spice.
-rtop     refp     dp                rpdiff                       w=1     l=70.3
-xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=40.0
-rbot     dn       refn              rpdiff                       w=1     l=70.3
+xrtopd   refp     dpt      vdd      sky130_fd_pr__res_generic_pd__hv  w=1     l=50.0
+xrtoph   dpt      dp       vss      sky130_fd_pr__res_high_po         w=1.41  l=17.4
+xrmid    dp       dn       vss      sky130_fd_pr__res_high_po         w=1.41  l=40.0
+xrboth   dn       dnb      vss      sky130_fd_pr__res_high_po         w=1.41  l=17.4
+xrbotd   dnb      refn     vdd      sky130_fd_pr__res_generic_pd__hv  w=1     l=50.0
 xota5    dp dn mp mn vcm vctl vbp vbpc vbnc vbcm vbns cms5 cmi5 vdd vss ota_master
 xtrimp   refn mp t0 t1 t2 t3 t4 vdd vss rtrim
 xtrimn   refp mn t0 t1 t2 t3 t4 vdd vss rtrim

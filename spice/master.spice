@@ -1,15 +1,17 @@
 * ------------------------------------------------------------------------------
 * master.spice  tuning master with divider, ota5 and trimmed resistors
 * ------------------------------------------------------------------------------
-* The outer legs of the divider are p-diffusion and the middle leg is
-* res_high_po, so k falls with temperature as fast as the trimmed resistor
-* rises and k R stays flat.
+* Each outer leg of the divider is thick-oxide p-diffusion in series with
+* res_high_po, and the middle leg is res_high_po, so k falls with temperature
+* and k R rises with it by the share of p-diffusion: 50 um of it a leg take
+* out the master's own cutoff drift over temperature (about -0.7% at -20 C and
+* +0.5% at 85 C, tt, 1.62 V) to within about 0.5%.
 *
-* The outer legs call the kit's p-diffusion model (rpdiff) as a plain resistor
-* instead of through res_generic_pd. The well diodes inside that wrapper carry
-* a 0.9 nohm series resistance that ngspice cannot solve in double precision,
-* and with them k reads about 12% high and wanders with temperature.
-* Only the diodes' 35 fF and pA of leakage at each end are lost.
+* The thick-oxide device is used because Magic extracts every diffusion
+* resistor with its well as a third pin, and only the thick-oxide wrapper's
+* well diodes can be solved by ngspice; the thin-oxide one's series
+* resistance of about a nanoohm moved k by 12% and more. Its well is tied to
+* vdd, above both references.
 
 .subckt master refp refn mp mn vcm vctl vbp vbpc vbnc vbcm vbns t0 t1 t2 t3 t4 vdd vss
 
@@ -17,9 +19,11 @@
 * Divider
 * ------------------------------------------------------------------------------
 
-rtop     refp     dp                rpdiff                       w=1     l=70.3     $ 13.8 kohm at 197 ohm/sq
-xrmid    dp       dn       vss      sky130_fd_pr__res_high_po    w=1.41  l=40.0     $ k = 0.256 at 27 C, gm = 1/(k R) = 345 uS at the reset code; the typical corner trims to code 13
-rbot     dn       refn              rpdiff                       w=1     l=70.3
+xrtopd   refp     dpt      vdd      sky130_fd_pr__res_generic_pd__hv  w=1     l=50.0     $ about 9.6 kohm at 191 ohm/sq, its well on vdd
+xrtoph   dpt      dp       vss      sky130_fd_pr__res_high_po         w=1.41  l=17.4     $ sets k with the p-diffusion share fixed
+xrmid    dp       dn       vss      sky130_fd_pr__res_high_po         w=1.41  l=40.0     $ k = 0.256 at 27 C, gm = 1/(k R) = 345 uS at the reset code; the typical corner trims to code 13
+xrboth   dn       dnb      vss      sky130_fd_pr__res_high_po         w=1.41  l=17.4
+xrbotd   dnb      refn     vdd      sky130_fd_pr__res_generic_pd__hv  w=1     l=50.0
 
 * ------------------------------------------------------------------------------
 * Transconductor

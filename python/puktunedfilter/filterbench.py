@@ -15,6 +15,7 @@ import pathlib
 
 import numpy as np
 
+from .netlist import instances, read_subcircuits
 from .ngspice import Session, SimulationError
 from .phase import tone_phase
 from .trim import BITS, search
@@ -37,7 +38,9 @@ MASTER_CM_TOLERANCE = 0.15
 
 # p-diffusion legs of the master's divider, moved apart from res_high_po by
 # the divider bench
-DIVIDER_LEGS = ("xdut.xmaster.rtop", "xdut.xmaster.rbot")
+# the divider's p-diffusion legs, found by their model in the master's netlist
+DIVIDER_MODEL = "sky130_fd_pr__res_generic_pd__hv"
+DIVIDER_LEG_COUNT = 2
 
 # Tester tone: 100 mV peak differential at the source. The response settles
 # with a 22 ns time constant, so two cycles leave e^-9 of the start, and 50
@@ -90,6 +93,21 @@ def _factor(environ, name):
     if not 0.5 <= value <= 2.0:
         raise SimulationError("%s = %g is outside 0.5 to 2" % (name, value))
     return value
+
+
+def divider_legs(netlist):
+    """ngspice paths of the resistors inside the divider's p-diffusion legs.
+
+    The master comes from signoff's netlist where it is drawn, else from its
+    schematic, which the bench includes as a level above the cells."""
+    subcircuits = read_subcircuits([netlist])
+    if "master" not in subcircuits:
+        subcircuits = read_subcircuits([ROOT / "spice" / "master.spice"])
+    legs = instances(subcircuits, "master", DIVIDER_MODEL)
+    if len(legs) != DIVIDER_LEG_COUNT:
+        raise SimulationError("the master holds %d %s legs, %d expected"
+                              % (len(legs), DIVIDER_MODEL, DIVIDER_LEG_COUNT))
+    return ["xdut.xmaster.%s.r0" % leg for leg in legs]
 
 
 class FilterBench:
@@ -161,7 +179,7 @@ class FilterBench:
 
     def scale_divider(self, factor):
         """Move the p-diffusion legs alone, as a process spread the kit's corners lack."""
-        for leg in DIVIDER_LEGS:
+        for leg in divider_legs(self.conditions.netlist):
             self.session.command("let leg_ohm = @r.%s[resistance]" % leg)
             nominal = self.session.value("leg_ohm").real
             self.session.command("alter @r.%s[resistance] = %.9g" % (leg, nominal * factor))

@@ -72,6 +72,9 @@ CONDUCTANCE_RATIO = 1.5
 
 BALANCE_TOLERANCE = 1e-5
 
+# a step of the master's held outputs, to part the trimmed resistor from the divider
+HOLD_STEP = 0.01
+
 # error amplifier input range and the step of its slope
 AMPLIFIER_SPAN = 0.02
 AMPLIFIER_TOLERANCE = 1e-8
@@ -601,13 +604,33 @@ class Characterisation:
         self.session.run("op")
         self.session.command("let drive = v(xmaster.dp) - v(xmaster.dn)")
         self.session.command("let pins = v(refp) - v(refn)")
-        self.session.command("let divider = @r.xmaster.rtop[i]")
         drive = self.session.value("drive").real
         pins = self.session.value("pins").real
-        current = self.session.value("divider").real
+        current = self.divider_current()
         write_record(self.folder / "divider.csv", ("k", "rdiv_ohm", "vdrive_v"),
                      [(drive / pins, pins / current, drive)],
                      "transistors: master's divider at code %d" % RESET_CODE)
+
+    def divider_current(self):
+        """Current through the divider, apart from the trimmed resistor beside it.
+
+        refp feeds the divider and one trimmed resistor, whose other end is held.
+        Moving that end by a step changes the resistor's current alone, which
+        gives its conductance, and the rest of the pin current is the divider's."""
+        readings = []
+        for step in (0.0, HOLD_STEP):
+            for source in ("vholdp", "vholdn"):
+                self.session.alter(source, step)
+            self.session.run("op")
+            readings.append((-self.session.value("i(vrefp)").real,
+                             self.session.value("v(refp)").real - self.session.value("v(mn)").real))
+        for source in ("vholdp", "vholdn"):
+            self.session.alter(source, 0.0)
+        (pin, across), (pin_moved, across_moved) = readings
+        if abs(across - across_moved) < HOLD_STEP / 2:
+            raise ModelError("the held master output did not move with its source")
+        conductance = (pin - pin_moved) / (across - across_moved)
+        return pin - conductance * across
 
     def trim(self):
         self.load("rtrim", TRIM)

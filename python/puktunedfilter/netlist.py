@@ -89,6 +89,13 @@ def _model(words):
     return names[-1].lower()
 
 
+def instances(subcircuits, top, model):
+    """Instance names in subcircuit `top` that call `model`, in netlist order."""
+    if top not in subcircuits:
+        raise SimulationError("no subcircuit %s in the netlist" % top)
+    return [words[0].lower() for words in subcircuits[top] if _model(words) == model.lower()]
+
+
 def transistors(subcircuits, top, prefix, skip=()):
     """(path, model) of every kit transistor below subcircuit `top`.
 
