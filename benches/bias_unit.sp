@@ -13,8 +13,7 @@ ibias   vdd    ibias  dc 10u
 vctl    vctl   0      dc {vctl_level}
 vpd     pd     0      dc 0
 
-* Loads on the transconductor lines stand for the slaves' devices, as in the
-* core bench, and are left open here: only vbea is read.
+* the transconductor lines are left open, only vbea is read
 xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea pd pdb vdd 0 bias
 
 * copy of the unit with its drain held at 0.9 V
