@@ -16,7 +16,7 @@ REQUIRE   := numpy scipy pytest matplotlib
 # the flow script and the benches read both
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup layout model cosim function bench logic flow test pytest signoff review \
+.PHONY: all setup layout extract model cosim function bench logic flow test pytest signoff review \
         review-drive review-erramp hd3-levels noise-contributors crossings mismatch plots \
         cases clean
 
@@ -49,6 +49,11 @@ layout:
 	        { tail -n 30 build/layout/$$cell.log; echo "layout: $$cell.tcl did not finish"; exit 1; }; \
 	    grep "^$$cell size:" build/layout/$$cell.log; \
 	done
+
+# the whole macro extracted flat, which the extraction bench simulates; a
+# target apart from layout, because a planted layout fault must still draw
+extract: layout
+	signoff extract signoff/puktunedfilter_macro.toml puktunedfilter
 
 # ------------------------------------------------------------------------------
 # Verilog-A model
@@ -85,7 +90,7 @@ $(COSIM): rtl/trim_reg.sv
 function: setup layout model cosim
 	signoff sim $(CONFIG) function --corner tt
 
-bench: setup layout model cosim
+bench: setup extract model cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -103,7 +108,7 @@ flow: model
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: setup layout model cosim pytest signoff
+test: setup layout extract model cosim pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -12,23 +12,4 @@ xerramp mn mp vctl vbea pd pdb vdd vss erramp
 
 xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss bw5 core
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-* bias lines run past all five transconductors
-cwvctl  vctl    vss     150f
-cwvbp   vbp     vss     150f
-cwvbpc  vbpc    vss     150f
-cwvbnc  vbnc    vss     150f
-cwvbcm  vbcm    vss     150f
-cwvbns  vbns    vss     150f
-cwvbea  vbea    vss     20f
-cwmp    mp      vss     20f
-cwmn    mn      vss     20f
-
-* power-down lines from the pin to the bias and the error amplifier
-cwpd    pd      vss     20f
-cwpdb   pdb     vss     20f
-
 .ends puktunedfilter

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from puktunedfilter.extraction import read_figures, without_subcircuit, wired_core
+from puktunedfilter.extraction import read_figures, wired, without_subcircuit
 from puktunedfilter.ngspice import SimulationError
 
 NETLIST = """* cells
@@ -39,8 +39,8 @@ def test_unclosed_subcircuit_fails():
 
 
 def test_wire_loads_go_inside_core():
-    text = wired_core(".subckt core n1p n1n outp outn vss\nx1 a b c\n.ends core\n"
-                      ".subckt core_capacitors a\n.ends core_capacitors\n")
+    text = wired(".subckt core n1p n1n outp outn vss\nx1 a b c\n.ends core\n"
+                 ".subckt core_capacitors a\n.ends core_capacitors\n", "core")
     body = text.split(".ends core\n")[0]
     for node in ("n1p", "n1n", "outp", "outn"):
         assert "%s     vss" % node in body or " %s " % node in body
@@ -50,7 +50,14 @@ def test_wire_loads_go_inside_core():
 
 def test_core_that_never_closes_fails():
     with pytest.raises(SimulationError, match="exactly once"):
-        wired_core(".subckt core a\nr1 a 0 1k\n")
+        wired(".subckt core a\nr1 a 0 1k\n", "core")
+
+
+def test_top_cell_wire_loads_go_inside_the_top_cell():
+    text = wired(".subckt puktunedfilter vdd vss vctl\nx1 a b c\n.ends puktunedfilter\n",
+                 "puktunedfilter")
+    body = text.split(".ends puktunedfilter\n")[0]
+    assert body.count("150f") == 6 and body.count("20f") == 5
 
 
 def test_figures_are_read_and_garbled_ones_fail():

@@ -269,23 +269,42 @@ HEADROOM_VCM = (0.95, 1.05)
 HEADROOM_OUTPUT = 0.075
 OFF_CURRENT = 100e-9
 
-# trim switches and their inverters work in triode by design
+# trim switches and their inverters work in triode by design; in the drawn
+# master they are its own devices, known by the nets inside each copy
 HEADROOM_SKIP = ("rtrim",)
+HEADROOM_SKIP_NETS = re.compile(r"^xtrim[pn]_")
 
 # so does the source-side device of each stacked top source of the master's
-# transconductor; the drain-side device, checked, holds the stack saturated
-HEADROOM_TRIODE = re.compile(r"\.xmaster\.xota5\.xtop[pn]a\.m")
-HEADROOM_TRIODE_COUNT = 2
+# transconductor; the drain-side device, checked, holds the stack saturated.
+# The schematic names the two devices, and the drawn master has them as
+# fingers between vdd and each stack's midpoint.
+HEADROOM_TRIODE = re.compile(r"\.xmaster\.xota5\.xtop([pn])a\.m")
+HEADROOM_MIDPOINTS = {"xota5_foldpm": "p", "xota5_foldnm": "n"}
+
+
+def _stack_side(path, nodes):
+    """'p' or 'n' for a source-side stack device, else None."""
+    match = HEADROOM_TRIODE.search(path)
+    if match:
+        return match.group(1)
+    drain, _, source, _ = nodes
+    for midpoint, side in HEADROOM_MIDPOINTS.items():
+        if {drain, source} == {midpoint, "vdd"}:
+            return side
+    return None
 
 
 def headroom_devices(subcircuits):
     """(path, model) of every transistor of the filter that must stay saturated."""
-    devices = transistors(subcircuits, "puktunedfilter", "xdut", skip=HEADROOM_SKIP)
-    triode = [path for path, _ in devices if HEADROOM_TRIODE.search(path)]
-    if len(triode) != HEADROOM_TRIODE_COUNT:
-        raise SimulationError("headroom: %d stacked source-side devices found, %d expected"
-                              % (len(triode), HEADROOM_TRIODE_COUNT))
-    return [(path, model) for path, model in devices if path not in triode]
+    devices = transistors(subcircuits, "puktunedfilter", "xdut", skip=HEADROOM_SKIP, nodes=True)
+    devices = [device for device in devices
+               if not any(HEADROOM_SKIP_NETS.match(node) for node in device[2])]
+    sides = {path: _stack_side(path, nodes) for path, _, nodes in devices}
+    found = sorted(set(side for side in sides.values() if side))
+    if found != ["n", "p"]:
+        raise SimulationError("headroom: stacked source-side devices found on sides %s, "
+                              "both p and n expected" % (found or "none"))
+    return [(path, model) for path, model, _ in devices if not sides[path]]
 
 
 def run_headroom():
@@ -366,14 +385,17 @@ def run_untrimmed():
 
 
 def run_extraction():
-    """Untrimmed cutoff on the extracted core against the wired schematic core."""
+    """Untrimmed cutoff on the extracted blocks and on the flat extracted
+    macro, each against the wired schematic."""
     conditions = Conditions()
     folder = conditions.folder
     drawn = extraction.untrimmed_cutoff(conditions.netlist, folder / "drawn")
+    macro = extraction.untrimmed_cutoff(extraction.macro_netlist(), folder / "macro")
     reference = extraction.schematic_reference(conditions.netlist, folder)
     schematic = extraction.untrimmed_cutoff(reference, folder / "schematic")
-    return {"shift_pct": 100.0 * (drawn / schematic - 1.0), "f3db_drawn_mhz": drawn,
-            "f3db_schematic_mhz": schematic}
+    return {"shift_pct": 100.0 * (drawn / schematic - 1.0),
+            "macro_shift_pct": 100.0 * (macro / schematic - 1.0), "f3db_drawn_mhz": drawn,
+            "f3db_macro_mhz": macro, "f3db_schematic_mhz": schematic}
 
 
 COMMANDS = {"trim": run_trim, "response": run_response, "hd3": run_hd3, "noise": run_noise,

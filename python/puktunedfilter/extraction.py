@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
-# extraction.py  extracted core against the wired schematic
+# extraction.py  extracted blocks and macro against the wired schematic
 # ------------------------------------------------------------------------------
-"""The untrimmed cutoff at the reset code, once on the netlist that signoff
-gives (the extracted core) and once on the schematic core with the wire loads
+"""The untrimmed cutoff at the reset code on three netlists: the one that
+signoff gives (every drawn block extracted, the top cell's schematic around
+them), the whole macro extracted flat, and the schematic with the wire loads
 that were estimated before the layout existed. Each cutoff is simulated in a
 process of its own, because libngspice holds one circuit a process."""
 
@@ -16,13 +17,34 @@ from .ngspice import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
-# estimated wire loads of the schematic core before the layout
-WIRE_LOADS = (
-    ("cwn1p", "n1p", "30f"),
-    ("cwn1n", "n1n", "30f"),
-    ("cwoutp", "outp", "30f"),
-    ("cwoutn", "outn", "30f"),
-)
+# estimated wire loads of the schematic before the layout, by subcircuit
+WIRE_LOADS = {
+    "core": (
+        ("cwn1p", "n1p", "30f"),
+        ("cwn1n", "n1n", "30f"),
+        ("cwoutp", "outp", "30f"),
+        ("cwoutn", "outn", "30f"),
+    ),
+    "puktunedfilter": (
+        ("cwvctl", "vctl", "150f"),
+        ("cwvbp", "vbp", "150f"),
+        ("cwvbpc", "vbpc", "150f"),
+        ("cwvbnc", "vbnc", "150f"),
+        ("cwvbcm", "vbcm", "150f"),
+        ("cwvbns", "vbns", "150f"),
+        ("cwvbea", "vbea", "20f"),
+        ("cwmp", "mp", "20f"),
+        ("cwmn", "mn", "20f"),
+        ("cwpd", "pd", "20f"),
+        ("cwpdb", "pdb", "20f"),
+    ),
+}
+
+# blocks drawn apart, whose schematics stand in the reference
+DRAWN_BLOCKS = ("core", "master", "erramp", "bias")
+
+# the flat extraction of the whole macro, written by make layout
+MACRO_NETLIST = ROOT / "build" / "extracted" / "puktunedfilter.spice"
 
 _FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -47,27 +69,42 @@ def without_subcircuit(text, name):
     return "\n".join(kept) + "\n"
 
 
-def wired_core(text):
-    """spice/core.spice with the estimated wire loads put back into core."""
-    loads = "".join("%-7s %-7s vss     %s\n" % load for load in WIRE_LOADS)
-    wired, count = re.subn(r"^\.ends\s+core\s*$", loads + ".ends core", text,
-                           flags=re.IGNORECASE | re.MULTILINE)
+def wired(text, name):
+    """A schematic with its estimated wire loads put back into subcircuit `name`."""
+    loads = "".join("%-7s %-7s vss     %s\n" % load for load in WIRE_LOADS[name])
+    result, count = re.subn(r"^\.ends\s+%s\s*$" % name, loads + ".ends " + name, text,
+                            flags=re.IGNORECASE | re.MULTILINE)
     if count != 1:
-        raise SimulationError("spice/core.spice must close subcircuit core exactly once")
-    return wired
+        raise SimulationError("the schematic must close subcircuit %s exactly once" % name)
+    return result
 
 
 def schematic_reference(netlist, folder):
-    """Write the signoff netlist with the wired schematic core in place of its core."""
+    """Write signoff's netlist with the drawn blocks' schematics in place of
+    their extractions, and the top cell with its estimated wire loads."""
     try:
         text = pathlib.Path(netlist).read_text()
-        core = (ROOT / "spice" / "core.spice").read_text()
+        schematics = {name: (ROOT / "spice" / ("%s.spice" % name)).read_text()
+                      for name in DRAWN_BLOCKS + ("puktunedfilter",)}
     except OSError as error:
         raise SimulationError("cannot read a netlist: %s" % error) from error
-    text = without_subcircuit(text, "core")
+    for name in DRAWN_BLOCKS:
+        text = without_subcircuit(text, name)
+    for name in WIRE_LOADS:
+        schematics[name] = wired(schematics[name], name)
     path = pathlib.Path(folder) / "schematic_wired.spice"
-    path.write_text(text + wired_core(core))
+    path.write_text(text + "".join(schematics[name] for name in schematics))
     return path
+
+
+def macro_netlist():
+    """The macro's flat extraction, which must be newer than its layout."""
+    layout = ROOT / "build" / "layout" / "puktunedfilter.gds"
+    if not MACRO_NETLIST.is_file():
+        raise SimulationError("no extraction of the macro at %s: run make layout" % MACRO_NETLIST)
+    if layout.is_file() and layout.stat().st_mtime > MACRO_NETLIST.stat().st_mtime:
+        raise SimulationError("the macro's extraction is older than its layout: run make extract")
+    return MACRO_NETLIST
 
 
 def read_figures(output):

@@ -36,9 +36,8 @@ REJECTION_HZ = 1e6
 # operating point is checked against the master's output common mode.
 MASTER_CM_TOLERANCE = 0.15
 
-# p-diffusion legs of the master's divider, moved apart from res_high_po by
-# the divider bench
-# the divider's p-diffusion legs, found by their model in the master's netlist
+# the divider's p-diffusion legs, moved apart from res_high_po by the divider
+# bench and found by their model in the master's netlist
 DIVIDER_MODEL = "sky130_fd_pr__res_generic_pd__hv"
 DIVIDER_LEG_COUNT = 2
 
@@ -61,7 +60,7 @@ DECK = """* puktunedfilter whole-filter bench
 vsupply vdd 0 dc {vdd}
 xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd bw5 puktunedfilter
 .nodeset v(vctl)=0.74 v(xdut.vbns)=0.93 v(xdut.mp)={vcm} v(xdut.mn)={vcm}
-+ v(outp)={vcm} v(outn)={vcm} v(xdut.xcore.n1p)={vcm} v(xdut.xcore.n1n)={vcm}
++ v(outp)={vcm} v(outn)={vcm} v(xdut.{node1}p)={vcm} v(xdut.{node1}n)={vcm}
 .end
 """
 
@@ -95,6 +94,14 @@ def _factor(environ, name):
     return value
 
 
+def node1_path(netlist):
+    """Path of node 1 below the filter, without its side.
+
+    A flat extraction of the whole macro names the core's inner nets
+    xcore_NET; otherwise the core is an instance of its own."""
+    return "xcore_n1" if "puktunedfilter" in read_subcircuits([netlist]) else "xcore.n1"
+
+
 def divider_legs(netlist):
     """ngspice paths of the resistors inside the divider's p-diffusion legs.
 
@@ -115,7 +122,8 @@ class FilterBench:
         self.conditions = conditions
         deck = conditions.folder / "filter.sp"
         deck.write_text(DECK.format(header=conditions.header, netlist=conditions.netlist,
-                                    root=ROOT, vdd=TRIM_VDD, vcm=VCM))
+                                    root=ROOT, vdd=TRIM_VDD, vcm=VCM,
+                                    node1=node1_path(conditions.netlist)))
         self.session = Session(conditions.folder / "ngspice.log")
         self.session.load(deck)
         if conditions.pdiff != 1.0:

@@ -17,9 +17,13 @@ _KIT_FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
 
 
 def read_subcircuits(paths):
-    """Subcircuit name -> list of (instance, nodes and model words)."""
+    """Subcircuit name -> list of (instance, nodes and model words).
+
+    As in ngspice, the first definition of a name stands and later ones are
+    ignored, so a drawn block's extraction read first hides its schematic."""
     subcircuits = {}
     current = None
+    ignored = False
     for path in paths:
         try:
             text = open(path).read()
@@ -32,10 +36,12 @@ def read_subcircuits(paths):
                 if current is not None:
                     raise SimulationError("%s: .subckt %s inside %s" % (path, words[1], current))
                 current = words[1].lower()
-                subcircuits[current] = []
+                ignored = current in subcircuits
+                if not ignored:
+                    subcircuits[current] = []
             elif keyword == ".ends":
                 current = None
-            elif current is not None and keyword.startswith("x"):
+            elif current is not None and not ignored and keyword.startswith("x"):
                 subcircuits[current].append(words)
     return subcircuits
 
@@ -96,11 +102,12 @@ def instances(subcircuits, top, model):
     return [words[0].lower() for words in subcircuits[top] if _model(words) == model.lower()]
 
 
-def transistors(subcircuits, top, prefix, skip=()):
+def transistors(subcircuits, top, prefix, skip=(), nodes=False):
     """(path, model) of every kit transistor below subcircuit `top`.
 
     `prefix` is the instance path of top, such as 'xdut'. Subcircuits named in
-    `skip` are not entered.
+    `skip` are not entered. With `nodes`, each entry has the transistor's
+    drain, gate, source and bulk nets in its own subcircuit as a third item.
     """
     if top not in subcircuits:
         raise SimulationError("no subcircuit %s in the netlist" % top)
@@ -109,11 +116,13 @@ def transistors(subcircuits, top, prefix, skip=()):
         model = _model(words)
         instance = words[0].lower()
         if _KIT_FET.match(model):
-            found.append(("%s.%s.m%s" % (prefix, instance, model), model))
+            path = "%s.%s.m%s" % (prefix, instance, model)
+            found.append((path, model, [word.lower() for word in words[1:5]]) if nodes
+                         else (path, model))
         elif model in skip:
             continue
         elif model in subcircuits:
-            found.extend(transistors(subcircuits, model, "%s.%s" % (prefix, instance), skip))
+            found.extend(transistors(subcircuits, model, "%s.%s" % (prefix, instance), skip, nodes))
         elif not model.startswith("sky130_fd_pr__"):
             raise SimulationError("instance %s of %s names unknown subcircuit %s"
                                   % (instance, top, model))
