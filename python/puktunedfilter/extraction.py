@@ -101,7 +101,7 @@ def macro_netlist():
     """The macro's flat extraction, which must be newer than its layout."""
     layout = ROOT / "build" / "layout" / "puktunedfilter.gds"
     if not MACRO_NETLIST.is_file():
-        raise SimulationError("no extraction of the macro at %s: run make layout" % MACRO_NETLIST)
+        raise SimulationError("no extraction of the macro at %s: run make extract" % MACRO_NETLIST)
     if layout.is_file() and layout.stat().st_mtime > MACRO_NETLIST.stat().st_mtime:
         raise SimulationError("the macro's extraction is older than its layout: run make extract")
     return MACRO_NETLIST
