@@ -43,7 +43,7 @@ WIRE_LOADS = {
 # blocks drawn apart, whose schematics stand in the reference
 DRAWN_BLOCKS = ("core", "master", "erramp", "bias")
 
-# the flat extraction of the whole macro, written by make layout
+# the flat extraction of the whole macro, written by make extract
 MACRO_NETLIST = ROOT / "build" / "extracted" / "puktunedfilter.spice"
 
 _FIGURE = re.compile(r"^(\w+) = (\S+)$")
