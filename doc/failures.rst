@@ -23,8 +23,9 @@ table gives the cause found and the change that removed it.
        temperature
      - The well diodes inside the kit's res_generic_pd wrapper carry a 0.9
        nohm series resistance, which ngspice cannot solve in double precision.
-     - The outer legs call the p-diffusion resistor model (rpdiff) directly.
-       Only the diodes' 35 fF and picoamperes of leakage are lost.
+     - The outer legs called the p-diffusion resistor model (rpdiff)
+       directly until the master was drawn, which needs a device that Magic
+       extracts (section 5).
    * - ngspice stopped at the ff corner on a trim switch
      - The ff bin of nfet_01v8 at l = 0.15 um and a total width of 5 um to
        7 um has a negative Pclm.
@@ -565,3 +566,52 @@ the cause and the change that removed it.
        with the sdo output delay removed.
      - flow/timing.tcl counts pins without a setup, hold or recovery bound
        itself, and the bench fails if any are found.
+
+5. Drawn blocks and the macro
+=============================
+
+Each failure below was seen while drawing the tuning blocks and the macro,
+in the block's own sign-off configuration or in a scratch run named in the
+row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Both DRC decks refused the error amplifier's Miller capacitor
+       (capm.11)
+     - The metal3 under the top plate's via3 came 1.05 um from the
+       capacitor's bottom plate, against 1.34 um.
+     - The gap is 1.6 um.
+   * - LVS of the error amplifier and the bias found shorts (ibias to vss,
+       vbpc to vdd) and floating switches
+     - With 0.15 um fingers and nf=2 the generator puts the gate contacts
+       top and bottom in turn and widens the finger pitch, so the row's gate
+       bars missed them.
+     - Every short switch is a single-finger device.
+   * - The Miller capacitor came out 30 um square, not 47 um
+     - The generator clips a MIM at 30 um by default and says so only on
+       stderr.
+     - The script passes wmax 60 and lmax 60.
+   * - Device cells of two blocks took each other's names
+     - The generator gives equal devices one shared cell, and a renaming
+       step that ran per instance let the last instance's name win.
+     - Each shared cell is renamed once, with the block's prefix.
+   * - Dummies showed as extra devices in LVS
+     - Only a dummy whose gate, source and drain are on one net is dropped.
+     - A dummy beside a device that does not sit on a rail is tied to that
+       device's net (src, out, diode, first).
+   * - The divider's k read 0.160 to 0.338 over -20 C to 85 C with the
+       kit's three-pin res_generic_pd, against 0.247 to 0.263 with rpdiff
+       (scratch operating points at tt)
+     - The thin-oxide wrapper's well diodes have a series resistance of
+       about a nanoohm, which ngspice cannot solve, and a redefinition of
+       the kit's subcircuit is ignored by ngspice. Magic extracts every
+       diffusion resistor with its well as a third pin, so the two-pin
+       rpdiff could not match the drawn leg.
+     - The outer legs are thick-oxide p-diffusion (res_generic_pd__hv, whose
+       wrapper uses the kit's ordinary diode model), which both Magic and
+       ngspice take, in series with res_high_po.
