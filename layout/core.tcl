@@ -8,7 +8,7 @@ set root [file normalize [file dirname [info script]]/..]
 set out  $root/build/layout
 file mkdir $out
 
-source $root/layout/primitives.tcl
+source $root/layout/drawing.tcl
 
 # ------------------------------------------------------------------------------
 # Cells

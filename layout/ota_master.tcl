@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 set layout_dir [file dirname [info script]]
-source [file join $layout_dir primitives.tcl]
+source [file join $layout_dir drawing.tcl]
 source [file join $layout_dir ota.tcl]
 source [file join $layout_dir sense.tcl]
 

@@ -15,6 +15,7 @@ import pathlib
 
 import numpy as np
 
+from .netlist import instances, read_subcircuits
 from .ngspice import Session, SimulationError
 from .phase import tone_phase
 from .trim import BITS, search
@@ -35,9 +36,10 @@ REJECTION_HZ = 1e6
 # operating point is checked against the master's output common mode.
 MASTER_CM_TOLERANCE = 0.15
 
-# p-diffusion legs of the master's divider, moved apart from res_high_po by
-# the divider bench
-DIVIDER_LEGS = ("xdut.xmaster.rtop", "xdut.xmaster.rbot")
+# the divider's p-diffusion legs, moved apart from res_high_po by the divider
+# bench and found by their model in the master's netlist
+DIVIDER_MODEL = "sky130_fd_pr__res_generic_pd__hv"
+DIVIDER_LEG_COUNT = 2
 
 # Tester tone: 100 mV peak differential at the source. The response settles
 # with a 22 ns time constant, so two cycles leave e^-9 of the start, and 50
@@ -58,7 +60,7 @@ DECK = """* puktunedfilter whole-filter bench
 vsupply vdd 0 dc {vdd}
 xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd bw5 puktunedfilter
 .nodeset v(vctl)=0.74 v(xdut.vbns)=0.93 v(xdut.mp)={vcm} v(xdut.mn)={vcm}
-+ v(outp)={vcm} v(outn)={vcm} v(xdut.xcore.n1p)={vcm} v(xdut.xcore.n1n)={vcm}
++ v(outp)={vcm} v(outn)={vcm} v(xdut.{node1}p)={vcm} v(xdut.{node1}n)={vcm}
 .end
 """
 
@@ -92,12 +94,36 @@ def _factor(environ, name):
     return value
 
 
+def node1_path(netlist):
+    """Path of node 1 below the filter, without its side.
+
+    A flat extraction of the whole macro names the core's inner nets
+    xcore_NET; otherwise the core is an instance of its own."""
+    return "xcore_n1" if "puktunedfilter" in read_subcircuits([netlist]) else "xcore.n1"
+
+
+def divider_legs(netlist):
+    """ngspice paths of the resistors inside the divider's p-diffusion legs.
+
+    The master comes from signoff's netlist where it is drawn, else from its
+    schematic, which the bench includes as a level above the cells."""
+    subcircuits = read_subcircuits([netlist])
+    if "master" not in subcircuits:
+        subcircuits = read_subcircuits([ROOT / "spice" / "master.spice"])
+    legs = instances(subcircuits, "master", DIVIDER_MODEL)
+    if len(legs) != DIVIDER_LEG_COUNT:
+        raise SimulationError("the master holds %d %s legs, %d expected"
+                              % (len(legs), DIVIDER_MODEL, DIVIDER_LEG_COUNT))
+    return ["xdut.xmaster.%s.r0" % leg for leg in legs]
+
+
 class FilterBench:
     def __init__(self, conditions):
         self.conditions = conditions
         deck = conditions.folder / "filter.sp"
         deck.write_text(DECK.format(header=conditions.header, netlist=conditions.netlist,
-                                    root=ROOT, vdd=TRIM_VDD, vcm=VCM))
+                                    root=ROOT, vdd=TRIM_VDD, vcm=VCM,
+                                    node1=node1_path(conditions.netlist)))
         self.session = Session(conditions.folder / "ngspice.log")
         self.session.load(deck)
         if conditions.pdiff != 1.0:
@@ -161,7 +187,7 @@ class FilterBench:
 
     def scale_divider(self, factor):
         """Move the p-diffusion legs alone, as a process spread the kit's corners lack."""
-        for leg in DIVIDER_LEGS:
+        for leg in divider_legs(self.conditions.netlist):
             self.session.command("let leg_ohm = @r.%s[resistance]" % leg)
             nominal = self.session.value("leg_ohm").real
             self.session.command("alter @r.%s[resistance] = %.9g" % (leg, nominal * factor))

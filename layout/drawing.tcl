@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# primitives.tcl  drawing helpers in microns for the layout scripts
+# drawing.tcl  drawing primitives in um for the assembled cells
 # ------------------------------------------------------------------------------
 
 proc um {value} {
@@ -27,3 +27,4 @@ proc place {cell instance x y} {
     getcell $cell child 0 0
     identify $instance
 }
+
