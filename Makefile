@@ -36,7 +36,7 @@ setup:
 
 # one script a drawn cell, each writing build/layout/CELL.gds; the top cell
 # reads the others' GDS, so it comes last
-DRAWN := core erramp bias
+DRAWN := core erramp bias master_resistors
 
 # Magic keeps its prompt open after a script error, so it reads no input and
 # the GDS and the script's closing line are both checked.
