@@ -814,9 +814,16 @@ proc draw_master_resistors {} {
         dict set pins $net [expr {$tx * 0.005}]
     }
 
+    # lower-left corner to the origin
     select top cell
     lassign [box values] x0 y0 x1 y1
+    select area
+    move w $x0
+    move s $y0
     select clear
+    dict for {net x} $pins {
+        dict set pins $net [expr {round(($x - $x0 * 0.005) * 1000) / 1000.0}]
+    }
     return [dict create width [expr {($x1 - $x0) * 0.005}] height [expr {($y1 - $y0) * 0.005}] pins $pins]
 }
 
