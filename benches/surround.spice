@@ -22,9 +22,14 @@
 * ground return, so supply current can be read on both rails
 vground vss 0 dc 0
 
+* Common-mode step: vcmref, and with it vcm and the inputs' common mode, moves
+* by cm_step at cm_step_time. The defaults leave it still.
+.param cm_step = 0  cm_step_time = 1  cm_step_edge = 2n
+
 * common mode and references, 50 ohm each
 vcmref  vcmsrc  0       dc {vcm_level}
-+ pwl(0 {vcm_start} {ref_delay} {vcm_start} {ref_delay + ref_rise} {vcm_level})
++ pwl(0 {vcm_start} {ref_delay} {vcm_start} {ref_delay + ref_rise} {vcm_level}
++     {cm_step_time} {vcm_level} {cm_step_time + cm_step_edge} {vcm_level + cm_step})
 rvcm    vcmsrc  vcm     50
 vrefp   refpsrc 0       dc {vcm_level + vref/2}
 + pwl(0 {refp_start} {ref_delay} {refp_start} {ref_delay + ref_rise} {vcm_level + vref/2})
