@@ -16,7 +16,7 @@ REQUIRE   := numpy scipy pytest matplotlib
 # the flow script and the benches read both
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup layout extract model cosim function bench logic flow test pytest signoff review \
+.PHONY: all setup layout model cosim function bench logic flow test pytest signoff review \
         review-drive review-erramp hd3-levels noise-contributors crossings mismatch plots \
         cases clean
 
@@ -36,7 +36,7 @@ setup:
 
 # one script a drawn cell, each writing build/layout/CELL.gds; the top cell
 # reads the others' GDS, so it comes last
-DRAWN := core master erramp bias
+DRAWN := core master erramp bias puktunedfilter
 
 # Magic keeps its prompt open after a script error, so it reads no input and
 # the GDS and the script's closing line are both checked.
@@ -49,11 +49,6 @@ layout:
 	        { tail -n 30 build/layout/$$cell.log; echo "layout: $$cell.tcl did not finish"; exit 1; }; \
 	    grep "^$$cell size:" build/layout/$$cell.log; \
 	done
-
-# the whole macro extracted flat, which the extraction bench simulates; a
-# target apart from layout, because a planted layout fault must still draw
-extract: layout
-	signoff extract signoff/puktunedfilter_macro.toml puktunedfilter
 
 # ------------------------------------------------------------------------------
 # Verilog-A model
@@ -90,7 +85,7 @@ $(COSIM): rtl/trim_reg.sv
 function: setup layout model cosim
 	signoff sim $(CONFIG) function --corner tt
 
-bench: setup extract model cosim
+bench: setup layout model cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -108,7 +103,7 @@ flow: model
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: setup layout extract model cosim pytest signoff
+test: setup layout model cosim pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

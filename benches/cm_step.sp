@@ -36,8 +36,10 @@ xdut vdd vss inp inn outp outn vcm refp refn ibias t0 t1 t2 t3 t4 vctl pd bw5 pu
 * equations also hold an untuned solution (vctl near 1.5 V, every common mode
 * high), so the nodesets steer the solver and the control block checks the
 * point, as in the loop bench.
+* Node 1 is named for the hierarchical netlist and for the macro's flat
+* extraction; ngspice warns about the pair that is not there and goes on.
 .nodeset v(vctl)=0.7 v(xdut.mp)=1.0 v(xdut.mn)=1.0 v(outp)=1.0 v(outn)=1.0
-+ v(xdut.xcore.n1p)=1.0 v(xdut.xcore.n1n)=1.0
++ v(xdut.xcore.n1p)=1.0 v(xdut.xcore.n1n)=1.0 v(xdut.xcore_n1p)=1.0 v(xdut.xcore_n1n)=1.0
 .options gminsteps=0
 
 .csparam t_edge    = {step_time}

@@ -4,8 +4,7 @@
 * The deck supplies vdd (a source named vsupply), the device under test and
 * the drive of its trim pins.
 
-* levels above the cells
-.include spice/master.spice
+* the level above the cells
 .include spice/puktunedfilter.spice
 
 .param vcm_level = 1.0

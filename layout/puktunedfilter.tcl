@@ -67,6 +67,8 @@ snap internal
 # the slaves' gradients; the error amplifier and the bias go above the channel,
 # upside down, so that their ports face it.
 set gap        4.0
+# the master's deep n-well and the core's first doublet keep 6.3 um apart
+set master_gap 9.0
 set stub_half  0.25
 set power_half 1.0
 set track_width 0.6
@@ -81,7 +83,7 @@ proc origin_of {block} {
 place core xcore 0 0
 lassign $bbox(core) core_x1 core_y1 core_x2 core_y2
 lassign $bbox(master) master_x1 master_y1 master_x2 master_y2
-set master_x [expr {-$gap - ($master_x2 - $master_x1) - $master_x1}]
+set master_x [expr {-$master_gap - $master_x2}]
 set master_y [expr {$core_y1 - $master_y1}]
 place master xmaster $master_x $master_y
 
@@ -222,7 +224,8 @@ foreach net [dict keys $track_y] {
     set low  [expr {[tcl::mathfunc::min {*}$places] - 1.0}]
     set high [expr {[tcl::mathfunc::max {*}$places] + 1.0}]
     if {$net in $core_nets} {
-        set high [expr {$core_x1 - 1.0}]
+        # onto the core's own pin piece, which is its left edge's first um
+        set high [expr {$core_x1 + 1.0}]
     }
     if {$net in $macro_ports} {
         set low $left

@@ -385,17 +385,15 @@ def run_untrimmed():
 
 
 def run_extraction():
-    """Untrimmed cutoff on the extracted blocks and on the flat extracted
-    macro, each against the wired schematic."""
+    """Untrimmed cutoff on signoff's netlist, extracted where drawn, against
+    the wired schematic."""
     conditions = Conditions()
     folder = conditions.folder
     drawn = extraction.untrimmed_cutoff(conditions.netlist, folder / "drawn")
-    macro = extraction.untrimmed_cutoff(extraction.macro_netlist(), folder / "macro")
     reference = extraction.schematic_reference(conditions.netlist, folder)
     schematic = extraction.untrimmed_cutoff(reference, folder / "schematic")
-    return {"shift_pct": 100.0 * (drawn / schematic - 1.0),
-            "macro_shift_pct": 100.0 * (macro / schematic - 1.0), "f3db_drawn_mhz": drawn,
-            "f3db_macro_mhz": macro, "f3db_schematic_mhz": schematic}
+    return {"shift_pct": 100.0 * (drawn / schematic - 1.0), "f3db_drawn_mhz": drawn,
+            "f3db_schematic_mhz": schematic}
 
 
 COMMANDS = {"trim": run_trim, "response": run_response, "hd3": run_hd3, "noise": run_noise,

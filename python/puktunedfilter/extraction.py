@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------------------
 # extraction.py  extracted blocks and macro against the wired schematic
 # ------------------------------------------------------------------------------
-"""The untrimmed cutoff at the reset code on three netlists: the one that
-signoff gives (every drawn block extracted, the top cell's schematic around
-them), the whole macro extracted flat, and the schematic with the wire loads
-that were estimated before the layout existed. Each cutoff is simulated in a
-process of its own, because libngspice holds one circuit a process."""
+"""The untrimmed cutoff at the reset code on the netlist that signoff gives
+and on the schematic with the wire loads that were estimated before the
+layout existed. signoff's netlist holds every drawn block extracted, with the
+top cell's schematic around them, or in the macro's configuration the whole
+macro extracted flat. Each cutoff is simulated in a process of its own,
+because libngspice holds one circuit a process."""
 
 import os
 import pathlib
@@ -42,9 +43,6 @@ WIRE_LOADS = {
 
 # blocks drawn apart, whose schematics stand in the reference
 DRAWN_BLOCKS = ("core", "master", "erramp", "bias")
-
-# the flat extraction of the whole macro, written by make extract
-MACRO_NETLIST = ROOT / "build" / "extracted" / "puktunedfilter.spice"
 
 _FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -88,6 +86,9 @@ def schematic_reference(netlist, folder):
                       for name in DRAWN_BLOCKS + ("puktunedfilter",)}
     except OSError as error:
         raise SimulationError("cannot read a netlist: %s" % error) from error
+    # the macro's flat extraction, where it is given, goes with the blocks
+    if re.search(r"^\.subckt\s+puktunedfilter\s", text, re.IGNORECASE | re.MULTILINE):
+        text = without_subcircuit(text, "puktunedfilter")
     for name in DRAWN_BLOCKS:
         text = without_subcircuit(text, name)
     for name in WIRE_LOADS:
@@ -95,16 +96,6 @@ def schematic_reference(netlist, folder):
     path = pathlib.Path(folder) / "schematic_wired.spice"
     path.write_text(text + "".join(schematics[name] for name in schematics))
     return path
-
-
-def macro_netlist():
-    """The macro's flat extraction, which must be newer than its layout."""
-    layout = ROOT / "build" / "layout" / "puktunedfilter.gds"
-    if not MACRO_NETLIST.is_file():
-        raise SimulationError("no extraction of the macro at %s: run make extract" % MACRO_NETLIST)
-    if layout.is_file() and layout.stat().st_mtime > MACRO_NETLIST.stat().st_mtime:
-        raise SimulationError("the macro's extraction is older than its layout: run make extract")
-    return MACRO_NETLIST
 
 
 def read_figures(output):

@@ -448,7 +448,6 @@ def harmonic(spectrum, order):
 COMMON = """* puktunedfilter model characterisation: {title}
 .include {header}
 .include {netlist}
-.include {root}/spice/master.spice
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 vsupply vdd     0       dc {vdd}
 vground vss     0       dc 0
