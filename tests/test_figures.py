@@ -185,3 +185,35 @@ def test_rejection_of_no_gain_fails(gain):
     with pytest.raises(SimulationError):
         rejection_db(gain)
 
+
+
+def test_divider_pieces_found_in_the_drawn_master(tmp_path):
+    from puktunedfilter.filterbench import divider_legs
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt master refp refn vdd vss\n"
+                    "X1 refp a vdd sky130_fd_pr__res_generic_pd__hv w=1 l=25\n"
+                    "X2 a dpt vdd sky130_fd_pr__res_generic_pd__hv w=1 l=25\n"
+                    "X3 dpt dn vss sky130_fd_pr__res_high_po w=1.41 l=17.4\n"
+                    "X4 dnb b vdd sky130_fd_pr__res_generic_pd__hv w=1 l=25\n"
+                    "X5 b refn vdd sky130_fd_pr__res_generic_pd__hv w=1 l=25\n"
+                    ".ends master\n")
+    assert divider_legs(path) == ["xdut.xmaster.x1.r0", "xdut.xmaster.x2.r0",
+                                  "xdut.xmaster.x4.r0", "xdut.xmaster.x5.r0"]
+
+
+def test_divider_with_a_missing_piece_fails(tmp_path):
+    from puktunedfilter.filterbench import divider_legs
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt master refp refn vdd vss\n"
+                    "X1 refp a vdd sky130_fd_pr__res_generic_pd__hv w=1 l=50\n"
+                    "X3 a refn vss sky130_fd_pr__res_high_po w=1.41 l=17.4\n"
+                    ".ends master\n")
+    with pytest.raises(SimulationError, match="1 sky130_fd_pr__res_generic_pd__hv pieces"):
+        divider_legs(path)
+
+
+def test_divider_of_the_schematic_master_has_two_legs(tmp_path):
+    from puktunedfilter.filterbench import divider_legs
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt core a\n.ends core\n")
+    assert divider_legs(path) == ["xdut.xmaster.xrtopd.r0", "xdut.xmaster.xrbotd.r0"]

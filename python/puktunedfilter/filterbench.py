@@ -36,10 +36,11 @@ REJECTION_HZ = 1e6
 # operating point is checked against the master's output common mode.
 MASTER_CM_TOLERANCE = 0.15
 
-# the divider's p-diffusion legs, moved apart from res_high_po by the divider
-# bench and found by their model in the master's netlist
+# the divider's p-diffusion, moved apart from res_high_po by the divider bench
+# and found by its model in the master's netlist: one device a leg in the
+# schematic, two segments a leg as drawn
 DIVIDER_MODEL = "sky130_fd_pr__res_generic_pd__hv"
-DIVIDER_LEG_COUNT = 2
+DIVIDER_PIECES = (2, 4)
 
 # Tester tone: 100 mV peak differential at the source. The response settles
 # with a 22 ns time constant, so two cycles leave e^-9 of the start, and 50
@@ -103,7 +104,7 @@ def node1_path(netlist):
 
 
 def divider_legs(netlist):
-    """ngspice paths of the resistors inside the divider's p-diffusion legs.
+    """ngspice paths of the resistors inside the divider's p-diffusion pieces.
 
     The master comes from signoff's netlist where it is drawn, else from its
     schematic, which the bench includes as a level above the cells."""
@@ -111,9 +112,9 @@ def divider_legs(netlist):
     if "master" not in subcircuits:
         subcircuits = read_subcircuits([ROOT / "spice" / "master.spice"])
     legs = instances(subcircuits, "master", DIVIDER_MODEL)
-    if len(legs) != DIVIDER_LEG_COUNT:
-        raise SimulationError("the master holds %d %s legs, %d expected"
-                              % (len(legs), DIVIDER_MODEL, DIVIDER_LEG_COUNT))
+    if len(legs) not in DIVIDER_PIECES:
+        raise SimulationError("the master holds %d %s pieces, %s expected"
+                              % (len(legs), DIVIDER_MODEL, " or ".join(map(str, DIVIDER_PIECES))))
     return ["xdut.xmaster.%s.r0" % leg for leg in legs]
 
 
