@@ -108,11 +108,17 @@ test: setup layout model cosim pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The filter's own run takes most of the time, so the drawn blocks' runs go
+# beside it on two cores; its report is printed after theirs.
 signoff:
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
+	mkdir -p build/signoff
 	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	signoff run $(CONFIG) > build/signoff/$(notdir $(CONFIG:.toml=)).log 2>&1 & filter=$$!; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do signoff run -j 2 $$config || status=1; done; \
+	wait $$filter || status=1; \
+	cat build/signoff/$(notdir $(CONFIG:.toml=)).log; \
 	exit $$status
 
 # ------------------------------------------------------------------------------

@@ -4,13 +4,14 @@
 """PYTHONPATH=python python3 flow/run_flow.py, from the project's root, under signoff.
 
 Runs the stock sky130hd flow in $SIGNOFF_DIR/flow, times the routed block at
-the slow and the fast corner, and prints the least slack and the count of
-route DRC and antenna violations. A failed step or an unread figure exits
-non-zero.
+the slow and the fast corner, writes its abstract, and prints the least
+slack, the count of route DRC and antenna violations and the abstract's
+size. A failed step or an unread figure exits non-zero.
 """
 
 import os
 import pathlib
+import re
 import sys
 import time
 
@@ -39,6 +40,21 @@ def flow_settings(make, log):
     if missing:
         raise LogicError("the flow does not set %s (%s)" % (", ".join(missing), log))
     return settings
+
+
+def abstract_size(path):
+    """Width and height in um from the SIZE statement of a LEF macro."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LogicError("the flow left no abstract: %s" % error) from None
+    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    if len(sizes) != 1:
+        raise LogicError("%s gives %d SIZE statements, one expected" % (path, len(sizes)))
+    try:
+        return float(sizes[0][0]), float(sizes[0][1])
+    except ValueError:
+        raise LogicError("%s gives an unreadable SIZE" % path) from None
 
 
 def run():
@@ -81,6 +97,12 @@ def run():
         drc = route_violations(route_log.read_text(), route_report.read_text())
     except OSError as error:
         raise LogicError("cannot read the route results: %s" % error) from None
+
+    # the block's abstract, as the flow writes it for the level above
+    run_logged(make + ["generate_abstract"], work / "abstract.log")
+    width, height = abstract_size(results / "trim_reg.lef")
+    figures["abstract_width_um"] = width
+    figures["abstract_height_um"] = height
 
     figures["drc_violations"] = drc
     figures["antenna_violations"] = max(antenna)

@@ -68,3 +68,27 @@ def test_route_report_that_disagrees_fails():
 def test_route_log_without_count_fails():
     with pytest.raises(LogicError, match="no count"):
         route_violations("[INFO DRT-0198] Complete detail routing.\n", "")
+
+
+def _run_flow():
+    import importlib.util
+    path = pathlib.Path(__file__).resolve().parents[1] / "flow" / "run_flow.py"
+    spec = importlib.util.spec_from_file_location("run_flow", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_abstract_size_is_read_from_the_lef(tmp_path):
+    path = tmp_path / "trim_reg.lef"
+    path.write_text("MACRO trim_reg\n  CLASS BLOCK ;\n  SIZE 70.150 BY 69.870 ;\nEND trim_reg\n")
+    assert _run_flow().abstract_size(path) == (70.15, 69.87)
+
+
+def test_abstract_without_one_size_fails(tmp_path):
+    path = tmp_path / "trim_reg.lef"
+    path.write_text("MACRO trim_reg\n  CLASS BLOCK ;\nEND trim_reg\n")
+    with pytest.raises(LogicError, match="0 SIZE"):
+        _run_flow().abstract_size(path)
+    with pytest.raises(LogicError, match="no abstract"):
+        _run_flow().abstract_size(tmp_path / "missing.lef")
