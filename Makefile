@@ -18,6 +18,7 @@ export PDK_ROOT FLOW_HOME
 
 .PHONY: all setup layout model cosim function bench logic flow test pytest signoff review \
         review-drive review-erramp hd3-levels noise-contributors crossings mismatch plots \
+        layout-plot abstracts \
         cases clean
 
 all: function
@@ -218,7 +219,7 @@ MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 # the layout picture needs the Python that carries KLayout's module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-plots: setup layout model
+plots: setup layout model layout-plot
 	for corner in $(PLOT_CORNERS); do \
 	    signoff sim $(CONFIG) response --corner $$corner --out build/plots/$$corner || exit 1; \
 	done
@@ -231,7 +232,18 @@ plots: setup layout model
 	    signoff sim $(CONFIG) model --corner $$corner --out build/plots/model/$$corner || exit 1; \
 	done
 	$(PYTHON) doc/plot_model.py build/plots/model
-	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/core.gds doc/layout.png
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/puktunedfilter.gds doc/layout.png
+
+# both abstracts' pins for the datasheet: the macro's from its script, the
+# trim register's from the stock flow
+REGISTER_LEF := build/abstract/spec/flow/tt/flow/results/sky130hd/trim_reg/base/trim_reg.lef
+
+abstracts: setup layout model
+	signoff sim $(CONFIG) flow --out build/abstract
+	$(PYTHON) doc/abstract_table.py build/layout/puktunedfilter.lef $(REGISTER_LEF) \
+	    doc/generated/abstracts.rst "make abstracts"
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

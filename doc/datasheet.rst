@@ -20,8 +20,9 @@ transconductor, the master, is held at gm = 1/(k R) by a tuning loop, and the
 four slaves follow its control voltage. A 5-bit trim of the reference
 resistor R, found once in production at 27 C and 1.8 V and held in the trim
 register, removes the spread of R, C and the loop's offset. The divider that
-sets k is made of two resistor types whose temperature coefficients cancel
-that of R, so the held code keeps the cutoff over temperature.
+sets k is made of two resistor types whose temperature coefficients set that
+of k R against the master's own drift, so the held code keeps the cutoff over
+temperature.
 
 2. Block diagram
 ================
@@ -269,20 +270,46 @@ benches' figures are in section 8.
 6. Layout and area
 ==================
 
-The biquad core is drawn in Magic from the kit's device generators
-(layout/core.tcl and the files it sources). Four transconductors with their
-CMFB sense cells stand in a row, and the C1 and C2 array lies above a
-channel of metal4 tracks, one a net, with the C1 bank and the mode buffer
-on its left and the C2 banks, their switches and drivers and the fixed
-gate-oxide capacitors on its right. The core measures 396.9 um by 283.5 um
-(112,495 um2, against 111,860 um2 before the banks, which fill the areas
-beside the fixed array). It passes DRC in Magic and in
-the kit's KLayout deck and LVS by netgen (signoff/core.toml), and every
-bench that holds the core simulates its capacitance extraction. The
-extracted core's untrimmed cutoff at the reset code lies 7.5% to 8.3%
-below the schematic's (table of section 4), which the trim takes up. The
-schematic lacks the wiring and the off banks' bottom-plate capacitance, so
-the figure grew from 5.6% to 6.0% with the banks.
+The macro is drawn in Magic from the kit's device generators, one script a
+block (layout/core.tcl, master.tcl, erramp.tcl and bias.tcl, with the files
+they source), and the top cell (layout/puktunedfilter.tcl) joins the four
+blocks. The biquad core stands on the right: four transconductors with their
+CMFB sense cells in a row, and the C1 and C2 array above a channel of
+metal4 tracks, one a net, with the C1 bank and the mode buffer on its left
+and the C2 banks, their switches and drivers and the fixed gate-oxide
+capacitors on its right. The master stands at the left end of the
+transconductor row, level with it, with its divider and trimmed resistors
+beside its transconductor. The error amplifier and the bias stand above the
+channel, upside down, so that their pins face it. The core's tracks run on
+over the blocks to the macro's left edge, with one more track for each net
+that the core does not carry, and every pin is on its track's metal4 at
+that edge.
+
+The areas are given below. The banks fill the spaces beside the core's
+array, so the tuning blocks stand beside the core, and the macro is about
+twice the core's area.
+
+====================  ====================  ==========
+Cell                  Size                  Area
+====================  ====================  ==========
+Macro                 774.4 um x 283.5 um   219,500 um2
+Core                  396.9 um x 283.5 um   112,495 um2
+Master                368.5 um x 96.3 um    35,500 um2
+Error amplifier       102.1 um x 82.8 um    8,450 um2
+Bias                  42.1 um x 82.0 um     3,450 um2
+Trim register         given below           (stock flow)
+====================  ====================  ==========
+
+Each block passes DRC in Magic and in the kit's KLayout deck and LVS by
+netgen in its own configuration, and so does the macro
+(signoff/puktunedfilter_macro.toml), whose LEF is checked against the
+layout. Every bench of the filter's sign-off simulates each drawn block's
+capacitance extraction, with the top cell's schematic around them, and the
+macro's configuration simulates the whole macro extracted flat, tracks
+included. At the reset code the untrimmed cutoff of the extracted blocks lies
+8.1% below the schematic's with its former estimated wire loads, and that of
+the flat macro 9.0% below (both at tt, before trim; the tables of section 8
+give every corner). The trim takes both up.
 
 The matching drawn is given below.
 
@@ -294,6 +321,9 @@ Input doublet              each pair in its own isolated p-well inside one deep 
                            the centre of the eight-unit device's sixteen
 Tails, top sources, sinks  one row each, the two sides interleaved a b b a, a dummy finger at
                            each row end
+Master transconductor      the slaves' rows at the slaves' heights, in their order and
+                           orientation; its stacked top sources in the slaves' two top rows,
+                           151 fingers a row, the sides in one common centroid
 C1 and C2                  one 9 by 9 array of 0.2 pF units in a ring of dummies, the p side the
                            mirror of the n side, every net's centroid at the array's centre
 Sense resistors            40 series segments of 50 um, the two resistors interleaved a b b a,
@@ -302,12 +332,28 @@ C1 and C2 banks            one array each, columns D P N N D P P N D, so the two
                            each other about the middle column, a ring of dummies, each column
                            on its own bottom-plate strip
 Gate-oxide bank            one seven-finger device a side beside the fixed C2's two fingers
+Trimmed resistors          the two copies' 62 unit segments in one array, interleaved a b b a,
+                           each bit's segments spread along it, a dummy at each end; the
+                           switches of both copies in one row with a dummy at each end
+Divider                    the two outer legs side by side about the middle leg
+Error amplifier            input pair with its dump devices in one row about one centroid, the
+                           mirror loads cross-coupled over two rows, bias copies together with
+                           dummies
+Bias                       the 2/2 units, the 8/2 tail replicas and the 18/1 top-source units
+                           each in one row with their copies, dummies at the ends
 =========================  ====================================================================
 
-The master, the bias, the error amplifier and the reference resistors are
-simulated as schematics with estimated wire loads. The routed trim register
-takes 818 um2 of cells (13 flip-flops) in a 70 um by 70 um block. The drawn
-core is shown below (``make plots``).
+The trim register is a block of its own, placed and routed by the stock flow
+(818 um2 of cells, 13 flip-flops), with its abstract written by that flow.
+Both abstracts are given below (doc/generated/abstracts.rst, written by
+doc/abstract_table.py from the run named in its first line). The
+register's t0 to t4 are wired to the macro's pins of the same names at its
+left edge, on metal4, by the level above; both are CMOS levels on vdd and
+vss.
+
+.. include:: generated/abstracts.rst
+
+The macro is shown below (``make plots``).
 
 .. image:: layout.png
 
@@ -376,11 +422,14 @@ section 4 and the bench times below are generated by doc/datasheet_tables.py
 from one whole sign-off run (``make test`` in ``.ci/run``), named in each
 table's first line. The plots come from ``make plots`` at the commit named
 in the README.
-Every bench that holds the core simulates its capacitance extraction from
-Magic, and the other blocks are schematics with estimated wire loads.
-signoff's own table labels every figure of signoff/puktunedfilter.toml "on
-the schematic", because its other cells are schematics. The run folders'
-netlists show the extracted core.
+Every bench that holds a drawn block (the core, the master, the error
+amplifier, the bias) simulates its capacitance extraction from Magic, with
+the top cell's schematic joining them, and the benches of the macro's
+configuration simulate the whole macro extracted flat. signoff's own table
+labels the figures "on the schematic" where any cell of a bench is a
+schematic (the core's capacitor arrays and the transconductor cell, listed
+for the benches that simulate them alone). The run folders' netlists show
+the extracted blocks.
 
 =============  ===========================================================  ==========================
 Bench          Does                                                         Netlist and trim state
@@ -400,9 +449,12 @@ loop           tuning loop gain broken at vctl, codes 0, 13 and 31, both    ext,
 startup        vctl from zero, from vdd and with late references            ext, reset code
 cmfb           common-mode loop gain of each core transconductor, both      sch copy of the core
                modes
+cm_step        20 mV steps of vcm with the inputs and of the supply, each   flat macro, reset code
+               in its own run, output common mode (macro's configuration)
 power          supply current over a transient, both modes                  ext, reset code
 rtrim          master resistance at codes 0, 13 and 31                      sch
-extraction     untrimmed cutoff, extracted core against schematic           ext and sch, before trim
+extraction     untrimmed cutoff, extracted blocks against schematic; in     ext and sch, before trim
+               the macro's configuration the flat macro against schematic
 model          block simulations, model fit, model runs, transistor         model and ext, untrimmed
                cutoff at codes 0, 13 and 31 in both modes, a power-down
                in the model

@@ -7,7 +7,9 @@ logic and flow figures, and the bench run times.
 
     python3 doc/datasheet_tables.py RUN_FOLDER OUTPUT_FOLDER "RUN NAME"
 
-RUN_FOLDER is build/signoff/puktunedfilter of one `signoff run`. Each
+RUN_FOLDER is build/signoff/puktunedfilter of one `signoff run`, and the
+macro's figures come from its sibling puktunedfilter_macro of the same
+`make signoff`. Each
 characteristic is the row's figure at that corner, or its range over the
 row's supply and temperature points there; mismatch samples are left out.
 A run's time is taken from its folder's file times: signoff writes the
@@ -41,7 +43,7 @@ power                           mW     2  ext, reset code             at most 3 
 headroom_margin                 mV     1  ext, after trim             at least 50  Least Vds - Vdsat, vcm 0.95 V and 1.05 V
 trim_span_down                  %      1  sch                         at most -25  Reference resistance at code 31 against code 13
 trim_span_up                    %      1  sch                         at least 25  Reference resistance at code 0 against code 13
-extraction_shift                %      1  ext and sch, before trim    reported     Untrimmed cutoff, extracted against schematic
+extraction_shift                %      1  ext and sch, before trim    reported     Untrimmed cutoff, extracted blocks against schematic
 model_cutoff                    %      2  model and ext, before trim  at most 3    Model cutoff against transistors, codes 0, 13, 31
 model_hd3                       dBc    1  model, model's trim         at most -36  Model HD3, 2 MHz, 300 mVpp, 64 cycles or more
 model_wake                      %      3  model, model's trim         at most 0.1  Model cutoff after a power-down against before
@@ -96,6 +98,19 @@ MODE_FIGURES = (
      "Mode change in the function bench, 5 MHz to 10 MHz"),
 )
 
+# the flat extracted macro, from the macro's configuration
+MACRO_FIGURES = (
+    ("extraction", "command.log", "shift_pct", "%", 1,
+     "Untrimmed cutoff, flat macro against schematic"),
+    ("cm_step", "run.log", "cm_input_overshoot_pct", "%", 1,
+     "Output CM overshoot, 20 mV step of vcm and inputs"),
+    ("cm_step", "run.log", "cm_input_settle_us", "us", 2, "Its settling to 0.2 mV"),
+    ("cm_step", "run.log", "cm_input_ring_pct", "%", 1, "Next extremum against the overshoot"),
+    ("cm_step", "run.log", "cm_supply_peak_mv", "mV", 1, "Output CM peak, 20 mV supply step"),
+    ("cm_step", "run.log", "cm_supply_overshoot_pct", "%", 1, "Its return past the final value"),
+    ("cm_step", "run.log", "cm_supply_settle_us", "us", 2, "Its settling to 0.2 mV"),
+)
+
 CODE_LOG = re.compile(r"^code = (\d+)$", re.MULTILINE)
 FIGURE_LOG = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
@@ -106,6 +121,8 @@ LOGIC_FIGURES = (
     ("flow", "setup_slack_fast_ns", "Setup slack, fast corner", "ns"),
     ("flow", "hold_slack_fast_ns", "Hold slack, fast corner", "ns"),
     ("flow", "drc_violations", "Detailed-route DRC violations", ""),
+    ("flow", "abstract_width_um", "Abstract width", "um"),
+    ("flow", "abstract_height_um", "Abstract height", "um"),
     ("flow", "antenna_violations", "Antenna violations", ""),
     ("logic", "checks", "Testbench checks", ""),
     ("logic", "failures", "Failed checks", ""),
@@ -281,6 +298,7 @@ def main(argv):
             "mode.rst": corner_figures(folder, MODE_FIGURES),
             "bench_times.rst": run_times(bench_times(folder / "spec")),
             "flow.rst": logic_figures(folder),
+            "macro.rst": corner_figures(folder.parent / "puktunedfilter_macro", MACRO_FIGURES),
         }
     except TableError as error:
         sys.stderr.write("datasheet tables: %s\n" % error)

@@ -926,9 +926,8 @@ errors and mode changes, and against its budgets. Four findings (F1 to F4)
 came from that reading. Building power-down then showed four more (P1 to
 P4), and the review repairs of the same round add H1 and the records. The
 table gives each with its failing case, severity, fix and the run or test
-that covers it. F1 to F4 concern the 5 MHz mode and the drawn master, which
-are built in later changes, and are marked so. Section 8 covers the 5 MHz
-mode, which is now built.
+that covers it. F1 to F4 concern the 5 MHz mode and the drawn master.
+Section 8 covers the 5 MHz mode and section 9 the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -972,10 +971,12 @@ mode, which is now built.
      - Magic extracts a p-diffusion divider leg as the three-pin
        res_generic_pd, which the schematic's two-pin rpdiff does not match.
      - Blocks LVS of the drawn master
-     - One device name that both the schematic and the extraction use and
-       that ngspice solves, or another material pair.
-     - LVS of the master's own configuration and a row on k there (later
-       change, with the drawn macro).
+     - The outer legs are thick-oxide p-diffusion (res_generic_pd__hv),
+       which Magic extracts and ngspice solves, in series with res_high_po;
+       the p-diffusion share also takes out the cutoff's linear drift over
+       temperature (section 9.1).
+     - LVS of signoff/master.toml, row master_k there at -20 C, 27 C and
+       85 C, and the trim and divider benches on the drawn master.
    * - P1
      - A bias line pulled to its off rail by a switch while the device that
        feeds it still conducts draws current from vdd through the switch,
@@ -1388,3 +1389,75 @@ Building and running the mode showed the findings below.
        same time.
      - tests/test_hd3_level.py, and the hd3 rows in CI (-45.7 dBc at
        ss_hot, as before).
+
+9. The drawn macro
+==================
+
+The master, the error amplifier and the bias are drawn by Magic Tcl scripts
+from the kit's generators, like the core, and signed off each in a
+configuration of its own (signoff/master.toml, signoff/erramp.toml,
+signoff/bias.toml: DRC in Magic and the kit's KLayout deck, LVS by netgen,
+capacitance extraction and one row on the block alone). The models
+configuration simulates every drawn block's extraction, and the estimated
+wire loads are gone from the schematics. The top cell
+(layout/puktunedfilter.tcl) reads the four blocks' GDS and joins them on
+straight metal4 tracks, one net a track, that continue the core's channel to
+the left, with every pin on its track at the macro's left edge.
+signoff/puktunedfilter_macro.toml checks its DRC, its LVS against
+spice/puktunedfilter.spice and its LEF, and simulates the flat extracted
+macro for the rows of section 9.4.
+
+9.1 The divider (finding F4)
+----------------------------
+
+Magic extracts every diffusion resistor as the kit's three-pin device with
+its well, and the thin-oxide p-diffusion wrapper (res_generic_pd) cannot be
+solved by ngspice: a scratch operating point of the divider at tt read k
+0.160, 0.288 and 0.338 at -20 C, 27 C and 85 C with it, against 0.263,
+0.256 and 0.247 with the two-pin rpdiff model that the schematic used. A
+redefinition of the kit's subcircuit is ignored by ngspice, and no
+poly pair of the kit (res_generic_po at +892 ppm/K against res_high_po at
++514 ppm/K) gives more than -378 ppm/K of k at any divider ratio, against the
+-554 ppm/K of the signed-off divider. The thick-oxide p-diffusion wrapper
+(res_generic_pd__hv, +1369 ppm/K) uses the kit's ordinary diode model and
+solves: the same scratch operating point read 0.270, 0.262 and 0.252. Each
+outer leg is now 50 um of it (w = 1 um, its n-well on vdd) in series with
+17.4 um of res_high_po (w = 1.41 um), and the middle leg is unchanged, so
+k is 0.256 at 27 C as before and the codes stay 13 at tt.
+
+The share of p-diffusion sets the temperature coefficient of k R, and it was
+chosen from a split of the trimmed cutoff's drift, taken before the change
+from the CI run at a8f95b0 (extracted core, at tt and 1.62 V, trim at 27 C
+and 1.8 V) and from scratch operating points of the divider and the trimmed
+resistor at code 13. The cutoff's -90 deg point is w0, the ratio of the
+-3 dB point to it follows Q, and k R was read apart. The table below gives
+each term's share of the cutoff's change from 27 C.
+
+==========================================  ==========  ==========
+Term                                        -20 C       85 C
+==========================================  ==========  ==========
+k R (the master sets gm = 1/(k R))          -0.55%      +0.19%
+Master's drive, offset and slave tracking   -0.72%      +0.47%
+Q (the -3 dB point against w0)              +0.29%      -0.31%
+Cutoff after trim                           -0.99%      +0.35%
+==========================================  ==========  ==========
+
+The largest term is the master's own: at 53 mV of drive its large-signal Gm
+follows temperature a little apart from the slaves' small-signal gm. It
+lies in the transconductor's bias and cannot be taken out without changing
+the master that the loop's margin and the trim range were signed off with,
+so k R now carries its slope as well as its own: with 50 um of
+p-diffusion a leg, k R rises by 0.09% at -20 C and 0.67% at 85 C. The
+trim bench (scratch run at commit 745b8cf, tt, ss_cold and ff_hot at
+1.62 V) then reads the cutoff after trim within -0.52% and -0.51% of its
+27 C value at tt (-0.43% and -0.66% at ss_cold, -0.59% and -0.36% at
+ff_hot), against -0.99% and +0.35% before. What is left is the curvature of
+the master's term, which a linear coefficient cannot follow.
+
+The drawn master gives k within 0.001% of its schematic at -20 C, 27 C and
+85 C (row master_k of signoff/master.toml: 0.2613, 0.2558 and 0.2495 at
+tt), because only capacitance is extracted and the drawn legs are two
+25 um pieces each. The divider bench moves the p-diffusion alone by 15% to
+stand for its own process spread, which the kit's corners do not separate
+from res_high_po's; it finds the pieces by their model in the drawn
+master's netlist.

@@ -89,7 +89,8 @@ def _logic_logs(folder, flow_text):
 FLOW_LOG = "".join("%s = %s\n" % pair for pair in (
     ("setup_slack_slow_ns", "7.47"), ("hold_slack_slow_ns", "0.87"),
     ("setup_slack_fast_ns", "8.79"), ("hold_slack_fast_ns", "0.21"),
-    ("drc_violations", "0"), ("antenna_violations", "0")))
+    ("drc_violations", "0"), ("antenna_violations", "0"), ("abstract_width_um", "70.15"),
+    ("abstract_height_um", "69.87")))
 
 
 def test_logic_figures_from_the_logs(tmp_path):
@@ -148,3 +149,16 @@ def test_corner_figure_missing_everywhere_fails(tmp_path):
     _corner_log(tmp_path, "wakeup", "tt", "run.log", "cm_error_mv = 7.4\n")
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.corner_figures(tmp_path, datasheet_tables.WAKEUP_FIGURES[:1])
+
+
+def test_macro_figures_from_the_macro_run(tmp_path):
+    folder = tmp_path / "puktunedfilter_macro"
+    for corner, shift in (("tt", "-9.0"), ("ss_cold", "-8.5")):
+        run = folder / "spec" / "extraction" / corner
+        run.mkdir(parents=True)
+        (run / "command.log").write_text("shift_pct = %s\n" % shift)
+    header, lines = datasheet_tables.corner_figures(folder, datasheet_tables.MACRO_FIGURES[:1])
+    assert lines[0][2:4] == ["-9.0", "-8.5"]
+    assert lines[0][4] == "--"
+    with pytest.raises(datasheet_tables.TableError, match="cm_step"):
+        datasheet_tables.corner_figures(folder, datasheet_tables.MACRO_FIGURES[1:2])
