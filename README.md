@@ -34,11 +34,12 @@ trim register is synthesisable SystemVerilog. The table below lists them.
 | spice/core_capacitors.spice | C1 (6 units of 10/8.4) and C2 (15 units of 10/10) cap_mim_m3_1 per side, and two nfet_01v8 gate-oxide capacitors (10/10.4) on each output |
 | spice/core_banks.spice | banks for the 5 MHz mode, switched at their vss end: C1 21 MIM units of 10/9, C2 15 of 10/10 and seven gate-oxide capacitors (10/10.45) per side, and the bw5 buffer |
 | spice/ota_master.spice | the master's transconductor: the slaves' cell with each side's top sources stacked on four times the gate area, for the master's offset |
-| spice/master.spice | p-diffusion and res_high_po divider (k = 0.256), ota5 (ota_master), two rtrim |
+| spice/master.spice | divider of thick-oxide p-diffusion with res_high_po (k = 0.256), ota5 (ota_master), two rtrim |
 | spice/rtrim.spice | res_high_po fixed branch with an always-on dummy switch, five binary branches (-33.6% and +57.8%) |
 | spice/erramp.spice | two-stage Miller op-amp, nfet_01v8_lvt input pair with one tail, each side split 1:3 into the pfet_01v8_lvt mirror; in power-down its drive is off and vctl held at vss |
 | spice/bias.spice | mirrors from ibias, vctl replica for the top sources, cascode, sink and CMFB biases; the pd inverter and the switches that pull every line to its off rail |
 | spice/puktunedfilter.spice | the top cell |
+| layout/*.tcl | Magic scripts of the drawn core, master, error amplifier, bias and the top cell, from the kit's generators |
 | rtl/trim_reg.sv | trim register: three-wire serial load, latch of whole words only, read-back, asynchronous reset to code 13 |
 | model/puktunedfilter.va | Verilog-A model of the filter, fitted at each corner by the model bench |
 
@@ -165,12 +166,13 @@ doc/datasheet.rst is the macro's datasheet. It gives the electrical
 characteristics at each corner, the trim procedure and the trim register's
 protocol, the layout and its area, the Verilog-A model, and the run behind
 every figure, with plots of the response, the output noise density, the
-model's cutoff against code and HD3 record, and the drawn core.
+model's cutoff against code and HD3 record, and the drawn macro, with both
+abstracts.
 
 ## 5. Use
 
 The project needs the `signoff` command on the PATH (the project's sign-off
-tool; `signoff help`), ngspice 45 with its d_cosim bridge to Icarus, Magic,
+tool; `signoff help`), ngspice 45 with its d_cosim bridge to Icarus, Magic, netgen, KLayout,
 OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under
 FLOW_HOME, and the sky130A PDK under PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the pending list.
@@ -179,13 +181,14 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | Does |
 |---|---|
-| `make` | installs the Python packages, draws the core and runs the main job, the whole filter at tt from power-up (bench function) |
-| `make test` | installs the Python packages, draws the core, runs pytest and then `signoff run` on every configuration in signoff/ |
+| `make` | installs the Python packages, draws the blocks and the macro and runs the main job, the whole filter at tt from power-up (bench function) |
+| `make test` | installs the Python packages, draws the blocks and the macro, runs pytest and then `signoff run` on every configuration in signoff/ |
 
 `make bench BENCH=hd3 CORNER=ss_cold` runs one bench at one corner, and
 `make logic`, `make flow` and `make model` run the trim register's testbench,
 its OpenROAD flow and the model's build. `make plots` draws the datasheet's
-plots. `make review` runs the two design-review runs that are not sign-off
+plots, `make layout-plot` the macro's picture alone and `make abstracts` the
+tables of the macro's and the trim register's abstracts. `make review` runs the two design-review runs that are not sign-off
 rows (section 3 of doc/design_review.rst), and `make mismatch`, `make
 crossings`, `make hd3-levels` and `make noise-contributors` run the longer
 review runs of its section 5. `.ci/run` installs make and patch where they
