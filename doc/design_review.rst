@@ -1461,3 +1461,186 @@ tt), because only capacitance is extracted and the drawn legs are two
 stand for its own process spread, which the kit's corners do not separate
 from res_high_po's; it finds the pieces by their model in the drawn
 master's netlist.
+
+9.2 The drawn blocks
+--------------------
+
+Each block's configuration holds one row on that block alone, judged at tt,
+ss_cold and ff_hot. The figures below come from the runs of each
+configuration when its block was first drawn (signoff run at commits
+bdeb038 for the error amplifier and the bias, and 25a771b for the master),
+with the same bench run with --schematic beside them. CI's run gives them
+again at the commit it names in the README.
+
+==========================  ===============  ==========================  ==========================
+Row (configuration)         Limit            Extracted (tt, ss_cold,     Schematic
+                                             ff_hot)
+==========================  ===============  ==========================  ==========================
+master_k (master), at       0.23 to 0.29     0.2613, 0.2558, 0.2495;     equal at tt
+-20 C, 27 C, 85 C                            0.2639, 0.2584, 0.2521;
+                                             0.2579, 0.2524, 0.2461
+erramp_offset (erramp)      -3 mV to 3 mV    -0.90, -0.63, -1.30 mV      -1.03, -0.74, -1.47 mV
+bias_unit_current (bias)    9 uA to 11 uA    9.78, 9.38, 10.02 uA        equal
+==========================  ===============  ==========================  ==========================
+
+The error amplifier's offset reads 0.1 mV to 0.17 mV less drawn, because
+each mirror load is drawn as two 1.75 um fingers in place of one 3.5 um
+finger. The bias row is an operating point, so its extraction changes
+nothing. The master's transconductor keeps the slaves' rows at their
+heights and order; its stacked top sources, 75 fingers a device, fill the
+slaves' two top-source rows at 151 fingers a row, with one half group a side
+ending its diffusion on the drain, and the sense network that the master's
+cell holds (the slaves' sense cells stand apart in the core's row) is drawn
+on its side under the wide rows. The planted fault of
+signoff/master.toml moves one unit segment of the p copy's trimmed resistor
+from bit 0 to bit 1 in the layout alone, which LVS refuses (the two chains
+read 216 um and 360 um against 192 um and 384 um).
+
+9.3 The top cell
+----------------
+
+The core keeps its origin. The master stands 9 um left of it with its
+bottom level with the core's row, so that its transconductor ends the row of
+the slaves; the gap keeps the master's deep n-well 6.3 um from that of the
+core's first transconductor. The error amplifier and the bias stand above
+the channel, upside down, placed left to right until none of their metal3
+stubs meets another net's stub. The core's metal4 tracks continue to the
+macro's left edge at their own heights, and the thirteen nets that the core
+does not carry (mp, mn, vbea, pd, pdb, refp, refn, ibias, t0 to t4) get a
+track each above them. signoff/puktunedfilter_macro.toml passes DRC in
+Magic and the KLayout deck, LVS against spice/puktunedfilter.spice (with the
+blocks' schematics) and its LEF check: the macro's size, each pin on its
+track's metal4 at the left edge, and every other shape under an obstruction,
+as Magic writes it with lef write -hide. The macro measures 774.4 um by
+283.5 um (219,500 um2), twice the core's 112,495 um2: the banks of the
+5 MHz mode now fill the spaces beside the core's array where the plan put
+the blocks, and the master alone is 368.5 um wide. About 200 um by 120 um
+above the channel, left of the core, is free.
+
+9.4 Rows on the extracted macro
+-------------------------------
+
+The macro's configuration simulates the flat extraction of the whole
+macro, tracks included, at the filter's seven corners. Its extraction bench
+reads the untrimmed cutoff at the reset code against the schematic with
+the estimated wire loads it had before the layout (row macro_cutoff_shift,
+-12% to 0%, the reach of the trim's codes below the reset code): -9.0% at
+tt in a scratch run at commit 3dac84b, against -8.1% for the drawn blocks
+with the top cell's schematic around them (row extraction_shift of the
+filter's configuration), so the top cell's tracks take about 0.9% more.
+CI's figures at every corner are in the datasheet's section 8.
+
+The common-mode loops cannot be broken inside the extracted core, so row
+cmfb_pm is judged on a schematic copy (bench cmfb), and their stability on
+the extracted macro is shown by steps instead (bench cm_step): 20 mV of vcm
+together with the inputs' common mode, and 20 mV of supply, each in a run
+of its own from the tuned state. Row cm_step_settle (at most 3 us, to
+within 0.2 mV of the final value) is met: 0.65 us to 1.38 us. Row
+cm_step_overshoot (at most 20%) is not: the output common mode overshoots
+the vcm step by 75% to 88%, and after the supply step it returns past its
+final value by 60% to 83% of its first excursion (scratch runs on the
+extracted core at commit 8a40358, and 84.7% at tt on the flat macro at
+3dac84b). It stays in signoff/pending.
+
+The loops themselves are well damped: the extremum after the first
+overshoot is 5% to 9% of it, and cmfb_pm reads 61 deg to 68 deg. Each
+transconductor's sense tap has 0.3 pF to vss beside its 0.1 pF bypass
+capacitors, put there to cut the loop gain above about 2 MHz. That makes
+the tap a lag-lead in the feedback path, which passes a fast change at 0.4
+of its size, so the loop first moves the node about 2.5 times as far (node
+1 jumps 47 mV within 20 ns of the 20 mV vcm step at tt) before the tap's
+0.25 us time constant lets it back. Four attempts were made on the
+schematic, each kept as a patch in review/trials/ (cm_step_attempt1 to 4),
+with the figures below at tt, ss_cold and ff_hot from cm_step and cmfb run
+with --schematic.
+
+==============================================  ==================  ==================  ==================
+Attempt                                         Input step          Supply step         Least CMFB margin
+==============================================  ==================  ==================  ==================
+None (the design)                               74%, 70%, 76%       63%, 53%, 74%       65.7, 65.9, 61.7
+1: no tap capacitor                             7.7%, 7.0%, 7.5%    40%, 33%, 47%       44.0, 51.8, 36.7
+2: no tap capacitor, 23 kohm and 0.5 pF on      13%, 12%, 13%       42%, 35%, 47%       61.7, 66.1, 57.2
+each cmfb node
+3: one 0.1 pF tap unit in place of three        31%, 29%, 32%       50%, 42%, 57%       54.7, 62.4, 47.6
+4: the sense network copied before the          12%, 12%, 13%       63%, 54%, 74%       65.5, 65.6, 61.9
+amplifier's vcm input
+==============================================  ==================  ==================  ==================
+
+Attempt 2 moves the gain cut into the forward path and meets the input step
+with both modes' margins, but no change in the transconductor reaches the
+supply step. In a scratch copy of the deck a 20 mV drop of vdd pulls vctl
+down by about 11 mV for about 300 ns through the error amplifier's pfet
+output stage, the tails follow at once, and vbp and vbns follow through the
+bias with other delays, so the transconductors' common-mode current pushes
+one way and then the other. Holding vctl on an ideal 1 nF there (a
+diagnostic only) takes the supply step to a 1.1 mV peak with 1% overshoot.
+The same path keeps row supply_rejection open (section 7.2). Attempt 2
+would need the sense cells and the transconductor cell drawn again (eight
+more MIM units and a resistor each), and the supply path a change of the
+error amplifier or the bias with the tuning loop's margin checked again, so
+neither is in this change.
+
+9.5 Findings of the drawn macro
+-------------------------------
+
+Drawing the blocks and the macro showed the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The thin-oxide p-diffusion resistor that Magic extracts for the
+       divider cannot be solved by ngspice (k 0.160 to 0.338), and the
+       trimmed cutoff drifted -0.99% and +0.35% from 27 C to -20 C and
+       85 C, mostly from the master's own term.
+     - Serious
+     - Thick-oxide p-diffusion in series with res_high_po, its share set
+       so that k R carries the drift (section 9.1).
+     - LVS and row master_k of signoff/master.toml; rows cutoff_after_trim
+       and trim_mismatch_cutoff; make mismatch.
+   * - M2
+     - The master's stacked top sources have 75 fingers a device, which
+       shared diffusion draws only in pairs; 76 fingers would raise the
+       stack's W/L 5.6% above the slaves' and move its current by 1.3%.
+     - Layout
+     - One half group a side ends its diffusion on the drain, so the
+       schematic keeps 75 fingers.
+     - LVS of signoff/master.toml, tests/test_master_replica.py.
+   * - M3
+     - The master's deep n-well stood 4 um from the core's first
+       transconductor's (dnwell.2, 6.3 um) and near its n-well (nwell.7).
+     - DRC
+     - The master stands 9 um from the core.
+     - DRC of signoff/puktunedfilter_macro.toml.
+   * - M4
+     - The top cell's tracks stopped 1 um short of the core's pin pieces,
+       so LVS found 152 nets against 139.
+     - LVS
+     - Each track runs onto its pin piece at the core's left edge.
+     - LVS of signoff/puktunedfilter_macro.toml.
+   * - M5
+     - The output common mode overshoots a vcm step by 75% to 88% and
+       returns past its final value after a supply step by 60% to 83%,
+       with well damped loops, from the sense tap's lag-lead and from vctl
+       following the supply.
+     - Misses cm_step_overshoot
+     - Four recorded attempts (section 9.4); attempt 2 meets the input step
+       and would need the sense and transconductor cells drawn again; the
+       supply step needs the error amplifier's or the bias's supply path
+       changed. Not in this change.
+     - Rows cm_step_overshoot and cm_step_settle of
+       signoff/puktunedfilter_macro.toml, on signoff/pending.
+   * - M6
+     - The banks fill the spaces beside the core's array, so the blocks do
+       not fit inside the core's outline and the macro is twice the core's
+       area.
+     - Area
+     - The master ends the transconductor row on the left, the error
+       amplifier and the bias stand above the channel there.
+     - Row macro_area (at most twice the core's area).

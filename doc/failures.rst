@@ -615,3 +615,46 @@ row.
      - The outer legs are thick-oxide p-diffusion (res_generic_pd__hv, whose
        wrapper uses the kit's ordinary diode model), which both Magic and
        ngspice take, in series with res_high_po.
+   * - The master's stacked top sources could not be drawn with 75
+       fingers a device in shared diffusion
+     - Shared diffusion (vdd, midpoint, drain, midpoint, vdd) gives the
+       fingers in pairs; 76 fingers would lift the stack's W/L 5.6% above
+       the slaves' (tests/test_master_replica.py allows 5%).
+     - One half group a side ends its diffusion on the drain, the only row
+       end without a dummy.
+   * - The master's cell came out taller than the slaves' row
+     - The stacks' midpoints on drain tracks add 1.1 um a row, and the
+       sense network of the master's cell (98.7 um as the slaves' sense
+       cell) did not fit beside it.
+     - The midpoints ride on metal2 straps across the diffusion, and the
+       sense network is drawn on its side under the wide top-source rows.
+   * - The p-diffusion legs of the divider were left unconnected in the
+       first LVS of the resistors' cell
+     - Thick-oxide p-diffusion heads are on Magic's layer mvpdiffc, not
+       pdiffc.
+     - The script contacts the heads on mvpdiffc.
+   * - licon.2 between two generated resistor arrays
+     - Overlapping guard rings cut their contacts on different grids.
+     - The arrays stand 0.6 um apart with a local-interconnect bar between
+       their rings.
+   * - A generated cell was saved under its whole path as its name
+     - Magic's save with a folder in the name renames the cell.
+     - The script changes into the folder and saves the cell by name.
+   * - DRC of the macro: dnwell.2 and nwell.7 between the master and the
+       core
+     - The master stood 4 um from the core, and the two deep n-wells need
+       6.3 um.
+     - The master stands 9 um from the core.
+   * - LVS of the macro split every core port from its track
+     - The top cell's tracks stopped 1 um short of the core's pin pieces,
+       which are the core's first um.
+     - Each track runs onto the pin piece.
+   * - The common-mode step bench read no step in its first run
+     - surround.spice's step time defaulted to 1 s, after the run.
+     - The deck sets the step time; the deck's check of the step at the
+       pin caught it.
+   * - The vcm source's PWL points ran out of order
+     - The step came at 1 us, before the references' own ramp had ended,
+       and ngspice only warns.
+     - The step comes at 2 us, and tests/test_cm_step_deck.py checks the
+       order in every bench that uses the source.
