@@ -243,7 +243,7 @@ REGISTER_LEF := build/abstract/spec/flow/tt/flow/results/sky130hd/trim_reg/base/
 abstracts: setup layout model
 	signoff sim $(CONFIG) flow --out build/abstract
 	$(PYTHON) doc/abstract_table.py build/layout/puktunedfilter.lef $(REGISTER_LEF) \
-	    doc/generated/abstracts.rst "make abstracts"
+	    doc/generated/abstracts.rst "make abstracts at commit $(shell git rev-parse --short HEAD)"
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -347,9 +347,9 @@ The trim register is a block of its own, placed and routed by the stock flow
 (818 um2 of cells, 13 flip-flops), with its abstract written by that flow.
 Both abstracts are given below (doc/generated/abstracts.rst, written by
 doc/abstract_table.py from the run named in its first line). The
-register's t0 to t4 are wired to the macro's pins of the same names at its
-left edge, on metal4, by the level above; both are CMOS levels on vdd and
-vss.
+register's outputs trim[0] to trim[4] are wired to the macro's t0 to t4 at
+its left edge, on metal4, by the level above; both are CMOS levels on vdd
+and vss.
 
 .. include:: generated/abstracts.rst
 
