@@ -1,42 +1,12 @@
 # ------------------------------------------------------------------------------
 # test_extraction.py  wired schematic reference and figure reading
 # ------------------------------------------------------------------------------
+import re
+
 import pytest
 
-from puktunedfilter.extraction import read_figures, wired, without_subcircuit
+from puktunedfilter.extraction import read_figures, schematic_reference, wired
 from puktunedfilter.ngspice import SimulationError
-
-NETLIST = """* cells
-.subckt ota a b
-r1 a b 1k
-.ends
-.subckt core inp outp
-x1 inp outp ota
-.ends
-.subckt bias x
-r2 x 0 1k
-.ends
-"""
-
-
-def test_subcircuit_is_taken_out_and_the_rest_kept():
-    text = without_subcircuit(NETLIST, "core")
-    assert ".subckt core" not in text
-    assert ".subckt ota a b" in text and ".subckt bias x" in text
-    assert text.count(".ends") == 2
-
-
-def test_missing_or_repeated_subcircuit_fails():
-    with pytest.raises(SimulationError, match="0 times"):
-        without_subcircuit(NETLIST, "master")
-    with pytest.raises(SimulationError, match="2 times"):
-        without_subcircuit(NETLIST + NETLIST, "core")
-
-
-def test_unclosed_subcircuit_fails():
-    with pytest.raises(SimulationError, match="unclosed"):
-        without_subcircuit(".subckt core a\nr1 a 0 1k\n", "core")
-
 
 def test_wire_loads_go_inside_core():
     text = wired(".subckt core n1p n1n outp outn vss\nx1 a b c\n.ends core\n"
@@ -64,3 +34,11 @@ def test_figures_are_read_and_garbled_ones_fail():
     assert read_figures("noise\nf3db_mhz = 9.87\ncode = 13\n") == {"f3db_mhz": 9.87, "code": 13.0}
     with pytest.raises(SimulationError, match="unreadable"):
         read_figures("f3db_mhz = 9,87\n")
+
+
+def test_reference_holds_every_cell_once_with_its_wire_loads(tmp_path):
+    text = schematic_reference(tmp_path).read_text().lower()
+    for cell in ("puktunedfilter", "core", "core_capacitors", "core_banks", "ota", "master",
+                 "ota_master", "rtrim", "erramp", "bias"):
+        assert len(re.findall(r"^\.subckt\s+%s\s" % cell, text, re.MULTILINE)) == 1, cell
+    assert text.count("cwvctl") == 1 and text.count("cwn1p") == 1

@@ -390,7 +390,7 @@ def run_extraction():
     conditions = Conditions()
     folder = conditions.folder
     drawn = extraction.untrimmed_cutoff(conditions.netlist, folder / "drawn")
-    reference = extraction.schematic_reference(conditions.netlist, folder)
+    reference = extraction.schematic_reference(folder)
     schematic = extraction.untrimmed_cutoff(reference, folder / "schematic")
     return {"shift_pct": 100.0 * (drawn / schematic - 1.0), "f3db_drawn_mhz": drawn,
             "f3db_schematic_mhz": schematic}

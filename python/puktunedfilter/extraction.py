@@ -41,30 +41,11 @@ WIRE_LOADS = {
     ),
 }
 
-# blocks drawn apart, whose schematics stand in the reference
-DRAWN_BLOCKS = ("core", "master", "erramp", "bias")
+# every cell of the filter, whose schematics make the reference
+SCHEMATICS = ("puktunedfilter", "core", "core_capacitors", "core_banks", "ota", "master",
+              "ota_master", "rtrim", "erramp", "bias")
 
 _FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def without_subcircuit(text, name):
-    """The netlist with subcircuit `name` taken out; it must be there once."""
-    kept, inside, found = [], False, 0
-    for line in text.splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside, found = True, found + 1
-            continue
-        if inside:
-            if keyword == ".ends":
-                inside = False
-            continue
-        kept.append(line)
-    if found != 1 or inside:
-        raise SimulationError("the netlist holds subcircuit %s %d times%s"
-                              % (name, found, ", unclosed" if inside else ""))
-    return "\n".join(kept) + "\n"
 
 
 def wired(text, name):
@@ -77,24 +58,18 @@ def wired(text, name):
     return result
 
 
-def schematic_reference(netlist, folder):
-    """Write signoff's netlist with the drawn blocks' schematics in place of
-    their extractions, and the top cell with its estimated wire loads."""
+def schematic_reference(folder):
+    """Write the whole filter's schematic, with the wire loads estimated
+    before the layout put back into the core and the top cell."""
     try:
-        text = pathlib.Path(netlist).read_text()
         schematics = {name: (ROOT / "spice" / ("%s.spice" % name)).read_text()
-                      for name in DRAWN_BLOCKS + ("puktunedfilter",)}
+                      for name in SCHEMATICS}
     except OSError as error:
-        raise SimulationError("cannot read a netlist: %s" % error) from error
-    # the macro's flat extraction, where it is given, goes with the blocks
-    if re.search(r"^\.subckt\s+puktunedfilter\s", text, re.IGNORECASE | re.MULTILINE):
-        text = without_subcircuit(text, "puktunedfilter")
-    for name in DRAWN_BLOCKS:
-        text = without_subcircuit(text, name)
+        raise SimulationError("cannot read a schematic: %s" % error) from error
     for name in WIRE_LOADS:
         schematics[name] = wired(schematics[name], name)
     path = pathlib.Path(folder) / "schematic_wired.spice"
-    path.write_text(text + "".join(schematics[name] for name in schematics))
+    path.write_text("".join(schematics[name] for name in SCHEMATICS))
     return path
 
 
