@@ -9,29 +9,10 @@
 # Passive devices
 # ------------------------------------------------------------------------------
 
-# Places a generated cell with its bounding box's lower-left corner at (x, y).
-# The generator aligns its own fixed box to the cursor, so a trial instance
-# is drawn first to learn the offset.
-proc blocks_gencell {name device x y parameters} {
-    box 0 0 0 0
-    magic::gencell sky130::$device $name {*}$parameters
-    select cell $name
-    set bbox [box values]
-    delete
-    set dx [expr {$x - [lindex $bbox 0]}]
-    set dy [expr {$y - [lindex $bbox 1]}]
-    box $dx $dy $dx $dy
-    magic::gencell sky130::$device $name {*}$parameters
-    select cell $name
-    set bbox [box values]
-    select clear
-    return $bbox
-}
-
 # Upright poly resistor centred on x, with its guard ring's bottom at y.
 # Returns the bounding box and the heights of the two heads' centres.
 proc blocks_place_resistor {name device w l x y} {
-    set bbox [blocks_gencell $name $device 0 $y [list w $w l $l guard 1]]
+    set bbox [gencell_at $name $device 0 $y [list w $w l $l guard 1]]
     set half [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 2}]
     select cell $name
     move e [expr {$x - $half}]
@@ -45,7 +26,7 @@ proc blocks_place_resistor {name device w l x y} {
 # MIM capacitor with its bottom plate's lower-left corner at (x, y). The
 # generator's default limit of 30 um is lifted for a single large plate.
 proc blocks_place_mim {name w l x y} {
-    set bbox [blocks_gencell $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $w l $l wmax 60 lmax 60]]
+    set bbox [gencell_at $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $w l $l wmax 60 lmax 60]]
     return [dict create bbox $bbox]
 }
 

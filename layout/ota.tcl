@@ -61,24 +61,32 @@ proc ota_unit_row {drains gate} {
 # Device placement
 # ------------------------------------------------------------------------------
 
-# Places one generated device with its bounding box's lower-left corner at
-# (x, y), and returns its geometry. Gate contacts are drawn on top only, so
-# the drain columns can run down across the ring on metal1. The offsets from
-# the bounding box were measured on the sky130A generator with these options.
-proc ota_device {name device w l nf x y extra} {
-    set params [list w $w l $l nf $nf guard 1 topc 1 botc 0 viagb 0 viagt 0 viagl 0 viagr 0 {*}$extra]
+# Places a generated cell with its bounding box's lower-left corner at (x, y)
+# and returns the box. The generator aligns its own fixed box to the cursor,
+# so a trial instance is drawn first to learn the offset.
+proc gencell_at {name device x y parameters} {
     box 0 0 0 0
-    magic::gencell sky130::$device $name {*}$params
+    magic::gencell sky130::$device $name {*}$parameters
     select cell $name
     set bbox [box values]
     delete
     set dx [expr {$x - [lindex $bbox 0]}]
     set dy [expr {$y - [lindex $bbox 1]}]
     box $dx $dy $dx $dy
-    magic::gencell sky130::$device $name {*}$params
+    magic::gencell sky130::$device $name {*}$parameters
     select cell $name
-    lassign [box values] x0 y0 x1 y1
+    set bbox [box values]
     select clear
+    return $bbox
+}
+
+# Places one generated device with its bounding box's lower-left corner at
+# (x, y), and returns its geometry. Gate contacts are drawn on top only, so
+# the drain columns can run down across the ring on metal1. The offsets from
+# the bounding box were measured on the sky130A generator with these options.
+proc ota_device {name device w l nf x y extra} {
+    set params [list w $w l $l nf $nf guard 1 topc 1 botc 0 viagb 0 viagt 0 viagl 0 viagr 0 {*}$extra]
+    lassign [gencell_at $name $device $x $y $params] x0 y0 x1 y1
 
     set polarity [string index $device 14]
     set lunits [expr {round($l * 200)}]
