@@ -66,19 +66,15 @@ snap internal
 # core's transconductor row, level with it, so that its transconductor takes
 # the slaves' gradients; the error amplifier and the bias go above the channel,
 # upside down, so that their ports face it.
-set gap        4.0
-# the master's deep n-well and the core's first doublet keep 6.3 um apart
-set master_gap 9.0
-set stub_half  0.25
-set power_half 1.0
+set gap         4.0
+set stub_half   0.25
+set power_half  1.0
 set track_width 0.6
 set track_pitch 1.6
 set power_width 3.0
 
-proc origin_of {block} {
-    global bbox
-    return [lrange $bbox($block) 0 1]
-}
+# the master's deep n-well must stay 6.3 um from the core's first doublet's
+set master_gap  9.0
 
 place core xcore 0 0
 lassign $bbox(core) core_x1 core_y1 core_x2 core_y2
@@ -119,7 +115,7 @@ proc stub_width_half {net} {
 # {net x y_low y_high}.
 set stubs {}
 proc add_stubs {block x y flipped} {
-    global ports bbox stubs track_y
+    global ports bbox track_y
     lassign $bbox($block) x1 y1 x2 y2
     set added {}
     dict for {net position} $ports($block) {
