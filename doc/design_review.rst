@@ -497,37 +497,40 @@ mismatch record at the end of this section from its run folders. The search
 runs at 27 C and 1.8 V, as production does, and the figures are read at
 -20 C and 1.62 V, after trim.
 
-The record below was made at commit 665b46f, whose circuits are those of
-commit a8f95b0 (its local changes were documents): the extracted core with
-the banks of the 5 MHz mode (C1 of 6 MIM units of 8.4 um, C2 of 15 MIM
-units with two gate-oxide capacitors of 10.4 um a side, and the banks of
-section 8), the master with its stacked top sources (ota_master), its
-divider at k = 0.256, the bias's vbpc diode at 7.0 um and the power-down
-switches in the bias and the error amplifier. It is a fresh draw for the
-banks, since no earlier run of seed 7 held them.
+The record below was started at commit 9ca0ba2 and written at 1ccbbfc,
+whose circuits are the same: every block drawn and extracted (the core with
+the banks of the 5 MHz mode, the master with its stacked top sources, the
+error amplifier and the bias), and the divider of thick-oxide p-diffusion
+with res_high_po at k = 0.256 (section 9.1). It is the same draw as the
+records before it, so the change shows sample by sample.
 
-All 60 samples meet the cutoff, gain and measurement rows: 9.458 MHz to
-10.060 MHz at ss_cold and 9.576 MHz to 10.219 MHz at ff_hot, gain -0.20 dB
-to +0.24 dB, five measurements each. The cutoff error is -2.31% mean and
-1.59% sigma at ss_cold and -1.61% and 1.98% at ff_hot. The mean is the
-cold, low-supply drift of the trimmed cutoff; the spread is the code step
-(up to half of 3.4% of G at the fast end) and the slaves' Q (sigma 0.0067
-and 0.0073, about 1%), which moves the -3 dB point against the -90 deg
-point that the trim sets. Read as Gaussian, three sigma reaches -7.1% at
-ss_cold and -7.6% at ff_hot against the row's -6%, so the 60 met samples do
-not show the cutoff held at three sigma. The next cut is the slaves' Q,
-that is the doublet's matching, which the next larger unit would halve at
-four times the doublet area in the drawn core. The 5 MHz mode, read on the
-same code, meets 4.7 MHz to 5.3 MHz on all 60 samples (4.758 MHz to 5.064
-MHz), with -2.12% mean and 1.42% sigma at ss_cold and -2.22% and 1.85% at
-ff_hot, so -6.4% and -7.8% at three sigma: it carries the 10 MHz mode's
-spread over, as the budget of section 8.1 expects. Both stay in
-signoff/pending (cutoff_mismatch_3sigma). The same draw reads the output
-offset from 0.005 mV to 9.95 mV, none above row output_offset's 10 mV, but
-with a sigma of 4.4 mV and 4.6 mV, so about 14 mV at three sigma
-(output_offset_3sigma in signoff/pending; its sources were not split in
-this change), and the supply rejection from 31.2 dB to 57.2 dB, with 27 of
-60 below 40 dB.
+All 60 samples meet the cutoff, gain and measurement rows: 9.512 MHz to
+10.123 MHz at ss_cold and 9.471 MHz to 10.213 MHz at ff_hot, gain -0.42 dB
+to +0.29 dB, five measurements each. The cutoff error is -1.39% mean and
+1.51% sigma at ss_cold and -0.74% and 1.95% at ff_hot. The divider's new
+temperature coefficient took most of the cold mean out; the spread is the
+code step (up to half of 3.4% of G at the fast end) and the slaves' Q,
+which moves the -3 dB point against the -90 deg point that the trim sets.
+Read as Gaussian, three sigma reaches -5.9% at ss_cold, inside the row's
+-6%, and -6.6% at ff_hot, outside it. The next cut is the slaves' Q, that
+is the doublet's matching, which the next larger unit would halve at four
+times the doublet area in the drawn core. The 5 MHz mode, read on the same
+code, meets 4.7 MHz to 5.3 MHz on all 60 samples (4.718 MHz to 5.064 MHz),
+with -1.27% mean and 1.34% sigma at ss_cold and -1.38% and 1.84% at ff_hot,
+so -5.3% and -6.9% at three sigma. ff_hot stays in signoff/pending
+(cutoff_mismatch_3sigma) in both modes. The same draw reads the output
+offset from 0.6 mV to 9.12 mV, none above row output_offset's 10 mV, with a
+signed sigma of 4.24 mV and 4.37 mV, so about 13 mV at three sigma
+(output_offset_3sigma in signoff/pending; its sources were not split), and
+the supply rejection from 30.6 dB to 56.8 dB, with 27 of 60 below 40 dB.
+
+The record at commit 665b46f (circuits of a8f95b0: the extracted core with
+the banks, the master, error amplifier and bias as schematics, the divider
+of rpdiff at k = 0.256) read 9.458 MHz to 10.060 MHz at ss_cold and 9.576
+MHz to 10.219 MHz at ff_hot, -2.31% mean and 1.59% sigma at ss_cold and
+-1.61% and 1.98% at ff_hot (-7.1% and -7.6% at three sigma), the 5 MHz mode
+-6.4% and -7.8% at three sigma, the offset up to 9.95 mV with a sigma of
+4.4 mV and 4.6 mV, and the rejection from 31.2 dB.
 
 The record before the banks, at commit c9a2e74, read 9.452 MHz to 10.091
 MHz at ss_cold and 9.443 MHz to 10.136 MHz at ff_hot (-1.98% and -1.94%
@@ -1453,6 +1456,14 @@ trim bench (scratch run at commit 745b8cf, tt, ss_cold and ff_hot at
 27 C value at tt (-0.43% and -0.66% at ss_cold, -0.59% and -0.36% at
 ff_hot), against -0.99% and +0.35% before. What is left is the curvature of
 the master's term, which a linear coefficient cannot follow.
+
+make mismatch on the drawn master (started at commit 9ca0ba2, seed 7, the
+same 30 samples a corner as before, doc/generated/mismatch_samples.rst)
+moved the mean cutoff at -20 C and 1.62 V from -2.3% to -1.4% at ss_cold and
+from -1.6% to -0.7% at ff_hot. The sigmas are 1.5% and 1.95%, so three sigma
+now reads -5.9% at ss_cold, inside the -6% of the mismatch rows, and -6.6%
+at ff_hot, which stays in signoff/pending with the 5 MHz mode's -6.9%. Every
+sample meets both modes' rows (9.471 MHz and 4.718 MHz least).
 
 The drawn master gives k within 0.001% of its schematic at -20 C, 27 C and
 85 C (row master_k of signoff/master.toml: 0.2613, 0.2558 and 0.2495 at
