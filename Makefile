@@ -16,7 +16,7 @@ REQUIRE   := numpy scipy pytest matplotlib
 # the flow script and the benches read both
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup layout model cosim function bench logic flow test pytest signoff review \
+.PHONY: all setup layout merged model cosim function bench logic flow test pytest signoff review \
         review-drive review-erramp hd3-levels noise-contributors crossings mismatch plots \
         layout-plot abstracts \
         cases clean
@@ -51,6 +51,21 @@ layout:
 	    grep "^$$cell size:" build/layout/$$cell.log; \
 	done
 
+# Netlists for simulation: each drawn cell's extraction through signoff, with
+# its parallel fingers joined (python/puktunedfilter/merge.py), which the
+# models and macro configurations name as the cells' own extractions. The
+# macro's configuration names its merged netlist through [vars] simulated,
+# which is left empty here so that the extraction runs before the file exists.
+MERGE := PYTHONPATH=python $(PYTHON) -m puktunedfilter.merge
+
+merged: layout
+	@for cell in core master erramp bias; do \
+	    signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	    $(MERGE) build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
+	signoff extract -D simulated= signoff/puktunedfilter_macro.toml puktunedfilter
+	$(MERGE) build/extracted/puktunedfilter.spice build/extracted/puktunedfilter_merged.spice
+
 # ------------------------------------------------------------------------------
 # Verilog-A model
 # ------------------------------------------------------------------------------
@@ -83,10 +98,10 @@ $(COSIM): rtl/trim_reg.sv
 # Main job: the whole filter at the typical corner
 # ------------------------------------------------------------------------------
 
-function: setup layout model cosim
+function: setup merged model cosim
 	signoff sim $(CONFIG) function --corner tt
 
-bench: setup layout model cosim
+bench: setup merged model cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -104,7 +119,7 @@ flow: model
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: setup layout model cosim pytest signoff
+test: setup layout merged model cosim pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -128,19 +143,19 @@ signoff:
 
 review: review-drive review-erramp
 
-review-drive: setup model
+review-drive: setup merged model
 	signoff sim $(CONFIG) ota_drive --corner tt --at temp=-20,27,85
 
-review-erramp: setup model
+review-erramp: setup merged model
 	signoff sim $(CONFIG) erramp_cm --corner ss_cold
 
 HD3_LEVELS := 150,200,250,300
 
-hd3-levels: setup model
+hd3-levels: setup merged model
 	signoff sim $(CONFIG) hd3 --corner tt,ss_hot --at peak_mv=$(HD3_LEVELS) -j $(JOBS) \
 	    --out build/hd3-levels
 
-noise-contributors: setup model
+noise-contributors: setup merged model
 	signoff sim $(CONFIG) noise_contributors --corner ss_hot -j $(JOBS) \
 	    --out build/noise-contributors
 	cat build/noise-contributors/spec/noise_contributors/ss_hot/command.log
@@ -170,7 +185,7 @@ CROSSINGS_COMMAND      := $(strip make crossings $(call given,JOBS CROSSINGS_BEN
 
 # The record is written even when a row misses, and the target then fails
 # with the benches' status.
-crossings: setup model
+crossings: setup merged model
 	signoff validate $(CROSSINGS_CONFIG)
 	@status=0; folders=""; \
 	for corner in $(CROSSINGS_CORNERS); do \
@@ -199,7 +214,7 @@ MISMATCH_COMMAND := $(strip make mismatch $(call given,JOBS MISMATCH_SEED MISMAT
 
 # The table is written even when samples fail, and the target then fails
 # with the bench's status.
-mismatch: setup model
+mismatch: setup merged model
 	status=0; \
 	signoff sim $(CONFIG) trim --corner ss_cold,ff_hot --at vdd=1.62 --at temp=-20 \
 	    --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) \
@@ -219,7 +234,7 @@ MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 # the layout picture needs the Python that carries KLayout's module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-plots: setup layout model layout-plot
+plots: setup merged model layout-plot
 	for corner in $(PLOT_CORNERS); do \
 	    signoff sim $(CONFIG) response --corner $$corner --out build/plots/$$corner || exit 1; \
 	done
@@ -240,7 +255,7 @@ layout-plot: layout
 # trim register's from the stock flow
 REGISTER_LEF := build/abstract/spec/flow/tt/flow/results/sky130hd/trim_reg/base/trim_reg.lef
 
-abstracts: setup layout model
+abstracts: setup merged model
 	signoff sim $(CONFIG) flow --out build/abstract
 	$(PYTHON) doc/abstract_table.py build/layout/puktunedfilter.lef $(REGISTER_LEF) \
 	    doc/generated/abstracts.rst "make abstracts at commit $(shell git rev-parse --short HEAD)"

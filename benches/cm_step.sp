@@ -16,9 +16,10 @@ cm_step  common-mode step response of the running filter
 .param step_size = 0.02  step_time = 2u  step_edge = 2n
 .param cm_step_time = {step_time}  cm_step_edge = {step_edge}
 
-* The run ends 11 us after the edge, so a response that never settles reads
-* far past the row's limit.
-.param run_stop = 13u
+* The run ends 5 us after the edge, so a response that never settles reads
+* past the row's 3 us, and the last us, which gives the final value, starts
+* 4 us after the edge, where every corner has settled within 1.4 us.
+.param run_stop = 7u
 
 * Supply step, set by the control block for its own run. It goes down unless
 * that would leave the 1.62 V to 1.98 V range.
