@@ -306,7 +306,9 @@ netgen in its own configuration, and so does the macro
 layout. Every bench of the filter's sign-off simulates each drawn block's
 capacitance extraction, with the top cell's schematic around them, and the
 macro's configuration simulates the whole macro extracted flat, tracks
-included. At the reset code the untrimmed cutoff of the extracted blocks lies
+included. Each extraction is simulated with the parallel fingers of every
+transistor joined into one device (make merged), which signoff matches
+against the schematic. At the reset code the untrimmed cutoff of the extracted blocks lies
 8.1% below the schematic's with its former estimated wire loads, and that of
 the flat macro 9.0% below (both at tt, before trim; the tables of section 8
 give every corner). The trim takes both up.

@@ -1402,7 +1402,12 @@ configuration of its own (signoff/master.toml, signoff/erramp.toml,
 signoff/bias.toml: DRC in Magic and the kit's KLayout deck, LVS by netgen,
 capacitance extraction and one row on the block alone). The models
 configuration simulates every drawn block's extraction, and the estimated
-wire loads are gone from the schematics. The top cell
+wire loads are gone from the schematics. Magic writes every finger of a
+drawn transistor as a device of its own, so the benches simulate each
+extraction with its parallel fingers joined into one device of the
+schematic's total width and finger count, and its parallel capacitances
+summed (make merged, python/puktunedfilter/merge.py); signoff matches that
+netlist against the schematic and its capacitance against Magic's. The top cell
 (layout/puktunedfilter.tcl) reads the four blocks' GDS and joins them on
 straight metal4 tracks, one net a track, that continue the core's channel to
 the left, with every pin on its track at the macro's left edge.
@@ -1647,6 +1652,19 @@ Drawing the blocks and the macro showed the findings below.
        changed. Not in this change.
      - Rows cm_step_overshoot and cm_step_settle of
        signoff/puktunedfilter_macro.toml, on signoff/pending.
+   * - M7
+     - With every block extracted finger by finger the benches ran two to
+       four times as long (the power bench at tt 284 s against 127 s with
+       the master's schematic, under CI's load; function 18 min a corner),
+       and CI passed 50 minutes before it was stopped.
+     - CI time
+     - Each extraction is simulated with its parallel fingers joined: 1245
+       devices of the core to 563, 822 of the master to 216, 2183 of the
+       flat macro to 833. The power, trim and headroom figures at tt and the
+       common-mode step on the macro agree with the single-finger netlists
+       within 0.15%.
+     - tests/test_merge.py; LVS and capacitance of each merged netlist by
+       signoff in every run; CI's time in the README.
    * - M6
      - The banks fill the spaces beside the core's array, so the blocks do
        not fit inside the core's outline and the macro is twice the core's

@@ -658,3 +658,14 @@ row.
        and ngspice only warns.
      - The step comes at 2 us, and tests/test_cm_step_deck.py checks the
        order in every bench that uses the source.
+   * - CI ran past 50 minutes once the master was drawn
+     - Magic's extraction writes every finger as a device; the master's
+       stacks alone gave 300, and transients ran two to four times as long.
+     - The benches simulate each extraction with its parallel fingers
+       joined (make merged), which signoff checks against the schematic.
+   * - A 13 us common-mode step run took over 5 minutes a corner on the flat
+       macro
+     - The same single-finger netlist, and a window longer than the row
+       needs.
+     - The merged netlist, and a run that ends 5 us after the edge, past
+       the row's 3 us.
