@@ -13,6 +13,10 @@ loop  tuning loop gain at vctl, three codes and both modes
 
 vsupply vdd 0 dc {vdd}
 
+* operating-point probe: a gate on vctl, drain and source at vss, because the
+* bias's own replica is extracted and renumbered
+xprobe  vss vctl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * the top cell's wiring, with the probe between erramp and vctl
 xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea pd pdb vdd vss bias
 xmaster refp refn mp mn vcm vctl vbp vbpc vbnc vbcm vbns t0 t1 t2 t3 t4 vdd vss master
@@ -57,10 +61,10 @@ let vctl_low     = 0.5
 let vctl_high    = 1.0
 let master_cm_mv = 50
 
-* Each ac takes its own operating point. The gate of the bias replica
-* (xtrep) is vctl, so its vgs shows that the ac ran on the checked point.
+* Each ac takes its own operating point. The gate of xprobe is vctl, so its
+* vgs shows that the ac ran on the checked point.
 let vctl_drift_mv = 5
-set replica = @m.xbias.xtrep.msky130_fd_pr__nfet_01v8[vgs]
+set replica = @m.xprobe.msky130_fd_pr__nfet_01v8[vgs]
 
 let worst_0 = 1000
 let worst_1 = 1000
