@@ -1596,6 +1596,12 @@ more MIM units and a resistor each), and the supply path a change of the
 error amplifier or the bias with the tuning loop's margin checked again, so
 neither is in this change.
 
+With the blocks drawn and the new divider, the static common-mode error of
+finding B4 reads 15.0 mV above vcm at ss_cold (19.3 mV before) and 6.3 mV at
+ss_hot (10.1 mV before), in CI's run named in the README. Rows pd_wakeup,
+bw5_pd_wakeup and mode_switch are therefore met at ss_hot now and still
+read their windows' ends at ss_cold, where they stay in signoff/pending.
+
 9.5 Findings of the drawn macro
 -------------------------------
 

@@ -669,3 +669,7 @@ row.
        needs.
      - The merged netlist, and a run that ends 5 us after the edge, past
        the row's 3 us.
+   * - The loop and cmfb benches gave no figure once the bias was drawn
+     - They read vctl after each ac from the vgs of the bias's replica by
+       its schematic name, which the extraction renumbers.
+     - Each deck carries a probe gate of its own on vctl.

@@ -65,73 +65,83 @@ The top cell's ports are given below.
 ## 3. Results
 
 All figures below come from one whole run of `.ci/run` in a fresh clone
-with an empty HOME at commit a8f95b0, from ngspice 45, and for the trim
+with an empty HOME at commit CIRUN, from ngspice 45, and for the trim
 register from Icarus 13 and OpenROAD. `signoff run` gave SIGNOFF PASS on
-signoff/core.toml and SIGNOFF FAIL on signoff/puktunedfilter.toml, whose
-four failing rows, pd_wakeup, supply_rejection, bw5_pd_wakeup and
-mode_switch, are on the pending list (the last two were added to it after
-that run). Every bench that instantiates the core simulates its
-capacitance extraction from Magic. The cmfb bench opens loops inside the
-core and so simulates a schematic copy with the former estimated wire
-loads, and the rtrim bench holds no core. Note that signoff's own table
-labels every figure of signoff/puktunedfilter.toml "on the schematic",
-because its other cells are schematics; the run's netlists show the
-extracted core. The table gives each row's figure nearest its limit over
-the corners it is judged at, whether it comes from the extracted core (ext)
-or the schematic (sch), and whether it is taken before or after trim.
-Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V,
-85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with res and cap
-moving with the process, and the project's own ff_hot_lowvdd (ff devices,
-res and cap low, 1.62 V, 85 C) and ff_rchigh_hot_lowvdd (ff devices, res
-and cap high, 1.62 V, 85 C), the crossings where the transconductors'
-p-cascodes have their least headroom. Rows named bw5_ are read with bw5
+signoff/core.toml, signoff/master.toml, signoff/erramp.toml and
+signoff/bias.toml, and SIGNOFF OPEN on signoff/puktunedfilter.toml and
+signoff/puktunedfilter_macro.toml, whose failing rows are all on the
+pending list. Every bench of signoff/puktunedfilter.toml that holds a
+drawn block (the core, the master, the error amplifier, the bias) simulates
+its capacitance extraction from Magic, with each transistor's parallel
+fingers joined (make merged), and the benches of
+signoff/puktunedfilter_macro.toml simulate the whole macro extracted flat.
+The cmfb bench opens loops inside the core and so simulates a schematic
+copy of it with the former estimated wire loads, and the rtrim bench holds
+the trimmed resistor's schematic alone. Note that signoff's own table
+labels a figure "on the schematic" where any cell of its bench is a
+schematic; the run's netlists show the extracted blocks. The table gives
+each row's figure nearest its limit over the corners it is judged at,
+whether it comes from the extracted blocks (ext), the flat extracted macro
+(macro) or a schematic (sch), and whether it is taken before or after
+trim. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62
+V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with res and
+cap moving with the process, and the project's own ff_hot_lowvdd (ff
+devices, res and cap low, 1.62 V, 85 C) and ff_rchigh_hot_lowvdd (ff
+devices, res and cap high, 1.62 V, 85 C). Rows named bw5_ are read with bw5
 high, on the code of the 10 MHz search.
 
 | Row | Limit | Worst | Where | Netlist | Trim |
 |---|---|---|---|---|---|
-| cutoff_after_trim | 9.4 MHz to 10.6 MHz | 10.28 MHz (range 9.83 to 10.28) | ff_hot, 85 C, 1.98 V | ext | after |
-| cutoff_after_trim_stretch | 9.7 MHz to 10.3 MHz | 10.28 MHz, met | ff_hot, 85 C, 1.98 V | ext | after |
-| passband_gain | -0.5 dB to 0.5 dB | -0.095 dB | ss_hot | ext | after |
-| hd3 | at most -36 dBc | -45.7 dBc | ss_hot | ext | after |
-| hd3_stretch | at most -42 dBc | -45.7 dBc | ss_hot | ext | after |
-| output_noise | at most 250 uVrms | 233.7 uVrms (222.9 at tt) | ss_hot | ext | after |
-| tuning_loop_pm | at least 55 deg | 61.6 deg | ff_cold, least over codes 0, 13, 31 | ext | codes fixed |
-| tuning_startup | at most 50 us | 1.68 us | ss_cold | ext | reset code |
-| tuning_startup_from_vdd (own) | at most 50 us | 6.09 us | ff_hot | ext | reset code |
-| tuning_startup_late_references (own) | at most 50 us | 9.23 us | ff_hot | ext | reset code |
-| cmfb_pm | at least 50 deg | 61.6 deg | ff_hot | sch copy | reset code |
+| cutoff_after_trim | 9.4 MHz to 10.6 MHz | 9.74 MHz (range 9.74 to 10.12) | ss_cold, 85 C, 1.62 V | ext | after |
+| cutoff_after_trim_stretch | 9.7 MHz to 10.3 MHz | 9.74 MHz, met | ss_cold, 85 C, 1.62 V | ext | after |
+| passband_gain | -0.5 dB to 0.5 dB | -0.091 dB | ss_hot | ext | after |
+| hd3 | at most -36 dBc | -46.2 dBc | ss_hot | ext | after |
+| hd3_stretch | at most -42 dBc | -46.2 dBc | ss_hot | ext | after |
+| output_noise | at most 250 uVrms | 234.5 uVrms (222.9 at tt) | ss_hot | ext | after |
+| tuning_loop_pm | at least 55 deg | LOOPPM | LOOPWHERE, least over codes 0, 13, 31 | ext | codes fixed |
+| tuning_startup | at most 50 us | 1.73 us | ss_cold | ext | reset code |
+| tuning_startup_from_vdd (own) | at most 50 us | 6.23 us | ff_hot | ext | reset code |
+| tuning_startup_late_references (own) | at most 50 us | 9.39 us | ff_hot | ext | reset code |
+| cmfb_pm | at least 50 deg | CMFBPM | CMFBWHERE | sch copy | reset code |
 | power | at most 3 mW | 2.22 mW | tt | ext | reset code |
 | trim_span_down | at most -25% | -33.6% | ss_cold | sch | not applicable |
 | trim_span_up | at least 25% | +57.8% | ss_cold | sch | not applicable |
 | function_tt | at least 20 dB | 25.7 dB | tt | ext | code 13 written through the trim register, from power-up, with one power-down and one mode change |
-| function | at least 20 dB | 22.3 dB | ff_hot | ext | the same |
-| trim_mismatch_cutoff | 9.4 MHz to 10.6 MHz | 9.76 MHz (range 9.76 to 10.15) | ss_cold, -20 C, 1.62 V, sample 1 | ext | after |
-| trim_mismatch_gain | -0.5 dB to 0.5 dB | -0.221 dB | ff_hot, -20 C, 1.62 V, sample 2 | ext | after |
+| function | at least 20 dB | 22.6 dB | ff_hot | ext | the same |
+| trim_mismatch_cutoff | 9.4 MHz to 10.6 MHz | 9.54 MHz (range 9.54 to 10.18) | ff_hot, -20 C, 1.62 V, sample 2 | ext | after |
+| trim_mismatch_gain | -0.5 dB to 0.5 dB | -0.103 dB | ss_cold, 85 C, 1.62 V, sample 3 | ext | after |
 | trim_measurements | at most 6 | 5 | every sample | ext | search |
-| output_offset (own) | at most 10 mV | 6.10 mV | ss_cold, 85 C, 1.98 V, sample 2 | ext | after |
-| supply_rejection (own) | at least 40 dB | 36.0 dB, missed (pending) | ss_cold, 85 C, 1.62 V, sample 1 | ext | after |
-| headroom_margin (own) | at least 50 mV | 53.0 mV | ff_rchigh_hot_lowvdd | ext | after |
-| divider_spread_cutoff (own) | 9.4 MHz to 10.6 MHz | 9.68 MHz (range 9.68 to 10.28) | ss_cold, legs at 1.15 | ext | after |
-| pd_current_tt (own) | at most 1000 nA | 8.7 nA | tt | ext | reset code |
-| pd_current (own) | at most 10000 nA | 1029 nA | ff_hot | ext | reset code |
-| pd_wakeup (own) | at most 10 us | 25 us (window end), missed (pending); 3.20 us to 4.56 us at tt and the ff corners | ss_cold, ss_hot | ext | reset code |
-| bw5_cutoff_after_trim (own) | 4.7 MHz to 5.3 MHz | 5.11 MHz (range 4.91 to 5.11) | ff_hot, 85 C, 1.98 V | ext | after, code of the 10 MHz search |
-| bw5_trim_mismatch_cutoff (own) | 4.7 MHz to 5.3 MHz | 4.87 MHz (range 4.87 to 5.09) | ff_hot, -20 C, 1.62 V, sample 3 | ext | the same |
-| bw5_passband_gain (own) | -0.5 dB to 0.5 dB | -0.095 dB | ss_hot | ext | the same |
-| bw5_hd3 (own) | at most -36 dBc | -45.9 dBc (1 MHz) | ss_hot | ext | the same |
-| bw5_output_noise (own) | at most 250 uVrms | 181.4 uVrms (172.9 at tt) | ss_hot | ext | the same |
-| bw5_tuning_loop_pm (own) | at least 55 deg | 62.5 deg | ff_cold, least over codes 0, 13, 31 | ext | codes fixed |
-| bw5_cmfb_pm (own) | at least 50 deg | 61.5 deg | ff_cold | sch copy | reset code |
+| output_offset (own) | at most 10 mV | 1.36 mV | ff_hot, -20 C, 1.98 V, sample 3 | ext | after |
+| supply_rejection (own) | at least 40 dB | 34.9 dB, missed (pending) | ff_hot, 27 C, 1.62 V, sample 3 | ext | after |
+| headroom_margin (own) | at least 50 mV | 54.5 mV | ff_rchigh_hot_lowvdd | ext | after |
+| divider_spread_cutoff (own) | 9.4 MHz to 10.6 MHz | 9.74 MHz (range 9.74 to 10.17) | ss_cold, p-diffusion at 1.15 | ext | after |
+| pd_current_tt (own) | at most 1000 nA | 8.5 nA | tt | ext | reset code |
+| pd_current (own) | at most 10000 nA | 1030 nA | ff_hot | ext | reset code |
+| pd_wakeup (own) | at most 10 us | 25 us (window end), missed (pending); 3.32 us to 4.89 us elsewhere | ss_cold | ext | reset code |
+| bw5_cutoff_after_trim (own) | 4.7 MHz to 5.3 MHz | 4.88 MHz (range 4.88 to 5.03) | ss_cold, 85 C, 1.62 V | ext | after, code of the 10 MHz search |
+| bw5_trim_mismatch_cutoff (own) | 4.7 MHz to 5.3 MHz | 4.75 MHz (range 4.75 to 5.10) | ff_hot, -20 C, 1.62 V, sample 2 | ext | the same |
+| bw5_passband_gain (own) | -0.5 dB to 0.5 dB | -0.091 dB | ss_hot | ext | the same |
+| bw5_hd3 (own) | at most -36 dBc | -46.4 dBc (1 MHz) | ss_hot | ext | the same |
+| bw5_output_noise (own) | at most 250 uVrms | 181.7 uVrms (173.0 at tt) | ss_hot | ext | the same |
+| bw5_tuning_loop_pm (own) | at least 55 deg | BW5LOOPPM | BW5LOOPWHERE, least over codes 0, 13, 31 | ext | codes fixed |
+| bw5_cmfb_pm (own) | at least 50 deg | BW5CMFBPM | BW5CMFBWHERE | sch copy | reset code |
 | bw5_power (own) | at most 3 mW | 2.22 mW | tt | ext | reset code |
-| bw5_pd_wakeup (own) | at most 10 us | 15 us (window end), missed (pending); 3.43 us to 5.16 us at tt and the ff corners | ss_cold, ss_hot | ext | reset code |
-| mode_switch (own) | at most 10 us | 11 us (window end), missed (pending); 0.58 us to 1.47 us at tt and the ff corners | ss_cold, ss_hot | ext | reset code |
+| bw5_pd_wakeup (own) | at most 10 us | 15 us (window end), missed (pending); 3.57 us to 5.87 us elsewhere | ss_cold | ext | reset code |
+| mode_switch (own) | at most 10 us | 11 us (window end), missed (pending); 0.60 us to 1.02 us elsewhere | ss_cold | ext | reset code |
 | core_area (stretch) | reported | 112,495 um2 (396.9 um x 283.5 um) | bounding box | layout | not applicable |
-| extraction_shift (stretch) | reported | -7.5% to -8.3% | ff_hot_lowvdd (-8.3%) | ext against sch | before, reset code |
+| extraction_shift (stretch) | reported | -7.8% to -8.6% | ff_hot_lowvdd (-8.6%) | ext blocks against sch | before, reset code |
 | core_q (own, signoff/core.toml) | 0.67 to 0.75 | 0.691 to 0.707 | ss_cold | ext | vctl held at 0.69 V |
-| model_cutoff | at most 3% | 0.94% (0.20% to 0.94%) | ss_hot | model against ext | before, codes 0, 13, 31 |
-| bw5_model_cutoff (own) | at most 3% | 0.86% (0.26% to 0.86%) | ss_hot | model against ext | before, codes 0, 13, 31 |
-| model_hd3 (own) | at most -36 dBc | -46.5 dBc | ss_hot | model, 64 cycles | model's code nearest 10 MHz |
-| model_wake (own) | at most 0.1% | 0.016% | ff_cold | model | model's code nearest 10 MHz |
+| master_k (own, signoff/master.toml) | 0.23 to 0.29 | 0.246 to 0.264 | ff_hot at 85 C, ss_cold at -20 C | ext | code 13 |
+| erramp_offset (own, signoff/erramp.toml) | -3 mV to 3 mV | -1.30 mV (-0.63 to -1.30) | ff_hot | ext | not applicable |
+| bias_unit_current (own, signoff/bias.toml) | 9 uA to 11 uA | 9.38 uA (9.38 to 10.02) | ss_cold | ext | not applicable |
+| macro_area (own, signoff/puktunedfilter_macro.toml) | at most 225,000 um2 | 219,500 um2 (774.4 um x 283.5 um) | bounding box | layout | not applicable |
+| macro_cutoff_shift (own, the same) | -12% to 0% | -9.6% (-8.6% to -9.6%) | ff_hot_lowvdd | macro against sch | before, reset code |
+| cm_step_overshoot (own, the same) | at most 20% | 87.8%, missed (pending); 76.6% least | ff_hot | macro | reset code |
+| cm_step_settle (own, the same) | at most 3 us | 1.38 us | ff_rchigh_hot_lowvdd | macro | reset code |
+| model_cutoff | at most 3% | 1.00% (0.09% to 1.00%) | ff_hot_lowvdd | model against ext | before, codes 0, 13, 31 |
+| bw5_model_cutoff (own) | at most 3% | 0.95% (0.18% to 0.95%) | ff_hot_lowvdd | model against ext | before, codes 0, 13, 31 |
+| model_hd3 (own) | at most -36 dBc | -46.6 dBc | ss_hot | model, 64 cycles | model's code nearest 10 MHz |
+| model_wake (own) | at most 0.1% | 0.007% | tt | model | model's code nearest 10 MHz |
 | logic_bench | at most 0 | 0 failed of 322 checks | tt | RTL in Icarus | not applicable |
 | logic_reset | at most 0 | 0 outputs x or z | tt | RTL in Icarus | not applicable |
 | flow_slack | at least 0 ns | 0.207 ns (hold, fast corner) | slow and fast, 5% derate | routed block | not applicable |
