@@ -481,6 +481,13 @@ run the RTL in Icarus.
 
 .. include:: generated/flow.rst
 
+The figures of the macro's configuration from the same ``make test`` are
+given below, at each corner, on the whole macro extracted flat at the reset
+code. The common-mode step's overshoot misses its row (design review,
+section 9.4, and signoff/pending).
+
+.. include:: generated/macro.rst
+
 The time of each bench's runs in the same sign-off run, from the run
 folders' file times, is given below. The runs share 8 cores, and the
 README gives the time of the whole run.
