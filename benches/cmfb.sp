@@ -23,17 +23,6 @@ xprobe  vss vctl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea pd pdb vdd vss bias
 xerramp mn mp vctl vbea pd pdb vdd vss erramp
-cwvctl  vctl    vss     150f
-cwvbp   vbp     vss     150f
-cwvbpc  vbpc    vss     150f
-cwvbnc  vbnc    vss     150f
-cwvbcm  vbcm    vss     150f
-cwvbns  vbns    vss     150f
-cwvbea  vbea    vss     20f
-cwmp    mp      vss     20f
-cwmn    mn      vss     20f
-cwpd    pd      vss     20f
-cwpdb   pdb     vss     20f
 
 * ------------------------------------------------------------------------------
 * Master, as in master.spice

@@ -22,17 +22,6 @@ xbias   ibias vctl vbp vbpc vbnc vbcm vbns vbea pd pdb vdd vss bias
 xmaster refp refn mp mn vcm vctl vbp vbpc vbnc vbcm vbns t0 t1 t2 t3 t4 vdd vss master
 xerramp mn mp eaout vbea pd pdb vdd vss erramp
 xcore   inp inn outp outn vcm vctl vbp vbpc vbnc vbcm vbns vdd vss bw5 core
-cwvctl  vctl    vss     150f
-cwvbp   vbp     vss     150f
-cwvbpc  vbpc    vss     150f
-cwvbnc  vbnc    vss     150f
-cwvbcm  vbcm    vss     150f
-cwvbns  vbns    vss     150f
-cwvbea  vbea    vss     20f
-cwmp    mp      vss     20f
-cwmn    mn      vss     20f
-cwpd    pd      vss     20f
-cwpdb   pdb     vss     20f
 
 * Middlebrook double injection: series voltage, then shunt current
 vinject vctl    eaout   dc 0 ac 0

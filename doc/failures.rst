@@ -673,3 +673,12 @@ row.
      - They read vctl after each ac from the vgs of the bias's replica by
        its schematic name, which the extraction renumbers.
      - Each deck carries a probe gate of its own on vctl.
+   * - Row tuning_loop_pm fell to 52.3 deg (bw5 53.1 deg) at ff_cold, code
+       0, in the first CI run with every block drawn (61.6 deg before)
+     - The drawn master's outputs and fold nodes, and the drawn error
+       amplifier, carry more capacitance than their schematics: with the
+       master's schematic the margin read 59.5 deg, with the error
+       amplifier's 55.3 deg.
+     - The Miller capacitor goes from 47 um to 55 um square (4.4 pF to
+       6 pF), which read 67.6 deg at ff_cold.
+

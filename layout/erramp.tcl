@@ -126,7 +126,7 @@ proc draw_erramp {} {
 
     # The via's metal3 must stay 1.34 um from the bottom plate (capm.11)
     set plate_left [expr {$via_x + 360}]
-    set capacitor [blocks_place_mim xmiller 47 47 $plate_left [expr {$via_y + 240 - 4000}]]
+    set capacitor [blocks_place_mim xmiller 55 55 $plate_left [expr {$via_y + 240 - 4000}]]
     lassign [dict get $capacitor bbox] cap_x0 cap_y0 cap_x1 cap_y1
     ota_paint metal4 [expr {$via_x - 40}] [expr {$via_y + 180}] [expr {$plate_left + 400}] [expr {$via_y + 300}]
 

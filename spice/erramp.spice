@@ -48,7 +48,7 @@ xsink    out   vbea  vss   vss sky130_fd_pr__nfet_01v8     w=2  l=2 nf=1 ad=0.58
 * Its lead returns the phase that the dump devices' gate capacitance and the
 * slower mirror take at the tuning loop's crossing (1.7 MHz to 3.6 MHz).
 xnull    first zero  vss   sky130_fd_pr__res_high_po w=0.69 l=48
-xmiller  zero  out   sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+xmiller  zero  out   sky130_fd_pr__cap_mim_m3_1 w=55 l=55     $ 6 pF; 4.4 pF (47 um) left 52.3 deg at ff_cold, code 0, with the master drawn, whose fold nodes carry more capacitance than its schematic
 
 * ------------------------------------------------------------------------------
 * power-down
