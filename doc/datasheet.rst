@@ -295,7 +295,7 @@ Cell                  Size                  Area
 Macro                 774.4 um x 283.5 um   219,500 um2
 Core                  396.9 um x 283.5 um   112,495 um2
 Master                368.5 um x 96.3 um    35,500 um2
-Error amplifier       102.1 um x 82.8 um    8,450 um2
+Error amplifier       110.1 um x 90.8 um    10,000 um2
 Bias                  42.1 um x 82.0 um     3,450 um2
 Trim register         given below           (stock flow)
 ====================  ====================  ==========

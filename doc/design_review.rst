@@ -1499,7 +1499,10 @@ erramp_offset (erramp)      -3 mV to 3 mV    -0.90, -0.63, -1.30 mV      -1.03, 
 bias_unit_current (bias)    9 uA to 11 uA    9.78, 9.38, 10.02 uA        equal
 ==========================  ===============  ==========================  ==========================
 
-The error amplifier's offset reads 0.1 mV to 0.17 mV less drawn, because
+The error amplifier's Miller capacitor was later enlarged from 47 um to
+55 um square (finding M8), which leaves its offset as it was and makes the
+cell 110.1 um by 90.8 um. The error amplifier's offset reads 0.1 mV to
+0.17 mV less drawn, because
 each mirror load is drawn as two 1.75 um fingers in place of one 3.5 um
 finger. The bias row is an operating point, so its extraction changes
 nothing. The master's transconductor keeps the slaves' rows at their
@@ -1671,6 +1674,17 @@ Drawing the blocks and the macro showed the findings below.
        within 0.15%.
      - tests/test_merge.py; LVS and capacitance of each merged netlist by
        signoff in every run; CI's time in the README.
+   * - M8
+     - With every block drawn, row tuning_loop_pm read 52.3 deg at
+       ff_cold, code 0 (bw5 53.1 deg), against 61.6 deg before: the drawn
+       master's outputs and fold nodes and the drawn error amplifier carry
+       more capacitance than their schematics (59.5 deg with the master's
+       schematic, 55.3 deg with the error amplifier's, scratch runs).
+     - Blocks tuning_loop_pm
+     - The Miller capacitor grows from 47 um to 55 um square (4.4 pF to
+       6 pF), which lowers the loop's crossover: 67.6 deg at ff_cold.
+     - Rows tuning_loop_pm and bw5_tuning_loop_pm, and the start-up and
+       wake-up rows, in CI.
    * - M6
      - The banks fill the spaces beside the core's array, so the blocks do
        not fit inside the core's outline and the macro is twice the core's
