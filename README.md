@@ -65,7 +65,7 @@ The top cell's ports are given below.
 ## 3. Results
 
 All figures below come from one whole run of `.ci/run` in a fresh clone
-with an empty HOME at commit CIRUN, from ngspice 45, and for the trim
+with an empty HOME at commit 324f0bc, from ngspice 45, and for the trim
 register from Icarus 13 and OpenROAD. `signoff run` gave SIGNOFF PASS on
 signoff/core.toml, signoff/master.toml, signoff/erramp.toml and
 signoff/bias.toml, and SIGNOFF OPEN on signoff/puktunedfilter.toml and
@@ -98,11 +98,11 @@ high, on the code of the 10 MHz search.
 | hd3 | at most -36 dBc | -46.2 dBc | ss_hot | ext | after |
 | hd3_stretch | at most -42 dBc | -46.2 dBc | ss_hot | ext | after |
 | output_noise | at most 250 uVrms | 234.5 uVrms (222.9 at tt) | ss_hot | ext | after |
-| tuning_loop_pm | at least 55 deg | LOOPPM | LOOPWHERE, least over codes 0, 13, 31 | ext | codes fixed |
-| tuning_startup | at most 50 us | 1.73 us | ss_cold | ext | reset code |
-| tuning_startup_from_vdd (own) | at most 50 us | 6.23 us | ff_hot | ext | reset code |
-| tuning_startup_late_references (own) | at most 50 us | 9.39 us | ff_hot | ext | reset code |
-| cmfb_pm | at least 50 deg | CMFBPM | CMFBWHERE | sch copy | reset code |
+| tuning_loop_pm | at least 55 deg | 67.6 deg | ff_cold, least over codes 0, 13, 31 | ext | codes fixed |
+| tuning_startup | at most 50 us | 2.12 us | ss_cold | ext | reset code |
+| tuning_startup_from_vdd (own) | at most 50 us | 8.51 us | ff_hot | ext | reset code |
+| tuning_startup_late_references (own) | at most 50 us | 12.83 us | ff_hot | ext | reset code |
+| cmfb_pm | at least 50 deg | 61.5 deg | ff_hot | sch copy | reset code |
 | power | at most 3 mW | 2.22 mW | tt | ext | reset code |
 | trim_span_down | at most -25% | -33.6% | ss_cold | sch | not applicable |
 | trim_span_up | at least 25% | +57.8% | ss_cold | sch | not applicable |
@@ -112,21 +112,21 @@ high, on the code of the 10 MHz search.
 | trim_mismatch_gain | -0.5 dB to 0.5 dB | -0.103 dB | ss_cold, 85 C, 1.62 V, sample 3 | ext | after |
 | trim_measurements | at most 6 | 5 | every sample | ext | search |
 | output_offset (own) | at most 10 mV | 1.36 mV | ff_hot, -20 C, 1.98 V, sample 3 | ext | after |
-| supply_rejection (own) | at least 40 dB | 34.9 dB, missed (pending) | ff_hot, 27 C, 1.62 V, sample 3 | ext | after |
+| supply_rejection (own) | at least 40 dB | 33.4 dB, missed (pending) | ff_hot, -20 C, 1.62 V, sample 3 | ext | after |
 | headroom_margin (own) | at least 50 mV | 54.5 mV | ff_rchigh_hot_lowvdd | ext | after |
 | divider_spread_cutoff (own) | 9.4 MHz to 10.6 MHz | 9.74 MHz (range 9.74 to 10.17) | ss_cold, p-diffusion at 1.15 | ext | after |
-| pd_current_tt (own) | at most 1000 nA | 8.5 nA | tt | ext | reset code |
+| pd_current_tt (own) | at most 1000 nA | 9.1 nA | tt | ext | reset code |
 | pd_current (own) | at most 10000 nA | 1030 nA | ff_hot | ext | reset code |
-| pd_wakeup (own) | at most 10 us | 25 us (window end), missed (pending); 3.32 us to 4.89 us elsewhere | ss_cold | ext | reset code |
+| pd_wakeup (own) | at most 10 us | 25 us (window end), missed (pending); 3.98 us to 5.98 us elsewhere | ss_cold | ext | reset code |
 | bw5_cutoff_after_trim (own) | 4.7 MHz to 5.3 MHz | 4.88 MHz (range 4.88 to 5.03) | ss_cold, 85 C, 1.62 V | ext | after, code of the 10 MHz search |
 | bw5_trim_mismatch_cutoff (own) | 4.7 MHz to 5.3 MHz | 4.75 MHz (range 4.75 to 5.10) | ff_hot, -20 C, 1.62 V, sample 2 | ext | the same |
 | bw5_passband_gain (own) | -0.5 dB to 0.5 dB | -0.091 dB | ss_hot | ext | the same |
 | bw5_hd3 (own) | at most -36 dBc | -46.4 dBc (1 MHz) | ss_hot | ext | the same |
 | bw5_output_noise (own) | at most 250 uVrms | 181.7 uVrms (173.0 at tt) | ss_hot | ext | the same |
-| bw5_tuning_loop_pm (own) | at least 55 deg | BW5LOOPPM | BW5LOOPWHERE, least over codes 0, 13, 31 | ext | codes fixed |
-| bw5_cmfb_pm (own) | at least 50 deg | BW5CMFBPM | BW5CMFBWHERE | sch copy | reset code |
+| bw5_tuning_loop_pm (own) | at least 55 deg | 67.9 deg | ff_cold, least over codes 0, 13, 31 | ext | codes fixed |
+| bw5_cmfb_pm (own) | at least 50 deg | 61.5 deg | ff_cold | sch copy | reset code |
 | bw5_power (own) | at most 3 mW | 2.22 mW | tt | ext | reset code |
-| bw5_pd_wakeup (own) | at most 10 us | 15 us (window end), missed (pending); 3.57 us to 5.87 us elsewhere | ss_cold | ext | reset code |
+| bw5_pd_wakeup (own) | at most 10 us | 15 us (window end), missed (pending); 4.28 us to 7.01 us elsewhere | ss_cold | ext | reset code |
 | mode_switch (own) | at most 10 us | 11 us (window end), missed (pending); 0.60 us to 1.02 us elsewhere | ss_cold | ext | reset code |
 | core_area (stretch) | reported | 112,495 um2 (396.9 um x 283.5 um) | bounding box | layout | not applicable |
 | extraction_shift (stretch) | reported | -7.8% to -8.6% | ff_hot_lowvdd (-8.6%) | ext blocks against sch | before, reset code |
@@ -136,8 +136,8 @@ high, on the code of the 10 MHz search.
 | bias_unit_current (own, signoff/bias.toml) | 9 uA to 11 uA | 9.38 uA (9.38 to 10.02) | ss_cold | ext | not applicable |
 | macro_area (own, signoff/puktunedfilter_macro.toml) | at most 225,000 um2 | 219,500 um2 (774.4 um x 283.5 um) | bounding box | layout | not applicable |
 | macro_cutoff_shift (own, the same) | -12% to 0% | -9.6% (-8.6% to -9.6%) | ff_hot_lowvdd | macro against sch | before, reset code |
-| cm_step_overshoot (own, the same) | at most 20% | 87.8%, missed (pending); 76.6% least | ff_hot | macro | reset code |
-| cm_step_settle (own, the same) | at most 3 us | 1.38 us | ff_rchigh_hot_lowvdd | macro | reset code |
+| cm_step_overshoot (own, the same) | at most 20% | 87.4%, missed (pending); 76.6% least | ff_hot | macro | reset code |
+| cm_step_settle (own, the same) | at most 3 us | 1.47 us | ff_rchigh_hot_lowvdd | macro | reset code |
 | model_cutoff | at most 3% | 1.00% (0.09% to 1.00%) | ff_hot_lowvdd | model against ext | before, codes 0, 13, 31 |
 | bw5_model_cutoff (own) | at most 3% | 0.95% (0.18% to 0.95%) | ff_hot_lowvdd | model against ext | before, codes 0, 13, 31 |
 | model_hd3 (own) | at most -36 dBc | -46.6 dBc | ss_hot | model, 64 cycles | model's code nearest 10 MHz |
@@ -205,17 +205,17 @@ review runs of its section 5. `.ci/run` installs make and patch where they
 are missing, checks that the tools it signs off with are on the machine, and
 runs `make test`.
 
-A whole `.ci/run` in a fresh clone with an empty HOME at commit 9384cfb,
-with nothing else running on this 8-core machine, exited 0 in 1589 s,
+A whole `.ci/run` in a fresh clone with an empty HOME at commit 324f0bc,
+with nothing else running on this 8-core machine, exited 0 in 783 s,
 against the 1800 s that the project aims at. It gave SIGNOFF PASS on
-signoff/core.toml and SIGNOFF OPEN on signoff/puktunedfilter.toml, every
-failing row on the pending list, with the same figures as the run at
-a8f95b0 above, whose circuits it holds. The 5 MHz mode adds a mode_switch
-bench (62 s to 78 s a run), a third run of the wakeup bench and second runs
-in the loop, cmfb, power and noise benches, while the hd3 bench's level
-search now stops within 0.5% of its target, which took its runs from 176 s
-to 201 s down to 136 s to 175 s. Section 8 of doc/datasheet.rst gives every
-bench's time in the run at a8f95b0.
+signoff/bias.toml, core.toml, erramp.toml and master.toml, and SIGNOFF OPEN
+on signoff/puktunedfilter.toml and puktunedfilter_macro.toml, every failing
+row on the pending list; its figures are those of section 3. The blocks'
+and the macro's runs go beside the filter's on two cores. Every drawn
+cell is simulated with its parallel fingers joined (make merged): with
+Magic's single-finger netlists the same run had passed 50 minutes when it
+was stopped. Section 8 of doc/datasheet.rst gives every bench's time in
+this run.
 
 ## 6. Documents
 
