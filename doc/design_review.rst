@@ -1554,12 +1554,12 @@ cmfb_pm is judged on a schematic copy (bench cmfb), and their stability on
 the extracted macro is shown by steps instead (bench cm_step): 20 mV of vcm
 together with the inputs' common mode, and 20 mV of supply, each in a run
 of its own from the tuned state. Row cm_step_settle (at most 3 us, to
-within 0.2 mV of the final value) is met: 0.65 us to 1.38 us. Row
-cm_step_overshoot (at most 20%) is not: the output common mode overshoots
-the vcm step by 75% to 88%, and after the supply step it returns past its
-final value by 60% to 83% of its first excursion (scratch runs on the
-extracted core at commit 8a40358, and 84.7% at tt on the flat macro at
-3dac84b). It stays in signoff/pending.
+within 0.2 mV of the final value) is met: 0.90 us to 1.47 us in CI at
+commit 324f0bc. Row cm_step_overshoot (at most 20%) is not: 76.6% to 87.4%
+there, the worse of the two steps at each corner. The output common mode
+overshoots the vcm step by 75% to 88%, and after the supply step it returns
+past its final value by 60% to 83% of its first excursion (scratch runs on
+the extracted core at commit 8a40358). It stays in signoff/pending.
 
 The loops themselves are well damped: the extremum after the first
 overshoot is 5% to 9% of it, and cmfb_pm reads 61 deg to 68 deg. Each

@@ -161,14 +161,15 @@ of the CI run above.
 The trimmed response departs from the ideal Butterworth by +3.5 dB to
 +3.8 dB at ten times the cutoff (36.2 dB to 36.5 dB of attenuation there),
 from the feedthrough zeros of two transconductors (doc/design_review.rst,
-section 7.4). Six figures of the project's own are not met: the
-three-sigma reading of the cutoff (in both modes) and of the output offset
-over mismatch (make mismatch), the two wake-up rows and the mode change,
-which wait for the output common mode to come within 10 mV of vcm where it
-settles 10 mV to 19 mV away at the ss corners, and the supply rejection on
-the mismatch samples. A neutralising capacitor pair for the stopband is
-drawn and run but not yet in the design. Each is listed with its figures
-in signoff/pending, which CI prints.
+section 7.4). Seven figures of the project's own are not met: the
+three-sigma reading of the cutoff at ff_hot (in both modes) and of the
+output offset over mismatch (make mismatch), the two wake-up rows and the
+mode change, which wait for the output common mode to come within 10 mV of
+vcm where it settles 15 mV away at ss_cold, the supply rejection on the
+mismatch samples, and the common-mode step's overshoot on the extracted
+macro. A neutralising capacitor pair for the stopband is drawn and run but
+not yet in the design. Each is listed with its figures in signoff/pending,
+which CI prints.
 
 ## 4. Datasheet
 
