@@ -153,8 +153,12 @@ doc/design_review.rst (section 3).
 The plot below shows the response at three corners in both modes, on the
 extracted core, after the trim at 27 C and 1.8 V, measured at each corner's
 own supply and temperature. It is made by `make plots` at commit e521744
-(the response bench, then doc/plot_response.py), whose circuits are those
-of the CI run above.
+(the response bench, then doc/plot_response.py), before the master, the
+error amplifier and the bias were drawn and the divider changed; it was not
+made again on the circuits of the CI run above, whose cutoffs after trim
+lie within 9.74 MHz to 10.12 MHz against 9.83 MHz to 10.28 MHz then. The
+datasheet's noise and model plots are from the same commit, and its layout
+picture is of the macro at the CI run's circuits (make layout-plot).
 
 ![Response after trim](doc/response.png)
 
