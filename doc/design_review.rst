@@ -1470,6 +1470,15 @@ now reads -5.9% at ss_cold, inside the -6% of the mismatch rows, and -6.6%
 at ff_hot, which stays in signoff/pending with the 5 MHz mode's -6.9%. Every
 sample meets both modes' rows (9.471 MHz and 4.718 MHz least).
 
+A fresh draw on the final circuits (commit b8a250a, seed 41, eight samples
+a corner, ``signoff sim signoff/puktunedfilter.toml trim --corner
+ss_cold,ff_hot --at vdd=1.62 --at temp=-20 --samples 8 --seed 41 -j 8``)
+met the cutoff on 16 of 16 points (9.452 MHz to 9.968 MHz) and the 5 MHz
+cutoff on 16 of 16 (4.745 MHz least), gain -0.31 dB to +0.08 dB. The same
+draw read the output offset up to 12.01 mV, 4 of 16 points above row
+output_offset's 10 mV, and the supply rejection from 28.4 dB: both are the
+open items output_offset_3sigma and supply_rejection of signoff/pending.
+
 The drawn master gives k within 0.001% of its schematic at -20 C, 27 C and
 85 C (row master_k of signoff/master.toml: 0.2613, 0.2558 and 0.2495 at
 tt), because only capacitance is extracted and the drawn legs are two
