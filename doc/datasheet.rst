@@ -88,12 +88,17 @@ ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C),
 ff_hot (1.98 V, 85 C), ff_hot_lowvdd (ff devices, 1.62 V, 85 C) with res
 and cap moving with the process (high at ss, low at ff), and
 ff_rchigh_hot_lowvdd (ff devices, 1.62 V, 85 C, res and cap high). The source
-column says whether a figure comes from the extracted core (ext), the
+column says whether a figure comes from the extracted blocks (ext), the
 schematic (sch) or the model, and whether it is taken before or after
-trim. A dash marks a corner at which the specification does not set the
-row. The cutoff is found with the code held from the trim at 27 C and
-1.8 V, and read at 1.62 V and 1.98 V and at -20 C, 27 C and 85 C at the
-tt, ss_cold and ff_hot corners.
+trim. The extracted blocks are simulated with each transistor's parallel
+fingers joined into one device (make merged). Joining the fingers is exact
+at tt but not at the slow and fast corners, where the kit's models give a
+joined device a slightly different current, so the settled output common
+mode and the rows that wait for it read differently on Magic's
+single-finger netlist. A dash marks a corner at which the specification
+does not set the row. The cutoff is found with the code held from the trim
+at 27 C and 1.8 V, and read at 1.62 V and 1.98 V and at -20 C, 27 C and
+85 C at the tt, ss_cold and ff_hot corners.
 
 .. include:: generated/characteristics.rst
 
@@ -158,9 +163,11 @@ by the trim register, which is on the logic supply.
 On release vctl starts from zero and the loop brings it back, as at
 power-up. The wake-up time is from pd falling to vctl within 0.5% of its
 final value with the output common mode within 10 mV of vcm. The output
-common mode settles 10 mV to 20 mV above vcm at the ss corners with or
-without a power-down (design review, section 7.1), so the wake-up row is
-not met there. Section 4.1 gives the row's figure and the supply current
+common mode settles more than 10 mV above vcm at ss_cold with or without a
+power-down (design review, section 7.1), so the wake-up row is not met
+there. At ss_hot the row is met with the fingers joined and fails on Magic's
+single-finger netlist, where the output common mode settles more than
+10 mV above vcm. Section 4.1 gives the row's figure and the supply current
 in power-down at each corner. The table below gives the return against the
 common mode's own settled value, the settled common-mode error, and the
 wake-up of the function bench (whole circuit with the register, powered

@@ -1611,8 +1611,9 @@ neither is in this change.
 With the blocks drawn and the new divider, the static common-mode error of
 finding B4 reads 15.0 mV above vcm at ss_cold (19.3 mV before) and 6.3 mV at
 ss_hot (10.1 mV before), in CI's run named in the README. Rows pd_wakeup,
-bw5_pd_wakeup and mode_switch are therefore met at ss_hot now and still
-read their windows' ends at ss_cold, where they stay in signoff/pending.
+bw5_pd_wakeup and mode_switch are therefore met at ss_hot with the fingers
+joined (finding M9) and still read their windows' ends at ss_cold, where
+they stay in signoff/pending.
 
 9.5 Findings of the drawn macro
 -------------------------------
@@ -1702,3 +1703,10 @@ Drawing the blocks and the macro showed the findings below.
      - The master ends the transconductor row on the left, the error
        amplifier and the bias stand above the channel there.
      - Row macro_area (at most twice the core's area).
+   * - M9
+     - At ss and ff a joined device's current differs, so pd_wakeup, met
+       at ss_hot with the fingers joined, fails there on Magic's
+       single-finger netlist.
+     - Documents
+     - README, datasheet and signoff/pending say so.
+     - Row pd_wakeup, signoff/pending.

@@ -681,4 +681,13 @@ row.
        amplifier's 55.3 deg.
      - The Miller capacitor goes from 47 um to 55 um square (4.4 pF to
        6 pF), which read 67.6 deg at ff_cold.
-
+   * - Row pd_wakeup fails at ss_hot on Magic's single-finger netlist, in
+       a scratch run at the reset code, where the documents had called it
+       met
+     - The benches simulate each extraction with its parallel fingers
+       joined (make merged). At the slow and fast corners the kit's models
+       give a device of nf fingers a slightly different current from the
+       same fingers as separate devices, which moves the settled output
+       common mode.
+     - Not mended. The documents say that joining the fingers is exact at
+       tt only, and the row stays in signoff/pending.

@@ -11,7 +11,10 @@ device, with the schematic's convention of total width and finger count, and
 the parallel capacitances between one pair of nets summed. Fingers join only
 where model, length, gate, bulk and both diffusion nets are the same; a finger
 written drain for source keeps its own junction areas on the right side.
-Nothing else changes, so the netlist still matches the schematic.
+The netlist still matches the schematic, but it does not simulate the same way
+at the slow and fast corners: there the kit's models give a device of nf
+fingers a slightly different current from the same fingers as separate
+devices (at tt the two agree), which moves the settled output common mode.
 """
 
 import collections

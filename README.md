@@ -75,6 +75,10 @@ drawn block (the core, the master, the error amplifier, the bias) simulates
 its capacitance extraction from Magic, with each transistor's parallel
 fingers joined (make merged), and the benches of
 signoff/puktunedfilter_macro.toml simulate the whole macro extracted flat.
+Joining the fingers is exact at tt but not at the slow and fast corners,
+where the kit's models give a joined device a slightly different current,
+so the settled output common mode and the rows that wait for it read
+differently on Magic's single-finger netlist.
 The cmfb bench opens loops inside the core and so simulates a schematic
 copy of it with the former estimated wire loads, and the rtrim bench holds
 the trimmed resistor's schematic alone. Note that signoff's own table
@@ -117,7 +121,7 @@ high, on the code of the 10 MHz search.
 | divider_spread_cutoff (own) | 9.4 MHz to 10.6 MHz | 9.74 MHz (range 9.74 to 10.17) | ss_cold, p-diffusion at 1.15 | ext | after |
 | pd_current_tt (own) | at most 1000 nA | 9.1 nA | tt | ext | reset code |
 | pd_current (own) | at most 10000 nA | 1030 nA | ff_hot | ext | reset code |
-| pd_wakeup (own) | at most 10 us | 25 us (window end), missed (pending); 3.98 us to 5.98 us elsewhere | ss_cold | ext | reset code |
+| pd_wakeup (own) | at most 10 us | 25 us (window end), missed (pending); 3.98 us to 5.98 us elsewhere; at ss_hot it is met with the fingers joined and fails on Magic's single-finger netlist, where the output common mode settles more than 10 mV above vcm | ss_cold | ext | reset code |
 | bw5_cutoff_after_trim (own) | 4.7 MHz to 5.3 MHz | 4.88 MHz (range 4.88 to 5.03) | ss_cold, 85 C, 1.62 V | ext | after, code of the 10 MHz search |
 | bw5_trim_mismatch_cutoff (own) | 4.7 MHz to 5.3 MHz | 4.75 MHz (range 4.75 to 5.10) | ff_hot, -20 C, 1.62 V, sample 2 | ext | the same |
 | bw5_passband_gain (own) | -0.5 dB to 0.5 dB | -0.091 dB | ss_hot | ext | the same |
