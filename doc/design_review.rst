@@ -1708,5 +1708,6 @@ Drawing the blocks and the macro showed the findings below.
        at ss_hot with the fingers joined, fails there on Magic's
        single-finger netlist.
      - Documents
-     - README, datasheet and signoff/pending say so.
-     - Row pd_wakeup, signoff/pending.
+     - The documents say so.
+     - Row pd_wakeup, fingers joined; the single-finger netlist is not
+       run.
